@@ -1,0 +1,199 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   Review findings and what covers them
+.. ----------------------------------------------------------------------------
+
+======================================
+Stimulator channel, review findings
+======================================
+
+1 Scope
+=======
+
+The channel's plan was reviewed twice before design work. The first review
+hunted failures in ordinary operation (O), in limits and mode changes (L) and
+in the budgets (B), and looked once more at the revised topology (R). A second
+review raised four cases (S) by reading only. This page lists every finding in
+the project's terms, with its fix and the test, run or open item that covers
+it. A finding whose part is not built yet names the later part and its row in
+signoff/pending.
+
+2 First review
+==============
+
+The findings of the first review are given in the following table. A row
+whose cover is a pending row stays open until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - O1
+     - Unit drains near the rail leave the units at their saturation knee, so
+       full scale and phase ratio move with each branch's switch drop.
+     - serious
+     - VCP is referenced to VDD by a unit diode over a cascode diode, and the
+       select pairs and cascodes scale with the branch weight, so every unit
+       keeps about its diode voltage.
+     - benches/dnl.sp prints unit_vsd_min. Schematic, signoff sim dnl: 1.25 V
+       at tt, 1.38 V at ss_cold, 1.10 V at ff_hot. tests/test_full_scale.py
+       holds 0.8 V at tt. The extracted channel follows its layout
+       (channel:spec rows).
+   * - O2
+     - A cut SRC to RDUM switch hardly moves full-scale overshoot, so the
+       steering fault is seen only at threshold code 1.
+     - serious
+     - Overshoot is measured at full scale and at threshold code 1, and the
+       fault is entered against lvs and overshoot.
+     - Pulse bench and fault not built: channel:spec:overshoot,
+       urbane:fault:steering_switch_open.
+   * - O3
+     - The first edge order diverted the current to VSS during the overlap.
+     - minor
+     - New edge order, overlap 20 ns to 50 ns, both limits run.
+     - Pulse bench not built: channel:spec:charge_balance.
+   * - O4
+     - A signed DNL maximum passes a step 0.58 LSB short, because endpoint
+       DNLs sum to zero.
+     - minor
+     - thr_dnl and gain_dnl are the largest magnitude over every step of both
+       phases.
+     - tests/test_dnl_measure.py: a step 0.6 LSB short reads 0.6, the worst
+       step and phase are found in both orders.
+   * - O5
+     - A subthreshold core sized for 1 kHz cannot take 2 uA of input.
+     - serious (stretch)
+     - The core works on a scaled copy of the input or in the log domain.
+     - Filter not designed: urbane:lpf:schematic.
+   * - L1
+     - At threshold code 1 the end of a phase spikes above the amplitude from
+       the charge of DUM closing, which an overshoot beyond 0 A cannot see.
+     - serious
+     - Overshoot is the excursion outside the band of the settled values
+       before and after an edge. DUM is 1 um wide with two half-size shorted
+       devices on its inverted gate (designs/channel.toml).
+     - Pulse bench not built: channel:spec:overshoot.
+   * - L2
+     - Under the first edge order the SRC charge of a cut steering switch went
+       to VSS, and the operating point left the blocking capacitor charged.
+     - serious
+     - The new return closes at the edge, the old one opens 20 ns to 50 ns
+       later, then the source switch, then DUM. The pulse deck starts
+       discharged.
+     - Sequencer and pulse bench not built: urbane:stimuli:sequencer,
+       channel:spec:overshoot.
+   * - L3
+     - The overlap moved charge balance by a third of the row, and only one
+       overlap was run.
+     - serious
+     - Edge order removes the dependence, overlap capped at 50 ns, both limits
+       run.
+     - Pulse bench not built: channel:spec:charge_balance.
+   * - L4
+     - The open-items list holds the next release's rows, so no release can be
+       cut while they stand.
+     - minor
+     - None. The list holds every item not yet built, including the next
+       release's parts.
+     - signoff/pending keeps the urbane:next rows.
+   * - L5
+     - The loader asserted LOAD-DATA on the last start bit, so the data
+       register held the sync word.
+     - minor
+     - The frame shifts through the register to a far-end detector.
+     - Loader not built: urbane:stimuli:loader.
+   * - B1
+     - A summing mirror shared by both phases carries 44 uA and 176 uA, so its
+       mismatch differs between the phases (4.2 % at three sigma).
+     - serious
+     - The PMOS DAC sources straight into SRC. No device outside the units
+       carries stimulation current with a phase-dependent mismatch.
+     - tests/test_netlist.py holds the cascodes' drains on SRC.
+       phase_ratio_3sigma on the schematic, 40 samples at ss_cold: 0.863 %
+       (stretch row, limit 1 %).
+   * - R1
+     - Swapping both returns at one edge left 21 fC on the electrode about to
+       be driven, up to 11 % overshoot with 5 ns edges.
+     - serious
+     - Staggered returns, returns sized for about 0.2 V at 176 uA (2.1 um,
+       0.17 V at tt in a single-device run), both edge rates run.
+     - Pulse bench not built: channel:spec:overshoot.
+   * - R2
+     - The far-end detector alone loads a truncated frame while the clock
+       runs.
+     - serious
+     - Stop sequence at the input end, both ends must match in one clock.
+     - Loader not built: urbane:stimuli:loader.
+   * - R3
+     - At 50 nA input and gain code 15 the gain gate line recovers slowly,
+       1.8 % charge error at ss -40 C.
+     - minor
+     - Buffer the gain gate line, or hold the off drains near their on
+       voltage. The unit array's shared gate lines add 685 fF of wiring to
+       IIN (dac_array extraction), which makes the line slower still.
+     - Not built: urbane:case:low_input_charge.
+
+3 Second review
+===============
+
+The second review's cases are given in the following table. Cases 1 to 3 were
+run as short decks in tests/cases (doc/review_cases.md gives the runs and
+figures). Case 4 was run with the dnl bench over 40 samples at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Codes may change in clock 8, between the phases of one pulse pair,
+       within every code limit. The anodic phase then returns 0.20 nC of the
+       4.39 nC delivered, 95.4 % imbalance (review_codes.sp, tt).
+     - serious
+     - The loader keeps a completed frame and transfers it only at the start
+       of the SHORT clock, and the stimuli writer refuses a code edge at any
+       other clock. Held to clock 32, the same run gives -0.03 %.
+     - Loader not built: urbane:case:code_change_mid_pair, listed miss in
+       tests/test_review_cases.py.
+   * - S2
+     - The gain DAC follows a moving input between the phases. A 100 Hz
+       full-swing input gives 2.74 % imbalance at 200 kHz and 11.3 % at 50 kHz
+       (review_input.sp, tt).
+     - serious
+     - Sample the gain gate voltage in clock 0 and hold it through clock 31,
+       with droop well under 4 mV over 16.5 clocks, and add a moving-input
+       pulse case.
+     - Hold not built: urbane:case:input_not_held, listed miss in
+       tests/test_review_cases.py.
+   * - S3
+     - One SHORT clock removes 0.48 % of the residual a cycle, so at 3 %
+       phase ratio error at threshold code 1 the capacitor settles at 12.4 mV
+       and the anodic start overshoots 42.8 % (65.6 % at 4.4 %, the ss three
+       sigma) (review_short.sp).
+     - serious
+     - SHORT lasts 8 clocks (2.6 % or less at both starts and ratios), and
+       the pulse bench also starts from the settled voltage at the ss
+       three-sigma ratio of both signs.
+     - Sequencer not built: urbane:case:short_residual_overshoot, listed miss
+       in tests/test_review_cases.py.
+   * - S4
+     - A signed ratio_error with a lone maximum passes a large negative mean,
+       since mean plus three sigma stays below the limit while the lower tail
+       lies beyond it. The same holds for fs_shift.
+     - minor
+     - ratio_error is the cathodic shortfall, 1 - I_CA / (4 I_AN), positive
+       without mismatch (0.027 % to 0.030 % at the three corners on the
+       schematic). The own stretch row phase_ratio_low_3sigma bounds mean less
+       three sigma at -1 % (-0.869 % on the schematic). The compliance bench
+       prints fs_shift as a magnitude.
+     - Ratio: signoff/channel.toml and tests/test_dnl_measure.py (sense of
+       ratio_error). fs_shift: compliance bench not built,
+       urbane:case:fs_shift_magnitude.
