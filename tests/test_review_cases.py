@@ -3,8 +3,8 @@
 # -----------------------------------------------------------------------------
 # Each case deck runs at 4.5 V, on the schematic at tt and 37 C where it needs
 # models, and prints its figures. One test holds the figure that the case
-# claims within a band. A requirement that the plan misses is a listed miss,
-# xfail and strict, so that its fix shows as an unexpected pass.
+# claims within a band. A requirement that the design does not meet yet is a
+# listed miss, xfail and strict, so that its fix shows as an unexpected pass.
 
 from pathlib import Path
 

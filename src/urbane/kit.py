@@ -1,9 +1,8 @@
 # -----------------------------------------------------------------------------
-# kit.py   Paths and constants of the SKY130 process kit
+# kit.py   Paths of the SKY130 process kit
 # -----------------------------------------------------------------------------
 
 import os
-import re
 from pathlib import Path
 
 
@@ -25,12 +24,3 @@ def model_library():
         raise KitError(f"model library {path} not found")
     return path
 
-
-def mismatch_vth(device):
-    """Threshold mismatch coefficient of a device in V um (sw_mm_vth0)."""
-    path = model_library().parent / "continuous" / "models_global.spice"
-    name = f"sw_mm_vth0_sky130_fd_pr__{device}"
-    match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", path.read_text())
-    if not match:
-        raise KitError(f"{name} not found in {path}")
-    return float(match.group(1))

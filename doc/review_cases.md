@@ -131,9 +131,9 @@ the worse clock. The listed miss is urbane:case:short_residual_overshoot.
 tests/test_review_cases.py renders the channel, runs the three decks in five
 ngspice runs, and takes about 35 s on one core. It holds each case's claimed
 figure within a band, the fixes of cases 1 and 3, and the cycle map of case 3
-against its long run. The requirements that the plan misses are given in the
-following table. Each is marked xfail and strict, so a fix shows as an
-unexpected pass and the marker leaves with its pending row.
+against its long run. The requirements that the design does not meet yet are
+given in the following table. Each is marked xfail and strict, so a fix shows
+as an unexpected pass and the marker leaves with its pending row.
 
 | Test | Requirement | Figure | Pending row |
 |------|-------------|--------|-------------|
