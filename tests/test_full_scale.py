@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from urbane import netlist, placement, sizing, spice
+from urbane import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -19,12 +19,9 @@ HAND_CATHODIC = 4 * HAND_ANODIC
 
 
 @pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    design = sizing.load(ROOT / "designs" / "channel.toml")
-    out = tmp_path_factory.mktemp("full_scale")
-    netlist.render(design, placement.build(design), out)
-    return spice.run(ROOT / "benches" / "dnl.sp", out / "run",
-                     includes=[out / "channel.spice"], corner="tt", temp=37,
+def figures(rendered_folder, tmp_path_factory):
+    return spice.run(ROOT / "benches" / "dnl.sp", tmp_path_factory.mktemp("full_scale"),
+                     includes=[rendered_folder / "channel.spice"], corner="tt", temp=37,
                      params={"vdd": 4.5}, expect=("ian_fs", "ica_fs", "unit_vsd_min"))
 
 

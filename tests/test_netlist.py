@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from urbane import netlist, placement, sizing
+from urbane import sizing
 
 ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = sizing.load(ROOT / "designs" / "channel.toml")
@@ -17,10 +17,9 @@ PORTS = ("VDD VSS ITH IOFS IIN E1 E2 CATH ANOD SRC1 SRC2 RET1 RET2 DUM SHORT "
 
 
 @pytest.fixture(scope="module")
-def rendered(tmp_path_factory):
-    out = tmp_path_factory.mktemp("netlist")
-    netlist.render(DESIGN, placement.build(DESIGN), out)
-    return {name: (out / f"{name}.spice").read_text() for name in ("channel", "dac_array")}
+def rendered(rendered_folder):
+    return {name: (rendered_folder / f"{name}.spice").read_text()
+            for name in ("channel", "dac_array")}
 
 
 def subckt(text, name):

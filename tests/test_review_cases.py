@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from urbane import netlist, placement, sizing, spice
+from urbane import spice
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -32,11 +32,8 @@ SS_RATIO_ERROR   = 0.044
 
 
 @pytest.fixture(scope="module")
-def channel(tmp_path_factory):
-    design = sizing.load(ROOT / "designs" / "channel.toml")
-    out = tmp_path_factory.mktemp("review_netlist")
-    netlist.render(design, placement.build(design), out)
-    return out / "channel.spice"
+def channel(rendered_folder):
+    return rendered_folder / "channel.spice"
 
 
 # -----------------------------------------------------------------------------
