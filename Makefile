@@ -7,12 +7,13 @@ PDK      ?= sky130A
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SIZING   := designs/channel.toml
 MAP      := build/place/dac_array.map
+STIMULI  := build/stimuli/written
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 
-.PHONY: all place netlist layout signoff test clean
+.PHONY: all place netlist stimuli layout signoff test clean
 
-all: netlist layout
+all: netlist stimuli layout
 
 # -----------------------------------------------------------------------------
 # Python environment
@@ -36,6 +37,16 @@ netlist: $(MAP)
 	$(PYTHON) -m urbane netlist --sizing $(SIZING) --map $(MAP) --out build/netlist
 
 # -----------------------------------------------------------------------------
+# Pulse stimuli
+# -----------------------------------------------------------------------------
+
+stimuli: $(STIMULI)
+
+$(STIMULI): benches/pulse.toml src/urbane/stimuli.py $(VENV)/installed
+	$(PYTHON) -m urbane stimuli --settings benches/pulse.toml --out build/stimuli
+	touch $@
+
+# -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
 
@@ -51,10 +62,10 @@ build/gds/dac_array.gds: layout/dac_array.tcl $(MAP) build/place/sizing.tcl
 # Sign-off and tests
 # -----------------------------------------------------------------------------
 
-signoff: netlist layout
+signoff: netlist stimuli layout
 	signoff run signoff/channel.toml
 
-test: netlist
+test: netlist stimuli
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 clean:

@@ -8,8 +8,11 @@
 *   offset_lsb          offset LSB referred to the input (nA)
 *   ratio_error         cathodic full scale against four times anodic (%)
 *   unit_vsd_min        least source-drain voltage of a conducting unit (V)
+*   unit_vsd_spread     spread of unit source-drain voltages, worse phase (V)
 * DNL of a step is (I(k+1) - I(k)) / LSB - 1, with LSB the endpoint slope of
-* the code range in that phase.
+* the code range in that phase. The spread of a phase is the greatest less the
+* least source-drain voltage over its conducting threshold and gain units at
+* full scale.
 
 * -----------------------------------------------------------------------------
 * Supply, references and load
@@ -170,6 +173,12 @@ let vsd[1] = vecmin({$full_ca}.vsd)
 let vsd[2] = vecmin({$offset}.vsd)
 let unit_vsd_min = vecmin(vsd)
 
+* within one phase, offset units left out
+let spread = vector(2)
+let spread[0] = vecmax({$full_an}.vsd) - vecmin({$full_an}.vsd)
+let spread[1] = vecmax({$full_ca}.vsd) - vecmin({$full_ca}.vsd)
+let unit_vsd_spread = vecmax(spread)
+
 echo "thr_dnl = $&thr_dnl"
 echo "gain_dnl = $&gain_dnl"
 echo "ian_fs = $&ian_fs"
@@ -177,6 +186,7 @@ echo "ica_fs = $&ica_fs"
 echo "offset_lsb = $&offset_lsb"
 echo "ratio_error = $&ratio_error"
 echo "unit_vsd_min = $&unit_vsd_min"
+echo "unit_vsd_spread = $&unit_vsd_spread"
 .endc
 
 .end

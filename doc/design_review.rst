@@ -12,9 +12,10 @@ Stimulator channel, review findings
 The channel's plan was reviewed twice before design work. The first review
 hunted failures in ordinary operation (O), in limits and mode changes (L) and
 in the budgets (B), and looked once more at the revised topology (R). A second
-review raised four cases (S) by reading only. This page lists every finding in
-the project's terms, with its fix and the test, run or open item that covers
-it. A finding whose part is not built yet names the later part and its row in
+review raised four cases (S) by reading only, and a third read the revision
+that followed (V). A random draw of schematic mutations added one probe (P).
+This page lists every finding in the project's terms, with its fix and the
+test, run or open item that covers it. A finding whose part is not built yet names the later part and its row in
 signoff/pending.
 
 2 First review
@@ -49,13 +50,16 @@ whose cover is a pending row stays open until its part is built.
      - serious
      - Overshoot is measured at full scale and at threshold code 1, and the
        fault is entered against lvs and overshoot.
-     - Pulse bench and fault not built: channel:spec:overshoot,
-       urbane:fault:steering_switch_open.
+     - benches/pulse.sp runs both, 4 runs each (doc/pulse.md). The fault
+       needs the channel layout: urbane:fault:steering_switch_open.
    * - O3
      - The first edge order diverted the current to VSS during the overlap.
      - minor
      - New edge order, overlap 20 ns to 50 ns, both limits run.
-     - Pulse bench not built: channel:spec:charge_balance.
+     - Pulse bench, full scale at 20 ns and 50 ns delays. Schematic, signoff
+       run: charge_error -0.029 % and -0.027 % at tt, +0.036 % and +0.037 %
+       at ss_cold, -0.033 % and -0.035 % at ff_hot (5 ns edges). The
+       extracted channel follows its layout (channel:spec:charge_balance).
    * - O4
      - A signed DNL maximum passes a step 0.58 LSB short, because endpoint
        DNLs sum to zero.
@@ -76,7 +80,10 @@ whose cover is a pending row stays open until its part is built.
      - Overshoot is the excursion outside the band of the settled values
        before and after an edge. DUM is 1 um wide with two half-size shorted
        devices on its inverted gate (designs/channel.toml).
-     - Pulse bench not built: channel:spec:overshoot.
+     - benches/pulse.sp uses the band. tests/test_pulse.py counts a spike
+       above the amplitude at the end of each phase on a stand-in. Schematic,
+       signoff run: the phase ends of threshold code 1 reach 0.24 % at most.
+       The extracted channel follows its layout (channel:spec:overshoot).
    * - L2
      - Under the first edge order the SRC charge of a cut steering switch went
        to VSS, and the operating point left the blocking capacitor charged.
@@ -84,15 +91,18 @@ whose cover is a pending row stays open until its part is built.
      - The new return closes at the edge, the old one opens 20 ns to 50 ns
        later, then the source switch, then DUM. The pulse deck starts
        discharged.
-     - Sequencer and pulse bench not built: urbane:stimuli:sequencer,
-       channel:spec:overshoot.
+     - urbane.stimuli writes this order, and tests/test_stimuli.py holds it
+       at both delay limits and both edge rates. Every pulse run starts
+       discharged (.ic) or from its settled residual.
    * - L3
      - The overlap moved charge balance by a third of the row, and only one
        overlap was run.
      - serious
      - Edge order removes the dependence, overlap capped at 50 ns, both limits
        run.
-     - Pulse bench not built: channel:spec:charge_balance.
+     - Pulse bench, both delay limits at both edge rates. Schematic, signoff
+       run: the delay moves charge_error by 0.004 % at most (ff_hot, 20 ns
+       edges).
    * - L4
      - The open-items list holds the next release's rows, so no release can be
        cut while they stand.
@@ -105,7 +115,8 @@ whose cover is a pending row stays open until its part is built.
        register held the sync word.
      - minor
      - The frame shifts through the register to a far-end detector.
-     - Loader not built: urbane:stimuli:loader.
+     - urbane.stimuli.Loader. tests/test_stimuli.py: a frame whose data hold
+       the start sequence loads that data once.
    * - B1
      - A summing mirror shared by both phases carries 44 uA and 176 uA, so its
        mismatch differs between the phases (4.2 % at three sigma).
@@ -121,13 +132,17 @@ whose cover is a pending row stays open until its part is built.
      - serious
      - Staggered returns, returns sized for about 0.2 V at 176 uA (2.1 um,
        0.17 V at tt in a single-device run), both edge rates run.
-     - Pulse bench not built: channel:spec:overshoot.
+     - Pulse bench, threshold code 1 at 5 ns and 20 ns edges. Schematic,
+       signoff run, worst edge of code 1: 0.84 % at tt, 0.77 % at ss_cold,
+       1.06 % at ff_hot.
    * - R2
      - The far-end detector alone loads a truncated frame while the clock
        runs.
      - serious
      - Stop sequence at the input end, both ends must match in one clock.
-     - Loader not built: urbane:stimuli:loader.
+     - tests/test_stimuli.py: truncated frames idling low and high, and a
+       frame without 64 leading zeros, load nothing, and a truncated frame
+       keeps the codes loaded before it.
    * - R3
      - At 50 nA input and gain code 15 the gain gate line recovers slowly,
        1.8 % charge error at ss -40 C.
@@ -135,7 +150,11 @@ whose cover is a pending row stays open until its part is built.
      - Buffer the gain gate line, or hold the off drains near their on
        voltage. The unit array's shared gate lines add 685 fF of wiring to
        IIN (dac_array extraction), which makes the line slower still.
-     - Not built: urbane:case:low_input_charge.
+     - Not built. The pulse bench at 50 nA input, gain code 15, threshold
+       code 0 and 200 kHz gives 1.86 % at ss -40 C and 3.38 % at tt:
+       urbane:case:low_input_charge. The offset change of the pulse bench
+       shows the same at 10 nA of diode current:
+       channel:spec:offset_change_balance.
 
 3 Second review
 ===============
@@ -161,8 +180,11 @@ figures). Case 4 was run with the dnl bench over 40 samples at ss_cold.
      - The loader keeps a completed frame and transfers it only at the start
        of the SHORT clock, and the stimuli writer refuses a code edge at any
        other clock. Held to clock 32, the same run gives -0.03 %.
-     - Loader not built: urbane:case:code_change_mid_pair, listed miss in
-       tests/test_review_cases.py.
+     - urbane.stimuli.Loader transfers at clock 32 only, and check_sequence
+       refuses a code edge elsewhere (tests/test_stimuli.py).
+       tests/test_review_cases.py runs the case at the first change that the
+       loader allows, clock 32. Rows code_change_balance, _overshoot and
+       _amplitude (section 4, V1).
    * - S2
      - The gain DAC follows a moving input between the phases. A 100 Hz
        full-swing input gives 2.74 % imbalance at 200 kHz and 11.3 % at 50 kHz
@@ -182,8 +204,10 @@ figures). Case 4 was run with the dnl bench over 40 samples at ss_cold.
      - SHORT lasts 8 clocks (2.6 % or less at both starts and ratios), and
        the pulse bench also starts from the settled voltage at the ss
        three-sigma ratio of both signs.
-     - Sequencer not built: urbane:case:short_residual_overshoot, listed miss
-       in tests/test_review_cases.py.
+     - The revision chose 64 SHORT clocks (section 4, V1 and V3).
+       review_short.sp at 64 clocks gives 0 % and 0.29 % at the two starts
+       at 4.4 %, and the pulse bench's residual runs give 1.05 % to 1.18 %
+       on the schematic (row residual_overshoot).
    * - S4
      - A signed ratio_error with a lone maximum passes a large negative mean,
        since mean plus three sigma stays below the limit while the lower tail
@@ -197,3 +221,78 @@ figures). Case 4 was run with the dnl bench over 40 samples at ss_cold.
      - Ratio: signoff/channel.toml and tests/test_dnl_measure.py (sense of
        ratio_error). fs_shift: compliance bench not built,
        urbane:case:fs_shift_magnitude.
+
+4 Review of the revision
+========================
+
+The review of the revision read the fixes of S1 to S3 once more. Its findings
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - Eight SHORT clocks leave about 10 mV after full scale at the
+       three-sigma ratio, and the first pairs at threshold code 1 then
+       overshoot 31 % to 36 %.
+     - serious
+     - 64 SHORT clocks, and a code-change case from the settled full-scale
+       residual of both signs.
+     - benches/pulse.toml, code_change_plus and _minus (start 1.28 mV).
+       Schematic, signoff run: code_change_error 0.094 %, overshoot 1.79 %,
+       amplitude 0.001 % at worst. The extracted channel follows its layout.
+   * - V2
+     - A code change at clock 32 after both windows of a one-cycle bench could
+       not fail, and a bench starting with HOLD high leaves the hold node to
+       leakage.
+     - serious
+     - Every run starts in SHORT with HOLD low, and the code-change runs hold
+       the second of two pairs, also for an offset change at 150 nA.
+     - Pulse bench, every run. The offset change misses by 2.7 % to 4.2 %,
+       as does the same run without a change (finding R3):
+       channel:spec:offset_change_balance.
+   * - V3
+     - A 40-clock cycle broke the 32-state token sequencer.
+     - serious
+     - 32-bit slots chained into a 96-clock ring, the channel resting in
+       SHORT while the token is in the other slots.
+     - urbane.stimuli.TokenRing. tests/test_stimuli.py: 96 states a cycle,
+       a lost or doubled token repaired within one cycle.
+   * - V4
+     - About 42 pulse runs a corner would overrun the CI budget.
+     - serious
+     - The largest step follows the clock, and bench times are measured.
+     - 15 runs a corner, largest step a twentieth of the clock. Signoff run
+       on eight cores: 67 s at tt, 73 s at ss_cold, 68 s at ff_hot. Times
+       after extraction wait for the layout.
+
+5 Own probes
+============
+
+A random draw of schematic mutations, with a fixed seed on the rendered
+channel netlist at tt, left the survivor given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The cascode of the weight-8 threshold branch shorted passes every row,
+       with its units 2.34 V below VDD at tt against about 1.25 V.
+     - serious
+     - benches/dnl.sp prints unit_vsd_spread, held by an own row at 0.15 V
+       (doc/unit_vsd_spread.md).
+     - tests/cases/branch_cascode_shorted.patch and
+       tests/test_branch_cascode_shorted.py: 1.094 V at tt, 1.017 V at ss,
+       1.161 V at ff against 0.036 V, 0.034 V and 0.038 V clean.

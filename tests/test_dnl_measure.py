@@ -4,6 +4,7 @@
 # benches/dnl.sp runs on tests/cases/dnl_standin.sp, whose code currents are
 # set here, so every figure is held against a hand value.
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,7 +15,7 @@ ROOT    = Path(__file__).resolve().parents[1]
 DECK    = ROOT / "benches" / "dnl.sp"
 STANDIN = ROOT / "tests" / "cases" / "dnl_standin.sp"
 FIGURES = ("thr_dnl", "gain_dnl", "ian_fs", "ica_fs", "offset_lsb", "ratio_error",
-           "unit_vsd_min")
+           "unit_vsd_min", "unit_vsd_spread")
 
 SUPPLY      = 4.5
 LSB         = 2.0
@@ -27,6 +28,12 @@ VSD         = 1.0
 # unit nodes in probe order
 NODES = ("dt1", "dt2", "dt4", "dg1", "dg2", "dg4", "dg8", "dt8", "dt16", "dg16",
          "dg32", "do1", "do2", "do4")
+
+# threshold and gain unit nodes that conduct at full scale, in probe order
+FULL_SCALE_NODES = {
+    "anodic":   ("dt1", "dt2", "dt4", "dg1", "dg2", "dg4", "dg8"),
+    "cathodic": ("dt4", "dt8", "dt16", "dg4", "dg8", "dg16", "dg32"),
+}
 
 
 # -----------------------------------------------------------------------------
@@ -73,13 +80,14 @@ def measure(folder, *changes, expect=FIGURES):
 
 def test_ideal_channel_reads_its_hand_values(tmp_path):
     figures = measure(tmp_path)
-    assert figures["thr_dnl"]      == pytest.approx(0.0, abs=1e-6)
-    assert figures["gain_dnl"]     == pytest.approx(0.0, abs=1e-6)
-    assert figures["ian_fs"]       == pytest.approx(44.0, rel=1e-5)
-    assert figures["ica_fs"]       == pytest.approx(176.0, rel=1e-5)
-    assert figures["offset_lsb"]   == pytest.approx(OFFSET_STEP, rel=1e-5)
-    assert figures["ratio_error"]  == pytest.approx(0.0, abs=1e-4)
-    assert figures["unit_vsd_min"] == pytest.approx(VSD, rel=1e-5)
+    assert figures["thr_dnl"]         == pytest.approx(0.0, abs=1e-6)
+    assert figures["gain_dnl"]        == pytest.approx(0.0, abs=1e-6)
+    assert figures["ian_fs"]          == pytest.approx(44.0, rel=1e-5)
+    assert figures["ica_fs"]          == pytest.approx(176.0, rel=1e-5)
+    assert figures["offset_lsb"]      == pytest.approx(OFFSET_STEP, rel=1e-5)
+    assert figures["ratio_error"]     == pytest.approx(0.0, abs=1e-4)
+    assert figures["unit_vsd_min"]    == pytest.approx(VSD, rel=1e-5)
+    assert figures["unit_vsd_spread"] == pytest.approx(0.0, abs=1e-6)
 
 
 # -----------------------------------------------------------------------------
@@ -165,6 +173,56 @@ def test_least_unit_voltage_found_on_any_node(tmp_path, node):
 
 
 # -----------------------------------------------------------------------------
+# Unit voltage spread
+# -----------------------------------------------------------------------------
+
+def spread_limit():
+    config = tomllib.loads((ROOT / "signoff" / "channel.toml").read_text())
+    rows = [row for row in config.get("spec", []) if row["name"] == "unit_vsd_spread"]
+    assert len(rows) == 1, "signoff/channel.toml needs one unit_vsd_spread row"
+    return rows[0]["max"]
+
+
+@pytest.mark.parametrize("share", [1.01, 0.99])
+def test_spread_either_side_of_the_limit(tmp_path, share):
+    spread = spread_limit() * share
+    figures = measure(tmp_path, {"vsd_dg2": VSD + spread})
+    assert figures["unit_vsd_spread"] == pytest.approx(spread, rel=1e-4)
+    assert (figures["unit_vsd_spread"] > spread_limit()) == (share > 1)
+
+
+# first and last probed node of the phase, the other phase seeing half the
+# spread where a node is shared
+@pytest.mark.parametrize("order", ["greatest first", "least first"])
+@pytest.mark.parametrize("phase", PHASES)
+def test_spread_found_on_first_and_last_node(tmp_path, phase, order):
+    first, last = FULL_SCALE_NODES[phase][0], FULL_SCALE_NODES[phase][-1]
+    high, low = (first, last) if order == "greatest first" else (last, first)
+    figures = measure(tmp_path, {f"vsd_{high}": VSD + 0.2, f"vsd_{low}": VSD - 0.2})
+    assert figures["unit_vsd_spread"] == pytest.approx(0.4, rel=1e-4)
+    assert figures["unit_vsd_min"]    == pytest.approx(VSD - 0.2, rel=1e-5)
+
+
+# dt2 conducts in the anodic phase only, dt16 in the cathodic
+@pytest.mark.parametrize("anodic, cathodic", [(0.3, 0.5), (0.5, 0.3)])
+def test_spread_worse_phase_found_anodic_or_cathodic(tmp_path, anodic, cathodic):
+    figures = measure(tmp_path, {"vsd_dt2": VSD + anodic, "vsd_dt16": VSD + cathodic})
+    assert figures["unit_vsd_spread"] == pytest.approx(0.5, rel=1e-4)
+
+
+# greatest on an anodic-only node, least on a cathodic-only one
+def test_spread_taken_within_each_phase(tmp_path):
+    figures = measure(tmp_path, {"vsd_dg1": VSD + 0.2, "vsd_dg32": VSD - 0.2})
+    assert figures["unit_vsd_spread"] == pytest.approx(0.2, rel=1e-4)
+
+
+@pytest.mark.parametrize("node", ["do1", "do2", "do4"])
+def test_spread_leaves_out_offset_units(tmp_path, node):
+    figures = measure(tmp_path, {f"vsd_{node}": VSD + 0.5})
+    assert figures["unit_vsd_spread"] == pytest.approx(0.0, abs=1e-6)
+
+
+# -----------------------------------------------------------------------------
 # Failed measurement
 # -----------------------------------------------------------------------------
 
@@ -193,3 +251,17 @@ def test_range_without_current_prints_no_figures(tmp_path, changes):
 def test_missing_figure_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="no figure charge_error"):
         measure(tmp_path, expect=FIGURES + ("charge_error",))
+
+
+# stand-in without the unit node's source, so the node does not exist
+@pytest.mark.parametrize("node", sorted(set(FULL_SCALE_NODES["anodic"])
+                                        | set(FULL_SCALE_NODES["cathodic"])))
+def test_missing_unit_node_fails(tmp_path, node):
+    lines = STANDIN.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(f"V{node} ")]
+    assert len(kept) == len(lines) - 1
+    standin = tmp_path / "standin.sp"
+    standin.write_text("".join(kept))
+    with pytest.raises(spice.SpiceError, match="ngspice reported"):
+        spice.run(DECK, tmp_path / "run", includes=[standin], params=ideal(),
+                  expect=FIGURES)

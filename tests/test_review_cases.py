@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from urbane import spice
+from urbane import spice, stimuli
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -19,10 +19,10 @@ RUN   = dict(corner="tt", temp=37)
 BALANCE_LIMIT   = 1.0
 OVERSHOOT_LIMIT = 5.0
 
-# First clock after the cathodic phase with CATH and ANOD low (section 3),
-# and the SHORT clock, past the run.
-FIRST_ALLOWED_CHANGE = 8
-SHORT_CLOCK          = 32
+# The case's change in the first clock after the cathodic phase with CATH and
+# ANOD low, and the SHORT clock, past the run, where the loader changes codes.
+CASE_CHANGE  = 8
+SHORT_CLOCK  = stimuli.CODE_CLOCK
 
 # The case's phase ratio error, and the three-sigma ratio error at threshold
 # code 1 at ss -40 C, 3 * 1.3 % * sqrt(1 + 1/4) for units of weight 1 and 4
@@ -43,7 +43,7 @@ def channel(rendered_folder):
 @pytest.fixture(scope="module")
 def codes(channel, tmp_path_factory):
     figures = {}
-    for change_clock in (FIRST_ALLOWED_CHANGE, SHORT_CLOCK):
+    for change_clock in (CASE_CHANGE, SHORT_CLOCK):
         folder = tmp_path_factory.mktemp(f"review_codes_{change_clock}")
         figures[change_clock] = spice.run(
             CASES / "review_codes.sp", folder, includes=[channel], **RUN,
@@ -53,15 +53,15 @@ def codes(channel, tmp_path_factory):
 
 
 def test_codes_cathodic_phase_at_full_scale(codes):
-    assert codes[FIRST_ALLOWED_CHANGE]["q_ca"] == pytest.approx(4.4, rel=0.05)
+    assert codes[CASE_CHANGE]["q_ca"] == pytest.approx(4.4, rel=0.05)
 
 
 def test_codes_anodic_phase_at_new_codes(codes):
-    assert codes[FIRST_ALLOWED_CHANGE]["q_an"] == pytest.approx(0.2, rel=0.10)
+    assert codes[CASE_CHANGE]["q_an"] == pytest.approx(0.2, rel=0.10)
 
 
 def test_codes_case_residual(codes):
-    figures = codes[FIRST_ALLOWED_CHANGE]
+    figures = codes[CASE_CHANGE]
     assert figures["residual"] == pytest.approx(4.2, abs=0.2)
     assert figures["imbalance"] == pytest.approx(95.0, abs=2.0)
 
@@ -70,11 +70,13 @@ def test_codes_held_to_short_clock_balance(codes):
     assert abs(codes[SHORT_CLOCK]["imbalance"]) <= BALANCE_LIMIT
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss urbane:case:code_change_mid_pair, "
-                          "95 % imbalance with the codes changed in clock 8")
-def test_codes_first_allowed_change_keeps_balance(codes):
-    assert abs(codes[FIRST_ALLOWED_CHANGE]["imbalance"]) <= BALANCE_LIMIT
+def test_codes_first_change_the_loader_allows_keeps_balance(codes):
+    clocks = stimuli.schedule([stimuli.Setting(threshold=7, gain=15),
+                               stimuli.Setting(threshold=1)], pairs=2, change_clock=CASE_CHANGE)
+    first = next(k for k in range(1, len(clocks)) if clocks[k].setting != clocks[k - 1].setting)
+    change = first - 1
+    assert change == SHORT_CLOCK
+    assert abs(codes[change]["imbalance"]) <= BALANCE_LIMIT
 
 
 # -----------------------------------------------------------------------------
@@ -127,7 +129,7 @@ def residual(tmp_path_factory):
         figures[ratio_error] = spice.run(
             CASES / "review_short.sp", folder,
             params={"vdd": 4.5, "ratio_error": ratio_error},
-            expect=[f"{name}_{clocks}" for clocks in range(1, 9)
+            expect=[f"{name}_{clocks}" for clocks in [*range(1, 9), stimuli.SHORT_LEAST]
                     for name in ("settled", "anodic_start", "cathodic_start")]
                    + ["removed", "settle_drift", "long_run_error", "short_least"])
     return figures
@@ -157,11 +159,24 @@ def test_short_least_length(residual):
     assert residual[SS_RATIO_ERROR]["short_least"] == 7
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss urbane:case:short_residual_overshoot, 43 % at "
-                          "the anodic start with one SHORT clock and a 3 % ratio error")
+def test_short_one_clock_case_figures(residual):
+    figures = residual[SS_RATIO_ERROR]
+    assert figures["anodic_start_1"] == pytest.approx(65.6, abs=5.0)
+    assert figures["cathodic_start_1"] > OVERSHOOT_LIMIT
+
+
 @pytest.mark.parametrize("ratio_error", [CASE_RATIO_ERROR, SS_RATIO_ERROR])
-def test_short_one_clock_meets_the_overshoot_limit(residual, ratio_error):
+def test_short_sequencer_length_meets_the_overshoot_limit(residual, ratio_error):
     figures = residual[ratio_error]
-    assert figures["anodic_start_1"] <= OVERSHOOT_LIMIT
-    assert figures["cathodic_start_1"] <= OVERSHOOT_LIMIT
+    assert stimuli.SHORT_LEAST >= figures["short_least"]
+    assert figures[f"anodic_start_{stimuli.SHORT_LEAST}"] <= OVERSHOOT_LIMIT
+    assert figures[f"cathodic_start_{stimuli.SHORT_LEAST}"] <= OVERSHOOT_LIMIT
+
+
+@pytest.mark.parametrize("ratio_error", [CASE_RATIO_ERROR, SS_RATIO_ERROR])
+def test_short_settled_residual_against_the_hand_formula(residual, ratio_error):
+    """The cycle map's settled voltage at 64 SHORT clocks against the formula
+    that sets the start of the pulse bench's residual runs."""
+    charge = stimuli.ANODIC_CLOCKS * 5e-6 * stimuli.I_THRESHOLD
+    hand = stimuli.settled_residual(ratio_error, charge, 5e-6) * 1e3
+    assert residual[ratio_error][f"settled_{stimuli.SHORT_LEAST}"] == pytest.approx(hand, rel=0.10)

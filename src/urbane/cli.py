@@ -3,9 +3,10 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 
-from . import netlist, placement, sizing
+from . import kit, netlist, placement, pulse, sizing, spice, stimuli
 
 
 def _place(args):
@@ -27,6 +28,27 @@ def _netlist(args):
         print(path)
 
 
+def _stimuli(args):
+    for path in stimuli.write(args.settings, args.out):
+        print(path)
+
+
+def _pulse(args):
+    header = [args.header] if args.header else []
+    if not header and args.corner is None:
+        raise pulse.PulseError("no model header: give --header, or --corner and "
+                               "--temp, or run under signoff")
+    if header and args.corner is not None:
+        raise pulse.PulseError("give --header or --corner, not both")
+    params = None if header else {"vdd": args.vdd}
+    runs = stimuli.load(args.settings)
+    results = pulse.measure(runs, args.deck, args.stimuli, args.settings, args.netlist,
+                            args.folder, header=header, corner=args.corner,
+                            temp=args.temp, params=params)
+    for line in pulse.report(runs, results):
+        print(line)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="urbane")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -40,10 +62,27 @@ def main(argv=None):
     render.add_argument("--map", default="build/place/dac_array.map")
     render.add_argument("--out", default="build/netlist")
     render.set_defaults(run=_netlist)
+    write = commands.add_parser("stimuli", help="write the PWL stimuli of the pulse runs")
+    write.add_argument("--settings", default="benches/pulse.toml")
+    write.add_argument("--out", default="build/stimuli")
+    write.set_defaults(run=_stimuli)
+    bench = commands.add_parser("pulse", help="run the pulse bench and print its figures")
+    bench.add_argument("--settings", default="benches/pulse.toml")
+    bench.add_argument("--stimuli", default="build/stimuli")
+    bench.add_argument("--deck", default="benches/pulse.sp")
+    bench.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST",
+                                                           "build/netlist/channel.spice"))
+    bench.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    bench.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/pulse"))
+    bench.add_argument("--corner", help="kit section, tt, ss or ff, in place of --header")
+    bench.add_argument("--temp", type=float, default=37.0)
+    bench.add_argument("--vdd", type=float, default=4.5)
+    bench.set_defaults(run=_pulse)
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (sizing.SizingError, placement.PlacementError) as error:
+    except (sizing.SizingError, placement.PlacementError, stimuli.StimulusError,
+            pulse.PulseError, spice.SpiceError, kit.KitError) as error:
         print(f"urbane: {error}", file=sys.stderr)
         return 1
     return 0

@@ -29,7 +29,7 @@ def compose(deck, includes=(), corner=None, temp=None, params=None):
     for name, value in (params or {}).items():
         header.append(f".param {name}={value}")
     if corner is not None:
-        header.append(f".lib {kit.model_library()} {corner}")
+        header += kit.corner_lines(corner)
     if temp is not None:
         header += [f".temp {temp}", f".option temp={temp}"]
     for path in includes:

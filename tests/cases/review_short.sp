@@ -17,7 +17,8 @@
 *   settle_drift      largest change over one settled cycle (% of the settled voltage)
 *   long_run_error    300 cycles from a discharged load against the map, SHORT 1 clock (%)
 *   short_least       fewest SHORT clocks with both overshoots at 5 % or less
-* N runs from 1 to 8, and each overshoot is the worse of the two signs.
+* N runs from 1 to 8 and is 64, the sequencer's SHORT length, and each
+* overshoot is the worse of the two signs.
 
 * -----------------------------------------------------------------------------
 * Timing, currents and start voltage
@@ -100,7 +101,7 @@ let drift = 0
 * -----------------------------------------------------------------------------
 * Cycle map and settled cycle, every SHORT length and both signs
 * -----------------------------------------------------------------------------
-foreach clocks 1 2 3 4 5 6 7 8
+foreach clocks 1 2 3 4 5 6 7 8 64
   alterparam short_clocks = $clocks
   let tstop = (32 + $clocks) * clock
   let anodic_start = 0

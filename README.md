@@ -22,16 +22,16 @@ the architecture document; the project's own datasheets are in doc/.
 
 The repository holds sources only. Everything under build/ is made from them.
 
-| Path                   | Contents                                                       |
-|------------------------|----------------------------------------------------------------|
-| designs/channel.toml   | Committed sizing: every device group with W, L and count       |
-| src/urbane/            | Python package: sizing reader, placement, netlists, ngspice runs |
-| src/urbane/templates/  | Jinja2 templates of the channel and unit-array netlists        |
-| layout/                | Magic Tcl generators of the layout                             |
-| benches/               | ngspice bench decks that print the specification's figures     |
-| signoff/               | Sign-off configuration, locked limits and the open-items list  |
-| tests/                 | pytest tests, stand-in circuits (cases) and planted faults     |
-| doc/                   | Design review table and datasheets                             |
+| Path                  | Contents                                                               |
+|-----------------------|------------------------------------------------------------------------|
+| designs/channel.toml  | Committed sizing: every device group with W, L and count               |
+| src/urbane/           | Python package: sizing reader, placement, netlists, ngspice runs       |
+| src/urbane/templates/ | Jinja2 templates of the channel and unit-array netlists                |
+| layout/               | Magic Tcl generators of the layout                                     |
+| benches/              | ngspice bench decks of the specification's figures, pulse run settings |
+| signoff/              | Sign-off configuration, locked limits and the open-items list          |
+| tests/                | pytest tests, stand-in circuits (cases) and planted faults             |
+| doc/                  | Design review table and datasheets                                     |
 
 ## 2 Tools
 
@@ -62,10 +62,11 @@ both and prints signoff/pending.
 
 The targets are listed in the following table.
 
-| Target        | Result                                                          |
-|---------------|-----------------------------------------------------------------|
-| make place    | build/place/dac_array.map, the common-centroid unit map         |
-| make netlist  | build/netlist/channel.spice and dac_array.spice from the sizing |
-| make layout   | build/gds/dac_array.gds from the Magic generator                |
-| make signoff  | all of the above, then signoff run signoff/channel.toml         |
-| make test     | pytest, including the short ngspice tests                       |
+| Target       | Result                                                             |
+|--------------|--------------------------------------------------------------------|
+| make place   | build/place/dac_array.map, the common-centroid unit map            |
+| make netlist | build/netlist/channel.spice and dac_array.spice from the sizing    |
+| make stimuli | build/stimuli/, one PWL file a pulse run of benches/pulse.toml     |
+| make layout  | build/gds/dac_array.gds from the Magic generator                   |
+| make signoff | netlist, stimuli and layout, then signoff run signoff/channel.toml |
+| make test    | pytest, including the short ngspice tests                          |

@@ -6,11 +6,11 @@ tests/test_review_cases.py runs every deck and holds its figures. Decks with
 transistor models drive the rendered channel schematic at tt, 37 C and 4.5 V.
 The verdicts are summarised in the following table.
 
-| Case | Deck and run | Figure | Review's figure | Verdict |
-|------|--------------|--------|-----------------|---------|
-| 1 Codes change between the phases | review_codes.sp, schematic, tt | 95.4 % imbalance | 95 % | holds |
-| 2 Input moves between the phases | review_input.sp, schematic, tt | 2.74 % at 200 kHz, 11.3 % at 50 kHz | 2.7 %, 11 % | holds |
-| 3 One SHORT clock leaves a residual | review_short.sp, behavioural | 42.8 % overshoot at the anodic start | 40 % | holds |
+| Case                                | Deck and run                   | Figure                               | Review's figure | Verdict |
+|-------------------------------------|--------------------------------|--------------------------------------|-----------------|---------|
+| 1 Codes change between the phases   | review_codes.sp, schematic, tt | 95.4 % imbalance                     | 95 %            | holds   |
+| 2 Input moves between the phases    | review_input.sp, schematic, tt | 2.74 % at 200 kHz, 11.3 % at 50 kHz  | 2.7 %, 11 %     | holds   |
+| 3 One SHORT clock leaves a residual | review_short.sp, behavioural   | 42.8 % overshoot at the anodic start | 40 %            | holds   |
 
 ## 1 Codes changed between the phases
 
@@ -21,10 +21,10 @@ after the start of a chosen clock the codes change to threshold code 1 and gain
 code 0. The charges over the windows of architecture section 8.1 are given in
 the following table (review_codes.sp, tt, 37 C, 4.5 V).
 
-| Codes change at | q_ca | q_an | Residual | Imbalance |
-|-----------------|------|------|----------|-----------|
-| Clock 8, the first that section 3 allows | 4.394 nC | 0.2005 nC | 4.194 nC | 95.4 % |
-| Clock 32, SHORT, past the run | 4.394 nC | 4.395 nC | -0.001 nC | -0.03 % |
+| Codes change at                          | q_ca     | q_an      | Residual  | Imbalance |
+|------------------------------------------|----------|-----------|-----------|-----------|
+| Clock 8, the first that section 3 allows | 4.394 nC | 0.2005 nC | 4.194 nC  | 95.4 %    |
+| Clock 32, SHORT, past the run            | 4.394 nC | 4.395 nC  | -0.001 nC | -0.03 %   |
 
 The case holds. The code limits of section 3 allow a change in clock 8, where
 CATH and ANOD are low and ANOD rises two clocks later, and the anodic phase
@@ -36,9 +36,9 @@ change at the start of the SHORT clock only. The codes are then stable through
 clocks 32 and 0 before CATH rises, which meets the one-clock limit, and with
 several channels every channel changes between its own pulse pairs, because
 SHORT follows the last channel. The stimuli writer must reject a code edge at
-any other clock. The listed miss urbane:case:code_change_mid_pair runs the
-change at the first clock that the limits allow, so it passes once that clock
-is 32.
+any other clock. urbane.stimuli now models that loader, and
+tests/test_review_cases.py runs the case at the first change that the model
+allows, which is clock 32, where the balance holds.
 
 ## 2 Input current moving between the phases
 
@@ -49,11 +49,11 @@ us at 200 kHz, 330 us at 50 kHz). The figures are given in the following table
 (review_input.sp, tt, 37 C, 4.5 V), each imbalance being the larger magnitude
 of a rising and a falling input.
 
-| Input | Step between the phase centres | Imbalance |
-|-------|--------------------------------|-----------|
-| Held at 1 uA | none | -0.03 % |
-| 100 Hz, 200 kHz clock | 0.052 uA | 2.74 % |
-| 100 Hz, 50 kHz clock | 0.207 uA | 11.3 % |
+| Input                 | Step between the phase centres | Imbalance |
+|-----------------------|--------------------------------|-----------|
+| Held at 1 uA          | none                           | -0.03 %   |
+| 100 Hz, 200 kHz clock | 0.052 uA                       | 2.74 %    |
+| 100 Hz, 50 kHz clock  | 0.207 uA                       | 11.3 %    |
 
 The anodic amplitude at 1 uA input is 29.0 uA. The case holds. The input term
 scales with the input frequency and swing, so by these figures a full-swing
@@ -99,14 +99,15 @@ overshoot is the worse of the two signs (review_short.sp, ratio_error 0.03 and
 
 | SHORT clocks | Settled voltage, 3 % | Anodic start, 3 % | Cathodic start, 3 % | Anodic start, 4.4 % | Cathodic start, 4.4 % |
 |--------------|----------------------|-------------------|---------------------|---------------------|-----------------------|
-| 1 | 12.4 mV | 42.8 % | 13.0 % | 65.6 % | 19.1 % |
-| 2 | 6.50 mV | 18.5 % | 6.8 % | 30.5 % | 10.0 % |
-| 3 | 4.40 mV | 9.8 % | 4.6 % | 18.0 % | 6.8 % |
-| 4 | 3.32 mV | 5.4 % | 3.5 % | 11.6 % | 5.1 % |
-| 5 | 2.66 mV | 2.7 % | 2.8 % | 7.7 % | 4.1 % |
-| 6 | 2.22 mV | 0.9 % | 2.3 % | 5.1 % | 3.4 % |
-| 7 | 1.90 mV | 0 % | 2.0 % | 3.2 % | 2.9 % |
-| 8 | 1.67 mV | 0 % | 1.7 % | 1.8 % | 2.6 % |
+| 1            | 12.4 mV              | 42.8 %            | 13.0 %              | 65.6 %              | 19.1 %                |
+| 2            | 6.50 mV              | 18.5 %            | 6.8 %               | 30.5 %              | 10.0 %                |
+| 3            | 4.40 mV              | 9.8 %             | 4.6 %               | 18.0 %              | 6.8 %                 |
+| 4            | 3.32 mV              | 5.4 %             | 3.5 %               | 11.6 %              | 5.1 %                 |
+| 5            | 2.66 mV              | 2.7 %             | 2.8 %               | 7.7 %               | 4.1 %                 |
+| 6            | 2.22 mV              | 0.9 %             | 2.3 %               | 5.1 %               | 3.4 %                 |
+| 7            | 1.90 mV              | 0 %               | 2.0 %               | 3.2 %               | 2.9 %                 |
+| 8            | 1.67 mV              | 0 %               | 1.7 %               | 1.8 %               | 2.6 %                 |
+| 64           | 0.186 mV             | 0 %               | 0.19 %              | 0 %                 | 0.29 %                |
 
 The suggested fix works. Eight SHORT clocks bring both starts to 2.6 % or less
 at both ratios. The least length is 5 clocks at 3 %, and also at 3.35 %, the tt
@@ -124,19 +125,26 @@ sharing a cycle, and in a variant of review_short.sp it put the settled voltage
 2 % high. The clock scales the phase charge and the SHORT time alike, so the
 settled voltage stays about the same at 50 kHz, but the cathodic phase then
 cancels four times as much of it before the anodic start, which makes 200 kHz
-the worse clock. The listed miss is urbane:case:short_residual_overshoot.
+the worse clock.
+
+The review of the revision (design review V1 and V3) then found 8 clocks too
+few after a code change from full scale, and the sequencer now rests in SHORT
+for the 64 clocks of the other two slots of a 96-clock ring. The deck's row
+for 64 clocks comes from the same cycle map. Its settled voltage agrees within
+4.5 % and 4.7 % with the hand formula that sets the start of the pulse bench's
+residual runs, 0.194 mV and 0.285 mV (doc/pulse.md, section 3).
 
 ## 4 Tests
 
 tests/test_review_cases.py renders the channel, runs the three decks in five
-ngspice runs, and takes about 35 s on one core. It holds each case's claimed
-figure within a band, the fixes of cases 1 and 3, and the cycle map of case 3
-against its long run. The requirements that the design does not meet yet are
-given in the following table. Each is marked xfail and strict, so a fix shows
-as an unexpected pass and the marker leaves with its pending row.
+ngspice runs, and takes about 20 s on one core. It holds each case's claimed
+figure within a band, the fixes of cases 1 and 3 at the sequencer's clock 32
+and 64 SHORT clocks, the cycle map of case 3 against its long run, and its
+settled voltage at 64 clocks against the hand formula. The requirement that
+the design does not meet yet is given in the following table. It is marked
+xfail and strict, so a fix shows as an unexpected pass and the marker leaves
+with its pending row.
 
-| Test | Requirement | Figure | Pending row |
-|------|-------------|--------|-------------|
-| test_codes_first_allowed_change_keeps_balance | Imbalance 1 % or less, codes changed in clock 8 | 95.4 % | urbane:case:code_change_mid_pair |
+| Test                                          | Requirement                                    | Figure         | Pending row                |
+|-----------------------------------------------|------------------------------------------------|----------------|----------------------------|
 | test_input_moving_keeps_balance, 200k and 50k | Imbalance 1 % or less, 100 Hz full-swing input | 2.74 %, 11.3 % | urbane:case:input_not_held |
-| test_short_one_clock_meets_the_overshoot_limit, 0.03 and 0.044 | Overshoot 5 % or less at both starts, one SHORT clock | 42.8 %, 65.6 % | urbane:case:short_residual_overshoot |
