@@ -268,9 +268,9 @@ are given in the following table.
      - About 42 pulse runs a corner would overrun the CI budget.
      - serious
      - The largest step follows the clock, and bench times are measured.
-     - 15 runs a corner, largest step a twentieth of the clock. Signoff run
-       on eight cores: 67 s at tt, 73 s at ss_cold, 68 s at ff_hot. Times
-       after extraction wait for the layout.
+     - 15 runs a corner, largest step a twentieth of the clock. .ci/run on
+       two cores: 65 s at tt, 70 s at ss_cold, 63 s at ff_hot, and 5 min
+       48 s in all. Times after extraction wait for the layout.
 
 5 Own probes
 ============

@@ -67,9 +67,10 @@ benches/pulse.sp runs one stimulus file. The load is 10 kOhm in series with
 10 pF to ground. Every run starts in the SHORT state with HOLD low, from the
 capacitor voltage that the stimulus file sets (.ic, both electrodes at 0 V),
 and goes on through clocks 0 to 31 of each pair. The channel has no HOLD input
-yet, so the stimulus drives a node that nothing else connects. The transient's
-largest step is a twentieth of the clock and its least printed step a
-two-hundredth, and the solver runs gear at reltol 1e-5 (section 5).
+yet, so the stimulus drives a node that nothing else connects. The transient
+prints every two-hundredth of a clock and steps a twentieth of a clock at
+most, so a 50 kHz run takes no more steps than a 200 kHz one. The solver runs
+gear at reltol 1e-5 (section 5).
 
 urbane pulse runs every run of benches/pulse.toml in its own folder, one
 ngspice thread a run. Under signoff it takes the model header, the netlist and
@@ -219,7 +220,9 @@ buffer of the next issue are its fix.
 
 The bench took 67 s at tt, 73 s at ss_cold and 68 s at ff_hot for its 15
 runs, one core each, with the three corners running side by side on an
-eight-core machine (same run, from the times of its files).
+eight-core machine (same run, from the times of its files). In .ci/run on a
+clean clone, held to two cores by taskset, it took 65 s, 70 s and 63 s, and
+the whole of .ci/run 5 min 48 s.
 
 ## 7 Tests
 
