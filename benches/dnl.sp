@@ -43,6 +43,7 @@ Bret1 RET1  0 V = {vdd} * v(phase)
 Bret2 RET2  0 V = {vdd} * (1 - v(phase))
 Vdum  DUM   0 0
 Vshrt SHORT 0 0
+Vhold HOLD  0 0
 Bt0   T0    0 V = {vdd} * bit(v(thcode), 1)
 Bt1   T1    0 V = {vdd} * bit(v(thcode), 2)
 Bt2   T2    0 V = {vdd} * bit(v(thcode), 4)
@@ -58,7 +59,7 @@ Bo2   O2    0 V = {vdd} * bit(v(ofcode), 4)
 * Channel
 * -----------------------------------------------------------------------------
 Xdut VDD VSS ITH IOFS IIN E1 E2 CATH ANOD SRC1 SRC2 RET1 RET2 DUM SHORT
-+ T0 T1 T2 G0 G1 G2 G3 O0 O1 O2 channel
++ T0 T1 T2 G0 G1 G2 G3 O0 O1 O2 HOLD channel
 
 .control
 set noaskquit

@@ -4,10 +4,9 @@
 * One run of the pulse bench (architecture section 8.1). urbane pulse puts the
 * model header, the channel and one stimulus file of build/stimuli after this
 * title line. The stimulus file gives the control and code sources, .param
-* start (blocking-capacitor voltage at time 0) and input_current, and
+* start (blocking-capacitor voltage at time 0), the input (input_current, and
+* swing, swing_hz and swing_phase of a sine on it), and
 * .csparam clock, pair (clock 0 of the measured pair) and stop.
-* The channel gains its HOLD input in a later release. Until then the stimulus
-* drives node HOLD, which nothing else connects.
 * Prints for the measured pair, as name = value:
 *   q_ca, q_an          load charge over clocks 1 to 9 and 10 to 31 (nC)
 *   charge_error        (q_ca - q_an) / q_ca (%)
@@ -27,7 +26,7 @@ Vsupply VDD    0    {vdd}
 Vground VSS    0    0
 Ithresh ITH    0    2u
 Ioffset IOFS   0    20n
-Iinput  IIN    0    {input_current}
+Iinput  IIN    0    SIN({input_current} {swing} {swing_hz} 0 0 {swing_phase})
 Rload   E1     load 10k
 Vsense  load   cap  0
 Cblock  cap    E2   100n
@@ -39,7 +38,7 @@ Ce2     E2     0    10p
 * Channel
 * -----------------------------------------------------------------------------
 Xdut VDD VSS ITH IOFS IIN E1 E2 CATH ANOD SRC1 SRC2 RET1 RET2 DUM SHORT
-+ T0 T1 T2 G0 G1 G2 G3 O0 O1 O2 channel
++ T0 T1 T2 G0 G1 G2 G3 O0 O1 O2 HOLD channel
 
 * Hold reltol at 1e-5: at the default 1e-3, gear made 0.9 % of overshoot from
 * a clean step on an ideal stand-in (doc/pulse.md, section 5).

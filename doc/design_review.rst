@@ -150,11 +150,13 @@ whose cover is a pending row stays open until its part is built.
      - Buffer the gain gate line, or hold the off drains near their on
        voltage. The unit array's shared gate lines add 685 fF of wiring to
        IIN (dac_array extraction), which makes the line slower still.
-     - Not built. The pulse bench at 50 nA input, gain code 15, threshold
-       code 0 and 200 kHz gives 1.86 % at ss -40 C and 3.38 % at tt:
-       urbane:case:low_input_charge. The offset change of the pulse bench
-       shows the same at 10 nA of diode current:
-       channel:spec:offset_change_balance.
+     - Gain hold and buffer (doc/gain_hold.md). Before it, the pulse bench
+       at 50 nA input, gain code 15, threshold code 0 and 200 kHz gave 1.86 %
+       at ss -40 C and 3.38 % at tt. Own rows low_input_balance (50 nA at
+       50 kHz and 200 kHz, 0.086 % to 0.105 % at the three corners) and
+       offset_change_balance (0.062 % to 0.079 %), and gate_settling of the
+       gain_hold bench (0.014 % at worst), signoff run of
+       signoff/channel.toml on the schematic.
 
 3 Second review
 ===============
@@ -193,8 +195,11 @@ figures). Case 4 was run with the dnl bench over 40 samples at ss_cold.
      - Sample the gain gate voltage in clock 0 and hold it through clock 31,
        with droop well under 4 mV over 16.5 clocks, and add a moving-input
        pulse case.
-     - Hold not built: urbane:case:input_not_held, listed miss in
-       tests/test_review_cases.py.
+     - Gain hold and buffer (doc/gain_hold.md). Own rows
+       moving_input_balance, 0.038 % to 0.039 % at the three corners, and
+       held_change of the gain_hold bench, 0.0006 % at worst (signoff run
+       of signoff/channel.toml on the schematic).
+       tests/test_review_cases.py holds the moving-input runs at tt.
    * - S3
      - One SHORT clock removes 0.48 % of the residual a cycle, so at 3 %
        phase ratio error at threshold code 1 the capacitor settles at 12.4 mV
@@ -219,8 +224,10 @@ figures). Case 4 was run with the dnl bench over 40 samples at ss_cold.
        three sigma at -1 % (-0.869 % on the schematic). The compliance bench
        prints fs_shift as a magnitude.
      - Ratio: signoff/channel.toml and tests/test_dnl_measure.py (sense of
-       ratio_error). fs_shift: compliance bench not built,
-       urbane:case:fs_shift_magnitude.
+       ratio_error). fs_shift: benches/compliance.sp, and
+       tests/test_compliance.py reads a current rising and one falling with
+       the supply as the same magnitude, either side of the 2 % limit.
+       Row compliance, 0.020 % to 0.021 % on the schematic.
 
 4 Review of the revision
 ========================
@@ -254,9 +261,10 @@ are given in the following table.
      - serious
      - Every run starts in SHORT with HOLD low, and the code-change runs hold
        the second of two pairs, also for an offset change at 150 nA.
-     - Pulse bench, every run. The offset change misses by 2.7 % to 4.2 %,
-       as does the same run without a change (finding R3):
-       channel:spec:offset_change_balance.
+     - Pulse bench, every run. The offset change missed by 2.7 % to 4.2 %
+       before the gain hold, as did the same run without a change (finding
+       R3). With the hold, offset_change_balance gives 0.062 % to 0.079 %,
+       overshoot 0.91 % and amplitude 0.0005 % at worst.
    * - V3
      - A 40-clock cycle broke the 32-state token sequencer.
      - serious

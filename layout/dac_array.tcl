@@ -44,7 +44,7 @@ foreach name {reference_diodes input_diode offset_units gain_units dummy_units} 
     }
 }
 
-set gate_of_dac {threshold ITH gain IIN offset IOFS}
+set gate_of_dac {threshold ITH gain VG offset IOFS}
 set diodes      {ith ITH iofs IOFS iin IIN}
 
 proc drain_of {token} {
@@ -54,11 +54,11 @@ proc drain_of {token} {
 }
 
 # Ports in subcircuit order
-set ports {VDD VSS ITH IOFS IIN}
+set drains {}
 foreach token [dict keys $branch] {
-    lappend ports [drain_of $token]
+    lappend drains [drain_of $token]
 }
-set drains [lrange $ports 5 end]
+set ports [concat {VDD VSS ITH IOFS IIN VG} $drains]
 
 foreach line $map_rows {
     foreach token $line {
@@ -87,11 +87,13 @@ set track_first    0.77
 set strap_half     0.5
 set mesh_half      0.6
 set column_strap   {-3.1 3.1}
-set via2_spans     {{-2.6 -0.4} {0.4 2.6}}
 set well_tap_half  0.205
 
 # Put the offset gate line between VSS and VDD: its diode carries only 20 nA.
-set lines          {VSS -2.4 IOFS -1.2 VDD 0.0 ITH 1.2 IIN 2.4}
+set lines          {VSS -2.5 IOFS -1.5 VDD -0.5 ITH 0.5 IIN 1.5 VG 2.5}
+
+# Stop the via2 arrays 0.4 um either side of the VDD line, clear of its via1.
+set via2_spans     {{-2.6 -0.9} {-0.1 2.6}}
 
 # Rings and pins
 set tap_width      0.53
@@ -283,7 +285,8 @@ for {set row 0} {$row < $rows} {incr row} {
 # Gate collectors
 # -----------------------------------------------------------------------------
 
-set collectors  {IIN ITH IOFS}
+# Run VG nearest the array, which keeps the offset collector outermost.
+set collectors  {VG IIN ITH IOFS}
 set collector_y {}
 foreach net $collectors {
     dict set collector_y $net \

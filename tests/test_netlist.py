@@ -13,7 +13,7 @@ ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = sizing.load(ROOT / "designs" / "channel.toml")
 
 PORTS = ("VDD VSS ITH IOFS IIN E1 E2 CATH ANOD SRC1 SRC2 RET1 RET2 DUM SHORT "
-         "T0 T1 T2 G0 G1 G2 G3 O0 O1 O2").split()
+         "T0 T1 T2 G0 G1 G2 G3 O0 O1 O2 HOLD").split()
 
 
 @pytest.fixture(scope="module")
@@ -36,8 +36,8 @@ def test_channel_ports_in_architecture_order(rendered):
 
 def test_array_ports(rendered):
     ports, _ = subckt(rendered["dac_array"], "dac_array")
-    assert ports[:5] == ["VDD", "VSS", "ITH", "IOFS", "IIN"]
-    assert ports[5:] == [f"D{b.name.upper()}" for b in DESIGN.branches]
+    assert ports[:6] == ["VDD", "VSS", "ITH", "IOFS", "IIN", "VG"]
+    assert ports[6:] == [f"D{b.name.upper()}" for b in DESIGN.branches]
 
 
 def test_no_multiplier_on_any_instance(rendered):
@@ -102,3 +102,54 @@ def test_dac_sources_straight_into_src(rendered):
     into_src = [l.split() for l in body if "src" in l.split()[1:4]]
     kinds = {fields[0] for fields in into_src if not re.match(r"X\w+_cascode$", fields[0])}
     assert kinds == {"Xsource1", "Xsource2", "Xdummy_switch", "Xdummy_comp_s"}
+
+
+# -----------------------------------------------------------------------------
+# Gain hold
+# -----------------------------------------------------------------------------
+
+def test_gain_units_on_the_buffered_line(rendered):
+    _, body = subckt(rendered["dac_array"], "dac_array")
+    gates = {}
+    for line in body:
+        fields = line.split()
+        gates.setdefault(fields[1], set()).add(fields[2])
+    for branch in DESIGN.branches:
+        want = {"threshold": "ITH", "gain": "VG", "offset": "IOFS"}[branch.dac]
+        assert gates[f"D{branch.name.upper()}"] == {want}
+    assert gates["IIN"] == {"IIN"}
+
+
+def test_hold_switch_samples_the_input_diode(rendered):
+    _, body = subckt(rendered["channel"], "channel")
+    fields = {l.split()[0]: l.split() for l in body}
+    assert fields["Xhold_switch"][1:5] == ["held", "HOLD", "IIN", "vg"]
+    assert fields["Xhold_comp"][1:5] == ["held", "HOLD_b", "held", "vg"]
+    assert "sky130_fd_pr__pfet_g5v0d10v5" in fields["Xhold_switch"]
+    caps = [f for name, f in fields.items() if name.startswith("Xhold_cap_")]
+    assert len(caps) == DESIGN.groups["hold_capacitor"].count
+    assert all(f[1:4] == ["held", "VDD", "sky130_fd_pr__cap_mim_m3_1"] for f in caps)
+
+
+def test_buffer_is_a_follower_onto_the_gain_line(rendered):
+    _, body = subckt(rendered["channel"], "channel")
+    fields = {l.split()[0]: l.split() for l in body}
+    assert fields["Xbuffer_in_held"][1:4] == ["buffer_m", "held", "buffer_t"]
+    assert fields["Xbuffer_in_line"][1:4] == ["vg", "vg", "buffer_t"]
+    assert fields["Xbuffer_load_m"][1:3] == ["buffer_m", "buffer_m"]
+    assert fields["Xbuffer_load_o"][1:3] == ["vg", "buffer_m"]
+    array = next(f for name, f in fields.items() if name == "xarray")
+    assert array[6] == "vg"
+    tails = [f for name, f in fields.items() if name.startswith("Xbuffer_tail_")]
+    assert len(tails) == DESIGN.groups["buffer_tail"].count
+
+
+def test_no_net_shares_a_port_name_in_other_case(rendered):
+    """SPICE folds case, so a net hold inside the channel would be port HOLD."""
+    ports, body = subckt(rendered["channel"], "channel")
+    for line in body:
+        for net in line.split()[1:]:
+            if "=" in net or net.startswith("sky130_fd_pr__"):
+                continue
+            folded = [p for p in ports if p.lower() == net.lower()]
+            assert not folded or folded == [net], line

@@ -188,6 +188,30 @@ def test_summary_takes_the_worst_of_every_group(runs, order):
     assert summary["code_change_amplitude"].value == pytest.approx(2.0)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_worst_moving_and_low_input(runs, order):
+    ordered = list(runs.values())[::order]
+    made = results(runs,
+                   moving_input_200k_rising=figures(0.3),
+                   moving_input_50k_falling=figures(-0.6, (0, 0, 2.0, 0)),
+                   low_input_200k=figures(0.2, (0, 0, 5.1, 0)),
+                   low_input_50k=figures(-0.9))
+    summary = pulse.summarise(ordered, made)
+    assert (summary["moving_input_error"].value, summary["moving_input_error"].run) == \
+        (0.6, "moving_input_50k_falling")
+    assert (summary["low_input_error"].value, summary["low_input_error"].run) == \
+        (0.9, "low_input_50k")
+    assert summary["low_input_overshoot"].value == 5.1
+    assert summary["overshoot"].value == 0.0
+
+
+@pytest.mark.parametrize("group", ["moving_input", "low_input"])
+def test_summary_without_an_input_group_fails(runs, group):
+    chosen = [r for r in runs.values() if r.group != group]
+    with pytest.raises(pulse.PulseError, match=f"no run of group {group}"):
+        pulse.summarise(chosen, results(runs))
+
+
 def test_summary_without_a_group_fails(runs):
     chosen = [r for r in runs.values() if r.group != "residual"]
     with pytest.raises(pulse.PulseError, match="no run of group residual"):

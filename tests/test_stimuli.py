@@ -5,6 +5,7 @@
 # clock by clock. The PWL writer is held to the edge order and the limits
 # table of the same section.
 
+import math
 import re
 from pathlib import Path
 
@@ -417,6 +418,84 @@ def test_settings_with_bad_values_fail(tmp_path, change, words):
     path = write_settings(tmp_path, text)
     with pytest.raises(StimulusError, match=words):
         stimuli.load(path)
+
+
+# -----------------------------------------------------------------------------
+# Moving input
+# -----------------------------------------------------------------------------
+
+SWING_RUN = """
+[[run]]
+name     = "swing"
+group    = "moving_input"
+settings = [{threshold = 7, gain = 15}]
+"""
+
+
+@pytest.mark.parametrize("input_ua, swing_ua, words", [
+    (1.0,  1.01, "from -0.01 to 2.01 uA, outside 0 to 2 uA"),
+    (1.01, 1.0,  "from 0.01 to 2.01 uA, outside 0 to 2 uA"),
+    (0.99, 1.0,  "from -0.01 to 1.99 uA, outside 0 to 2 uA"),
+])
+def test_swing_past_the_input_range_fails(tmp_path, input_ua, swing_ua, words):
+    text = DEFAULTS + SWING_RUN + f"input_ua = {input_ua}\nswing_ua = {swing_ua}\nswing_hz = 100\n"
+    with pytest.raises(StimulusError, match=words):
+        stimuli.load(write_settings(tmp_path, text))
+
+
+def test_full_swing_at_the_input_range_passes(tmp_path):
+    text = DEFAULTS + SWING_RUN + "input_ua = 1.0\nswing_ua = 1.0\nswing_hz = 100\n"
+    run = stimuli.load(write_settings(tmp_path, text))[0]
+    assert (run.swing, run.swing_hz, run.slope) == (1e-6, 100.0, "rising")
+
+
+@pytest.mark.parametrize("change, words", [
+    ('slope = "up"',                 "slope: 'up' is not rising or falling"),
+    ("swing_ua = -0.5",              "swing_ua: -0.5 is negative"),
+    ("swing_ua = 0.5",               "a swing needs a frequency above zero"),
+    ('swing_ua = 0.5\nswing_hz = "fast"', "swing_hz: 'fast' is not a number"),
+])
+def test_swing_with_bad_values_fails(tmp_path, change, words):
+    text = DEFAULTS.replace("input_ua  = 2.0", "input_ua  = 1.0") + SWING_RUN + change + "\n"
+    with pytest.raises(StimulusError, match=words):
+        stimuli.load(write_settings(tmp_path, text))
+
+
+def input_at(run, clock):
+    """The pulse bench's sine at a time in clocks from time 0, by hand."""
+    angle = 2 * math.pi * run.swing_hz * clock * run.timing.period \
+        + math.radians(run.swing_phase())
+    return run.input_current + run.swing * math.sin(angle), math.cos(angle)
+
+
+@pytest.mark.parametrize("clock_khz", [50, 200])
+@pytest.mark.parametrize("slope, sign", [("rising", 1), ("falling", -1)])
+def test_swing_crosses_mid_swing_between_the_phase_centres(tmp_path, clock_khz, slope, sign):
+    text = (DEFAULTS + SWING_RUN + f"clock_khz = {clock_khz}\ninput_ua = 1.0\n"
+            f"swing_ua = 1.0\nswing_hz = 100\nslope = \"{slope}\"\n")
+    run = stimuli.load(write_settings(tmp_path, text))[0]
+    middle = 1 + (4.5 + 21) / 2
+    value, cosine = input_at(run, middle)
+    assert value == pytest.approx(1e-6, abs=1e-15)
+    assert cosine == pytest.approx(sign)
+    before, _ = input_at(run, middle - 16.5 / 2)
+    after, _ = input_at(run, middle + 16.5 / 2)
+    step = 2 * math.pi * 100 * 16.5 / (clock_khz * 1e3) * 1e-6
+    assert (after - before) == pytest.approx(sign * step, rel=0.01)
+
+
+def test_swing_is_written_into_the_stimulus(runs):
+    run = next(r for r in runs if r.group == "moving_input" and r.slope == "falling")
+    text = stimuli.render(run, "benches/pulse.toml")
+    assert re.search(r"^\.param swing\s+= 1\.000000e-06$", text, re.M)
+    assert re.search(rf"^\.param swing_phase\s+= {run.swing_phase():.6f}$", text, re.M)
+    assert "falling at mid-swing" in text
+
+
+def test_steady_input_writes_no_swing(runs):
+    run = next(r for r in runs if r.group == "full_scale")
+    text = stimuli.render(run, "benches/pulse.toml")
+    assert re.search(r"^\.param swing\s+= 0\.000000e\+00$", text, re.M)
 
 
 # -----------------------------------------------------------------------------

@@ -10,9 +10,11 @@ from . import placement
 
 CHANNEL_PORTS = ("VDD", "VSS", "ITH", "IOFS", "IIN", "E1", "E2", "CATH", "ANOD",
                  "SRC1", "SRC2", "RET1", "RET2", "DUM", "SHORT", "T0", "T1", "T2",
-                 "G0", "G1", "G2", "G3", "O0", "O1", "O2")
+                 "G0", "G1", "G2", "G3", "O0", "O1", "O2", "HOLD")
 
-GATE_OF = {"threshold": "ITH", "gain": "IIN", "offset": "IOFS"}
+# The gain units' gate line VG is driven by the gain hold's buffer.
+ARRAY_NETS = ("VDD", "VSS", "ITH", "IOFS", "IIN", "VG")
+GATE_OF    = {"threshold": "ITH", "gain": "VG", "offset": "IOFS"}
 
 
 def _fmt(value):
@@ -28,7 +30,7 @@ def _environment():
 
 
 def array_ports(sizing):
-    return ["VDD", "VSS", "ITH", "IOFS", "IIN"] + [f"D{b.name.upper()}" for b in sizing.branches]
+    return list(ARRAY_NETS) + [f"D{b.name.upper()}" for b in sizing.branches]
 
 
 def units(sizing, grid):
@@ -60,11 +62,11 @@ def context(sizing, grid):
         "units":           units(sizing, grid),
         "dummies":         dummies,
         "array_ports":     array_ports(sizing),
-        "array_nets":      ["VDD", "VSS", "ITH", "IOFS", "IIN"]
+        "array_nets":      ["VDD", "VSS", "ITH", "IOFS", "IIN", "vg"]
                            + [f"d{b.name}" for b in sizing.branches],
         "channel_ports":   CHANNEL_PORTS,
         "inverted":        ("CATH", "ANOD", "T0", "T1", "T2", "G0", "G1", "G2",
-                            "G3", "O0", "O1", "O2", "DUM"),
+                            "G3", "O0", "O1", "O2", "DUM", "HOLD"),
         "dac_branches":    [b for b in sizing.branches if b.dac != "offset"],
         "offset_branches": sizing.branches_of("offset"),
     }

@@ -17,6 +17,7 @@ EDGES       = ("cathodic_start", "cathodic_end", "anodic_start", "anodic_end")
 # groups that the overshoot row takes, architecture section 8.1
 OVERSHOOT_GROUPS = ("full_scale", "threshold_code_1", "residual")
 CHANGE_GROUPS    = ("code_change", "offset_change")
+BALANCE_GROUPS   = ("moving_input", "low_input")
 
 
 class PulseError(RuntimeError):
@@ -130,6 +131,9 @@ def summarise(runs, results):
         "overshoot":          worst_edge(overshoot_runs, results),
         "residual_overshoot": worst_edge(_of(runs, "residual"), results),
     }
+    for group in BALANCE_GROUPS:
+        figures[f"{group}_error"]     = worst_magnitude(_of(runs, group), results, "charge_error")
+        figures[f"{group}_overshoot"] = worst_edge(_of(runs, group), results)
     for group in CHANGE_GROUPS:
         changes = _of(runs, group)
         figures[f"{group}_error"]     = worst_magnitude(changes, results, "charge_error")

@@ -14,6 +14,7 @@ DEVICES = {
     "pfet_g5v0d10v5": {"w_min": 0.42, "l_min": 0.5},
     "nfet_g5v0d10v5": {"w_min": 0.42, "l_min": 0.5},
     "res_high_po":    {"w_min": 0.35, "l_min": 0.5},
+    "cap_mim_m3_1":   {"w_min": 2.0,  "l_min": 2.0},
 }
 
 GROUPS = (
@@ -22,7 +23,9 @@ GROUPS = (
     "cascodes", "inverter_pmos", "inverter_nmos", "bias_copy", "bias_nmos",
     "bias_stack_unit", "bias_stack_cascode", "source_switches",
     "return_switches", "dummy_switch", "dummy_compensation", "short_switches",
-    "dummy_resistor",
+    "dummy_resistor", "hold_switch", "hold_compensation", "hold_capacitor",
+    "buffer_input", "buffer_load", "buffer_tail", "buffer_boost",
+    "buffer_boost_switch",
 )
 
 UNIT_GROUPS = ("reference_diodes", "input_diode", "offset_units",
@@ -235,8 +238,13 @@ def _check_topology(sizing):
         "select_switches":  2 * sum(len(b.terms) for b in sizing.branches
                                     if b.dac != "offset"),
         "cascodes":         len([b for b in sizing.branches if b.dac != "offset"]),
-        "inverter_pmos":    len(SELECT_INPUTS) + 1,
-        "inverter_nmos":    len(SELECT_INPUTS) + 1,
+        "inverter_pmos":    len(SELECT_INPUTS) + 2,
+        "inverter_nmos":    len(SELECT_INPUTS) + 2,
+        "hold_switch":       1,
+        "hold_compensation": 1,
+        "buffer_input":      2,
+        "buffer_load":       2,
+        "buffer_boost_switch": 1,
         "dummy_units":      sizing.ring_units,
     }
     for name, count in expect.items():

@@ -76,6 +76,13 @@ LIMITS_TEXT = (
     ("Code inputs change",                    "only at the start of clock 32"),
 )
 
+# input range (architecture section 2.4)
+INPUT_A = (0.0, 2e-6)
+
+# moving input, mid-swing midway between the phase centres (clocks 4.5, 21)
+SLOPES      = {"rising": 1, "falling": -1}
+MID_SWING   = 12.75
+
 # hand values of the references and the load (architecture section 1)
 I_THRESHOLD = 2e-6
 I_OFFSET    = 20e-9
@@ -450,9 +457,10 @@ def settled_residual(ratio_error, anodic_charge, period, short_clocks=CYCLE - SL
 # -----------------------------------------------------------------------------
 
 GROUPS   = ("full_scale", "threshold_code_1", "residual", "code_change",
-            "offset_change", "reference")
+            "offset_change", "reference", "moving_input", "low_input")
 RUN_KEYS = {"name", "group", "clock_khz", "edge_ns", "delays_ns", "input_ua",
-            "settings", "pairs", "change_clock", "ratio_error", "reference"}
+            "settings", "pairs", "change_clock", "ratio_error", "reference",
+            "swing_ua", "swing_hz", "slope"}
 DEFAULTS = {"clock_khz", "edge_ns", "delays_ns", "input_ua", "change_clock"}
 
 
@@ -467,6 +475,9 @@ class Run:
     change_clock:  int
     ratio_error:   float
     reference:     str | None
+    swing:         float = 0.0
+    swing_hz:      float = 0.0
+    slope:         str = "rising"
 
     def clocks(self, lead=1):
         return schedule(self.settings, self.pairs, self.change_clock, lead)
@@ -478,6 +489,18 @@ class Run:
         charge = ANODIC_CLOCKS * self.timing.period \
             * self.settings[0].anodic_current(self.input_current)
         return settled_residual(self.ratio_error, charge, self.timing.period)
+
+    def swing_phase(self, lead=1):
+        """Phase of the input sine at time 0 (degrees), so that the input
+        crosses mid-swing with the run's slope midway between the phase
+        centres of the measured pair."""
+        if not self.swing:
+            return 0.0
+        middle = (lead + (self.pairs - 1) * CYCLE + MID_SWING) * self.timing.period
+        phase = -360.0 * self.swing_hz * middle
+        if SLOPES[self.slope] < 0:
+            phase += 180.0
+        return phase % 360.0
 
 
 def _number(where, table, key, whole=False):
@@ -538,8 +561,22 @@ def _run(index, table, defaults):
                      "change_clock", whole=True)
     ratio = _number(where, dict(values, ratio_error=values.get("ratio_error", 0.0)),
                     "ratio_error")
-    return Run(name, values["group"], timing, settings, pairs,
-               _number(where, values, "input_ua") * 1e-6, change, ratio, reference)
+    current = _number(where, values, "input_ua") * 1e-6
+    swing = _number(where, dict(values, swing_ua=values.get("swing_ua", 0.0)), "swing_ua") * 1e-6
+    swing_hz = _number(where, dict(values, swing_hz=values.get("swing_hz", 0.0)), "swing_hz")
+    slope = values.get("slope", "rising")
+    if slope not in SLOPES:
+        raise StimulusError(f"{where}.slope: {slope!r} is not rising or falling")
+    if swing < 0:
+        raise StimulusError(f"{where}.swing_ua: {swing * 1e6:g} is negative")
+    if swing and swing_hz <= 0:
+        raise StimulusError(f"{where}.swing_hz: a swing needs a frequency above zero")
+    low, high = current - swing, current + swing
+    if low < INPUT_A[0] - 1e-15 or high > INPUT_A[1] + 1e-15:
+        raise StimulusError(f"{where}.input_ua: the input runs from {low * 1e6:g} to "
+                            f"{high * 1e6:g} uA, outside 0 to 2 uA")
+    return Run(name, values["group"], timing, settings, pairs, current, change, ratio,
+               reference, swing, swing_hz, slope)
 
 
 def load(path):
@@ -583,6 +620,14 @@ def _describe(setting):
             f"offset {setting.offset}")
 
 
+def _describe_input(run):
+    text = f"* Input {run.input_current * 1e6:g} uA"
+    if not run.swing:
+        return text + "."
+    return (text + f" plus a {run.swing * 1e6:g} uA sine at {run.swing_hz:g} Hz, {run.slope} "
+            "at mid-swing midway between the phase centres.")
+
+
 def render(run, source, lead=1):
     """The text of one run's stimulus file, or StimulusError at any limit."""
     clocks = run.clocks(lead)
@@ -601,6 +646,7 @@ def render(run, source, lead=1):
         + "; then ".join(_describe(s) for s in run.settings) + ".",
         f"* Clock {run.timing.clock_hz / 1e3:g} kHz, edges {run.timing.edge_s * 1e9:g} ns "
         f"from 10 to 90 %, delays {delays} ns.",
+        _describe_input(run),
         f"* Time 0 starts the SHORT clock before clock 0 of the first pair, and the",
         f"* run stops at the start of clock 32 after the last pair. Each level change",
         f"* is a linear ramp of {ramp * 1e9:g} ns centred on its 50 % crossing.",
@@ -612,6 +658,9 @@ def render(run, source, lead=1):
         "",
         f".param start         = {run.start_voltage():.6e}",
         f".param input_current = {run.input_current:.6e}",
+        f".param swing         = {run.swing:.6e}",
+        f".param swing_hz      = {run.swing_hz:.6e}",
+        f".param swing_phase   = {run.swing_phase(lead):.6f}",
         f".csparam clock       = {period:.9e}",
         f".csparam pair        = {last_pair:.9e}",
         f".csparam stop        = {stop:.9e}",

@@ -13,7 +13,7 @@
 * delivers N clocks of its amplitude. The code inputs are not read.
 
 .subckt channel VDD VSS ITH IOFS IIN E1 E2 CATH ANOD SRC1 SRC2 RET1 RET2 DUM SHORT
-+ T0 T1 T2 G0 G1 G2 G3 O0 O1 O2
++ T0 T1 T2 G0 G1 G2 G3 O0 O1 O2 HOLD
 
 * -----------------------------------------------------------------------------
 * References

@@ -62,6 +62,7 @@ Xdummy_cathodic dummy_cathodic low_window  falls={2*clock + 3*delay}   rises={7*
 Xdummy_anodic   dummy_anodic   low_window  falls={11*clock + 3*delay}  rises={31*clock + 2*delay}
 Bdum            DUM            0 V = v(dummy_cathodic) * v(dummy_anodic) / {vdd}
 Vshrt           SHORT          0 0
+Vhold           HOLD           0 0
 
 * -----------------------------------------------------------------------------
 * Codes, full scale until the frame loads
@@ -81,7 +82,7 @@ Vo2 O2 0 0
 * Channel
 * -----------------------------------------------------------------------------
 Xdut VDD VSS ITH IOFS IIN E1 E2 CATH ANOD SRC1 SRC2 RET1 RET2 DUM SHORT
-+ T0 T1 T2 G0 G1 G2 G3 O0 O1 O2 channel
++ T0 T1 T2 G0 G1 G2 G3 O0 O1 O2 HOLD channel
 
 .control
 set noaskquit

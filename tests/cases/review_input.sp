@@ -41,6 +41,7 @@ Bret1 RET1  0 V = {vdd} * v(phase)
 Bret2 RET2  0 V = {vdd} * (1 - v(phase))
 Vdum  DUM   0 0
 Vshrt SHORT 0 0
+Vhold HOLD  0 0
 
 * -----------------------------------------------------------------------------
 * Codes, threshold 7, gain 15, offset 0
@@ -60,7 +61,7 @@ Vo2 O2 0 0
 * Channel
 * -----------------------------------------------------------------------------
 Xdut VDD VSS ITH IOFS IIN E1 E2 CATH ANOD SRC1 SRC2 RET1 RET2 DUM SHORT
-+ T0 T1 T2 G0 G1 G2 G3 O0 O1 O2 channel
++ T0 T1 T2 G0 G1 G2 G3 O0 O1 O2 HOLD channel
 
 .control
 set noaskquit

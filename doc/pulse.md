@@ -66,8 +66,9 @@ benches/pulse.sp runs one stimulus file. The load is 10 kOhm in series with
 100 nF, a 0 V source in series senses the load current, and each electrode has
 10 pF to ground. Every run starts in the SHORT state with HOLD low, from the
 capacitor voltage that the stimulus file sets (.ic, both electrodes at 0 V),
-and goes on through clocks 0 to 31 of each pair. The channel has no HOLD input
-yet, so the stimulus drives a node that nothing else connects. The transient
+and goes on through clocks 0 to 31 of each pair. The stimulus drives the
+channel's HOLD input, so the operating point defines the hold node. The input
+is a sine source whose swing is zero except in the moving-input runs. The transient
 prints every two-hundredth of a clock and steps a twentieth of a clock at
 most, so a 50 kHz run takes no more steps than a 200 kHz one. The solver runs
 gear at reltol 1e-5 (section 5).
@@ -81,7 +82,8 @@ settings give now, fails the bench before it runs.
 ## 3 Runs
 
 The runs of benches/pulse.toml are given in the following table. Every run is
-at 200 kHz, and its three delays of section 3 are set alike. The residual
+at 200 kHz unless its name gives 50 kHz, and its three delays of section 3
+are set alike. The residual
 runs start from the capacitor voltage that pairs leave after they have
 settled, at a phase ratio error of plus or minus 4.4 % (the ss three-sigma
 ratio at threshold code 1) with 64 SHORT clocks between them. The code-change
@@ -104,6 +106,12 @@ three-sigma full-scale ratio.
 | code_change_minus        | code_change      | 7, 15, 0 then 1, 0, 0  | 5 ns  | 50 ns  | 2 uA    | -1.28 mV  |
 | offset_change            | offset_change    | 1, 15, 0 then 1, 15, 7 | 5 ns  | 50 ns  | 0.15 uA | 0         |
 | offset_reference         | reference        | 1, 15, 7               | 5 ns  | 50 ns  | 0.15 uA | 0         |
+| moving_input_200k_rising | moving_input     | 7, 15, 0               | 5 ns  | 20 ns  | 0 to 2 uA | 0       |
+| moving_input_200k_falling | moving_input    | 7, 15, 0               | 5 ns  | 20 ns  | 0 to 2 uA | 0       |
+| moving_input_50k_rising  | moving_input     | 7, 15, 0               | 5 ns  | 20 ns  | 0 to 2 uA | 0       |
+| moving_input_50k_falling | moving_input     | 7, 15, 0               | 5 ns  | 20 ns  | 0 to 2 uA | 0       |
+| low_input_200k           | low_input        | 0, 15, 0               | 5 ns  | 20 ns  | 50 nA   | 0         |
+| low_input_50k            | low_input        | 0, 15, 0               | 5 ns  | 20 ns  | 50 nA   | 0         |
 
 A code-change run has two pairs. The frame of the second setting completes in
 clock 8 of the first pair and the codes change at its clock 32, and the bench
@@ -113,6 +121,13 @@ start voltage comes from the hand formula v = a dV / (1 - a), where dV is the
 ratio error times the anodic charge over 100 nF and a = exp(-64 T / (R C)),
 with R the load and both short switches (11.88 kOhm). Each run prints it as
 RUN_start_mv.
+
+A moving-input run draws 1 uA plus a 1 uA sine at 100 Hz out of IIN (second
+review, case 2). The sine crosses mid-swing, rising or falling, midway between
+the phase centres of the pair (clock 12.75), where its slope is steepest.
+Between the phase centres it moves by 0.052 uA at 200 kHz and by 0.21 uA at
+50 kHz, which the gain hold must keep out of the gain term. The low-input
+runs hold the gain gate line at 50 nA of diode current (design review R3).
 
 ## 4 Figures
 
@@ -148,10 +163,14 @@ that set it. The rows on them are given in the following table.
 | offset_change_balance   | offset_change_error     | at most 1 % | offset_change, magnitude                              |
 | offset_change_overshoot | offset_change_overshoot | at most 5 % | offset_change, worst edge                             |
 | offset_change_amplitude | offset_change_amplitude | at most 1 % | offset_change against offset_reference                |
+| moving_input_balance    | moving_input_error      | at most 1 % | moving_input, magnitude                               |
+| low_input_balance       | low_input_error         | at most 1 % | low_input, magnitude                                  |
 
 charge_balance and overshoot are the specification's rows. The others are the
 project's own, in signoff/channel.toml. q_ca and q_an are those of
-full_scale_e5_d20.
+full_scale_e5_d20. The bench also prints moving_input_overshoot and
+low_input_overshoot, the worst edge of those groups, which no row holds
+(section 6).
 
 ## 5 Solver tolerance
 
@@ -179,60 +198,65 @@ bench, at the default, read the full-scale overshoot 0.9 % high.
 
 ## 6 Results on the schematic
 
-signoff run signoff/channel.toml ran the bench on the channel schematic at
-the three corners of signoff/channel.limits.toml. The channel has no layout
-yet, so every row is judged on the schematic only and stays pending. The
-figures of the rows are given in the following table, each with the run that
-set it.
+signoff run signoff/channel.toml ran the bench on the channel schematic, with
+its gain hold, at the three corners of signoff/channel.limits.toml. The
+channel has no layout yet, so every row is judged on the schematic only and
+stays pending. The figures of the rows are given in the following table, each
+with the run that set it.
 
-| Row figure              | tt, 37 C                               | ss_cold, -40 C                         | ff_hot, 125 C                       |
-|-------------------------|----------------------------------------|----------------------------------------|-------------------------------------|
-| charge_error            | 0.029 %, full_scale_e5_d20             | 0.037 %, full_scale_e20_d20            | 0.035 %, full_scale_e5_d50          |
-| q_ca, q_an              | 4.394, 4.395 nC                        | 4.396, 4.395 nC                        | 4.394, 4.395 nC                     |
-| overshoot               | 1.09 %, residual_minus, cathodic start | 1.05 %, residual_minus, cathodic start | 1.18 %, residual_plus, anodic start |
-| residual_overshoot      | 1.09 %                                 | 1.05 %                                 | 1.18 %                              |
-| code_change_error       | 0.082 %, code_change_minus             | 0.073 %, code_change_minus             | 0.094 %, code_change_minus          |
-| code_change_overshoot   | 1.78 %, cathodic start                 | 1.78 %, cathodic start                 | 1.79 %, cathodic start              |
-| code_change_amplitude   | 0.000 %                                | 0.000 %                                | 0.001 %                             |
-| offset_change_error     | 3.47 %                                 | 2.65 %                                 | 4.21 %                              |
-| offset_change_overshoot | 2.28 %                                 | 2.37 %                                 | 2.05 %                              |
-| offset_change_amplitude | 0.017 %                                | 0.014 %                                | 0.004 %                             |
+| Row figure              | tt, 37 C                               | ss_cold, -40 C                          | ff_hot, 125 C                        |
+|-------------------------|----------------------------------------|-----------------------------------------|--------------------------------------|
+| charge_error            | 0.029 %, full_scale_e5_d20             | 0.002 %, full_scale_e20_d50             | 0.035 %, full_scale_e5_d50           |
+| q_ca, q_an              | 4.401, 4.403 nC                        | 4.401, 4.401 nC                         | 4.403, 4.405 nC                      |
+| overshoot               | 1.09 %, residual_minus, cathodic start | 1.05 %, residual_minus, cathodic start  | 1.18 %, residual_plus, anodic start  |
+| residual_overshoot      | 1.09 %                                 | 1.05 %                                  | 1.18 %                               |
+| code_change_error       | 0.082 %, code_change_minus             | 0.073 %, code_change_minus              | 0.094 %, code_change_minus           |
+| code_change_overshoot   | 1.78 %, cathodic start                 | 1.77 %, cathodic start                  | 1.79 %, cathodic start               |
+| code_change_amplitude   | 0.000 %                                | 0.000 %                                 | 0.001 %                              |
+| offset_change_error     | 0.069 %                                | 0.062 %                                 | 0.079 %                              |
+| offset_change_overshoot | 0.75 %, anodic start                   | 0.69 %, cathodic start                  | 0.91 %, anodic start                 |
+| offset_change_amplitude | 0.000 %                                | 0.000 %                                 | 0.000 %                              |
+| moving_input_error      | 0.038 %, moving_input_50k_rising       | 0.038 %, moving_input_50k_rising        | 0.039 %, moving_input_50k_rising     |
+| low_input_error         | 0.086 %, low_input_200k                | 0.087 %, low_input_50k                  | 0.105 %, low_input_200k              |
 
 The charge error at the two delay limits and the worst edge of the full-scale
 and threshold-code-1 runs are given in the following table (the same run).
 
 | Corner  | charge_error, 5 ns, 20 ns delays | charge_error, 5 ns, 50 ns delays | Worst edge, full scale        | Worst edge, threshold code 1  |
 |---------|----------------------------------|----------------------------------|-------------------------------|-------------------------------|
-| tt      | -0.029 %                         | -0.027 %                         | 0.04 %, e5_d20 cathodic start | 0.84 %, e5_d20 cathodic start |
-| ss_cold | +0.036 %                         | +0.037 %                         | 0.49 %, e5_d20 cathodic start | 0.77 %, e5_d20 cathodic start |
-| ff_hot  | -0.033 %                         | -0.035 %                         | 0.04 %, e5_d20 cathodic start | 1.06 %, e5_d50 anodic start   |
+| tt      | -0.029 %                         | -0.028 %                         | 0.04 %, e5_d20 cathodic start | 0.89 %, e5_d50 anodic start   |
+| ss_cold | 0.000 %                          | +0.001 %                         | 0.04 %, e5_d20 cathodic start | 0.77 %, e5_d20 cathodic start |
+| ff_hot  | -0.034 %                         | -0.035 %                         | 0.04 %, e5_d20 cathodic start | 1.06 %, e5_d50 anodic start   |
 
-The delay moves the charge error by 0.004 % at most (ff_hot, 20 ns edges),
-against the 0.33 % that design review L3 found under the first edge order.
-Every row but offset_change_balance is met on the schematic. The offset
-change leaves the second pair 2.7 % to 4.2 % out of balance, and
-offset_reference, at offset code 7 from power-up with no change, gives the
-same error within 0.001 %. The change itself therefore settles within the
-SHORT clocks. At 150 nA input and offset code 7 the input diode carries 10 nA,
-and the gain gate line recovers slowly after the gain units switch (design
-review R3), so i_ca is 2.7 % above four times i_an at tt. The gain hold and
-buffer of the next issue are its fix.
+Every row is met on the schematic. Before the gain hold, the offset change
+left the second pair 2.7 % to 4.2 % out of balance, because at 150 nA input
+and offset code 7 the input diode carries 10 nA and its gate line recovered
+slowly after the gain units switched (design review R3). The buffer now
+drives that line, and the error is 0.06 % to 0.08 %. At full scale the ss_cold
+error fell from 0.037 % to 0.002 % for the same reason. The moving input,
+2.74 % and 11.3 % of imbalance without the hold at tt (doc/review_cases.md),
+gives 0.04 %, and 50 nA at gain code 15, 1.86 % at ss_cold without the
+buffer, gives 0.09 % to 0.11 %.
 
-The bench took 67 s at tt, 73 s at ss_cold and 68 s at ff_hot for its 15
-runs, one core each, with the three corners running side by side on an
-eight-core machine (same run, from the times of its files). In .ci/run on a
-clean clone, held to two cores by taskset, it took 65 s, 70 s and 63 s, and
-the whole of .ci/run 5 min 48 s.
+The low-input runs show the largest overshoot of the bench, 4.21 % at tt,
+3.37 % at ss_cold and 5.14 % at ff_hot, all at the anodic start of
+low_input_200k. The anodic amplitude there is 0.79 uA, well below the 2 uA
+of threshold code 1, the least amplitude that the overshoot row names. The
+excursion comes in the first 30 ns of the clock, while the return switches
+change and before the source switch closes, so it is switch charge against
+that small current. No row holds it. The moving-input runs overshoot
+by 0.07 % at most.
 
+The bench ran 21 runs a corner. BENCH_TIMES
 ## 7 Tests
 
 The tests are listed in the following table.
 
 | File                       | Holds                                                                                                                                                                                                              |
 |----------------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| tests/test_stimuli.py      | ring repair, loader cases, sequence and timing limits at both sides, edge order and on-time, header, settings errors, the residual formula                                                                         |
-| tests/test_pulse.py        | figures of the stand-in against hand values, the 5 % limit at 5.1 % and 4.9 %, the end-of-phase spike, a run with no edge, stale and missing stimuli, the worst run and edge in both orders, q_an of the schematic |
-| tests/test_review_cases.py | review cases 1 and 3 at the sequencer's clock 32 and 64 SHORT clocks, and the residual formula against the cycle map                                                                                               |
+| tests/test_stimuli.py      | ring repair, loader cases, sequence and timing limits at both sides, edge order and on-time, header, settings errors, the residual formula, the moving input's range, slope and mid-swing crossing by hand |
+| tests/test_pulse.py        | figures of the stand-in against hand values, the 5 % limit at 5.1 % and 4.9 %, the end-of-phase spike, a run with no edge, stale and missing stimuli, the worst run and edge in both orders, the moving and low input groups, q_an of the schematic |
+| tests/test_review_cases.py | review cases 1 and 3 at the sequencer's clock 32 and 64 SHORT clocks, the residual formula against the cycle map, and case 2 on the moving-input runs at tt |
 
 On the stand-in, q_ca is 4.400 nC and q_an 4.000 nC against the hand values
 of 5 clocks at 176 uA and 20 clocks at 40 uA, so a swapped window or a factor

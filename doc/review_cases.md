@@ -68,8 +68,10 @@ current by 2 %, which spends the whole 1 % at gain code 15, so the hold must be
 sized for well under that at 125 C and 50 kHz. The buffer that section 2.3 asks
 for on the gain gate line is a natural place for the hold. The pulse bench must
 add a moving-input case, a 100 Hz full-swing input at 50 kHz and 200 kHz at
-threshold code 7 and gain code 15, held to the charge-error row. The listed
-miss is urbane:case:input_not_held.
+threshold code 7 and gain code 15, held to the charge-error row. The channel
+now has that hold (doc/gain_hold.md), and review_input.sp holds HOLD low, so
+it keeps showing the channel that follows its input. The held channel runs
+the case on the pulse bench (section 4).
 
 ## 3 Residual left by one SHORT clock
 
@@ -137,14 +139,13 @@ residual runs, 0.194 mV and 0.285 mV (doc/pulse.md, section 3).
 ## 4 Tests
 
 tests/test_review_cases.py renders the channel, runs the three decks in five
-ngspice runs, and takes about 20 s on one core. It holds each case's claimed
-figure within a band, the fixes of cases 1 and 3 at the sequencer's clock 32
-and 64 SHORT clocks, the cycle map of case 3 against its long run, and its
-settled voltage at 64 clocks against the hand formula. The requirement that
-the design does not meet yet is given in the following table. It is marked
-xfail and strict, so a fix shows as an unexpected pass and the marker leaves
-with its pending row.
-
-| Test                                          | Requirement                                    | Figure         | Pending row                |
-|-----------------------------------------------|------------------------------------------------|----------------|----------------------------|
-| test_input_moving_keeps_balance, 200k and 50k | Imbalance 1 % or less, 100 Hz full-swing input | 2.74 %, 11.3 % | urbane:case:input_not_held |
+ngspice runs and the four moving-input runs of the pulse bench at tt. It
+holds each case's claimed figure within a band, the fixes of cases 1 and 3 at
+the sequencer's clock 32 and 64 SHORT clocks, the cycle map of case 3 against
+its long run, and its settled voltage at 64 clocks against the hand formula.
+test_input_held_moving_keeps_balance holds the charge error of the held
+channel's moving-input runs, rising and falling at 50 kHz and 200 kHz, to
+1 %. It replaces the strict xfail test_input_moving_keeps_balance, whose
+listed miss urbane:case:input_not_held left signoff/pending with the gain
+hold. In the sign-off run of signoff/channel.toml these runs give 0.038 % at
+most at tt (doc/pulse.md, section 6).
