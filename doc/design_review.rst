@@ -276,9 +276,10 @@ are given in the following table.
      - About 42 pulse runs a corner would overrun the CI budget.
      - serious
      - The largest step follows the clock, and bench times are measured.
-     - 15 runs a corner, largest step a twentieth of the clock. .ci/run on
-       two cores: 65 s at tt, 70 s at ss_cold, 63 s at ff_hot, and 5 min
-       48 s in all. Times after extraction wait for the layout.
+     - Largest step a twentieth of the clock. With the gain hold the bench
+       runs 21 runs a corner. .ci/run on two cores: 106 s at tt, 106 s at
+       ss_cold, 91 s at ff_hot, and 11 min 57 s in all. Times after
+       extraction wait for the layout.
 
 5 Own probes
 ============

@@ -247,7 +247,10 @@ change and before the source switch closes, so it is switch charge against
 that small current. No row holds it. The moving-input runs overshoot
 by 0.07 % at most.
 
-The bench ran 21 runs a corner. BENCH_TIMES
+The bench ran 21 runs a corner. In .ci/run on a clean clone, held to two
+cores by taskset, it took 106 s at tt, 106 s at ss_cold and 91 s at ff_hot,
+tt and ss_cold side by side (from the times of the run's files), and the
+whole of .ci/run 11 min 57 s.
 ## 7 Tests
 
 The tests are listed in the following table.
