@@ -50,13 +50,28 @@ $(STIMULI): benches/pulse.toml src/urbane/stimuli.py $(VENV)/installed
 # Layout
 # -----------------------------------------------------------------------------
 
-layout: build/gds/dac_array.gds
+BLOCKS := dac_array select_drivers code_select cascode_bias gain_hold output_stage
 
-build/gds/dac_array.gds: layout/dac_array.tcl $(MAP) build/place/sizing.tcl
-	mkdir -p build/gds build/mag
-	cd build/mag && MAP=../../$(MAP) SIZING_TCL=../place/sizing.tcl \
-	  OUT=../gds/dac_array.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  ../../layout/dac_array.tcl < /dev/null
+layout: build/gds/channel.gds $(BLOCKS:%=build/gds/%.gds)
+
+# The channel's generator draws every block again in its own session. Magic
+# leaves no GDS behind when a generator stops on an error.
+build/gds/channel.gds: layout/channel.tcl layout/common.tcl $(BLOCKS:%=layout/%.tcl) \
+                       $(MAP) build/place/sizing.tcl
+	mkdir -p build/gds build/mag/channel
+	rm -f $@
+	cd build/mag/channel && MAP=$(CURDIR)/$(MAP) SIZING_TCL=$(CURDIR)/build/place/sizing.tcl \
+	  OUT=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/channel.tcl < /dev/null
+	test -f $@
+
+# Each block's generator writes its GDS and a pins file of its port boxes.
+build/gds/%.gds: layout/%.tcl layout/common.tcl $(MAP) build/place/sizing.tcl
+	mkdir -p build/gds build/mag/$*
+	rm -f $@ build/gds/$*.pins
+	cd build/mag/$* && MAP=$(CURDIR)/$(MAP) SIZING_TCL=$(CURDIR)/build/place/sizing.tcl \
+	  OUT=$(CURDIR)/build/gds/$*.gds PINS=$(CURDIR)/build/gds/$*.pins \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+	test -f $@ && test -f build/gds/$*.pins
 
 # -----------------------------------------------------------------------------
 # Sign-off and tests

@@ -10,6 +10,7 @@
 
 drc off
 source $::env(SIZING_TCL)
+source [file join [file dirname [info script]] common.tcl]
 
 # -----------------------------------------------------------------------------
 # Unit map
@@ -106,6 +107,12 @@ set well_gap       1.3
 set ring_margin    0.2
 set bus_gap        1.0
 set pin_length     1.0
+set riser_first    0.8
+set riser_pitch    1.4
+set riser_half     0.2
+set supply_x       2.0
+set supply_width   2.5
+set supply_gap     2.0
 
 # Track heights, VSS on top
 set tracks  [linsert $drains end VSS]
@@ -127,47 +134,9 @@ if {[dict get $track_y VSS] + $track_half > $strip_end - 0.03} {
 # Drawing helpers
 # -----------------------------------------------------------------------------
 
-proc um {value} {
-    return "[format %.3f $value]um"
-}
-
-proc rectangle {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc centred {layer x y half_x half_y} {
-    rectangle $layer [expr {$x - $half_x}] [expr {$y - $half_y}] \
-        [expr {$x + $half_x}] [expr {$y + $half_y}]
-}
-
-proc ring {layer left bottom right top thickness {sides {w e s n}}} {
-    set half [expr {$thickness / 2.0}]
-    set x1   [expr {$left - $half}]
-    set y1   [expr {$bottom - $half}]
-    set x2   [expr {$right + $half}]
-    set y2   [expr {$top + $half}]
-    foreach side $sides {
-        switch $side {
-            w { rectangle $layer $x1 $y1 [expr {$left + $half}] $y2 }
-            e { rectangle $layer [expr {$right - $half}] $y1 $x2 $y2 }
-            s { rectangle $layer $x1 $y1 $x2 [expr {$bottom + $half}] }
-            n { rectangle $layer $x1 [expr {$top - $half}] $x2 $y2 }
-        }
-    }
-}
-
 proc to_ring {x_ring x_edge y half} {
     set x_end [expr {$x_ring < $x_edge ? $x_ring - 0.3 : $x_ring + 0.3}]
     rectangle metal2 $x_end [expr {$y - $half}] $x_edge [expr {$y + $half}]
-}
-
-proc label_port {net layer x1 y1 x2 y2} {
-    global ports
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net center $layer
-    port make [expr {[lsearch $ports $net] + 1}]
 }
 
 # -----------------------------------------------------------------------------
@@ -193,8 +162,11 @@ foreach x [list -$contact_x $contact_x] {
         [expr {$x + $strip_half}] $strip_end
 }
 
-# Channel lines
+# Channel lines, IIN only where the input diode needs it
 foreach {net x} $lines {
+    if {$net eq "IIN"} {
+        continue
+    }
     rectangle metal1 [expr {$x - $strip_half}] -$half_y \
         [expr {$x + $strip_half}] $half_y
 }
@@ -294,15 +266,33 @@ foreach net $collectors {
 }
 set core_top    [expr {$height + 0.33 + [llength $collectors] * $track_pitch + 0.1}]
 
+# Run IIN from the input diode up, so that the drain tracks do not cross it
+# in every column and kick the diode's slow node.
+for {set row 0} {$row < $rows} {incr row} {
+    set column [lsearch -exact [lindex $map_rows $row] iin]
+    if {$column >= 0} {
+        set iin_column $column
+        set line_x [expr {($column + 0.5) * $pitch_x + [dict get $lines IIN]}]
+        rectangle metal1 [expr {$line_x - $strip_half}] [expr {$row * $pitch_y}] \
+            [expr {$line_x + $strip_half}] $height
+    }
+}
+
 # Line ends above array
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {($column + 0.5) * $pitch_x}]
     foreach net [linsert $collectors end VDD] {
+        if {$net eq "IIN" && $column != $iin_column} {
+            continue
+        }
         set line_x [expr {$x + [dict get $lines $net]}]
         rectangle metal1 [expr {$line_x - $strip_half}] $height \
             [expr {$line_x + $strip_half}] $core_top
     }
     foreach net $collectors {
+        if {$net eq "IIN" && $column != $iin_column} {
+            continue
+        }
         centred via1 [expr {$x + [dict get $lines $net]}] [dict get $collector_y $net] \
             $track_half $track_half
     }
@@ -406,21 +396,36 @@ dict for {net y} $collector_y {
 # Pins
 # -----------------------------------------------------------------------------
 
+# Every pin ends on the top edge, where the channel's tracks reach it.
 dict for {net x} $bus_x {
     rectangle metal1 [expr {$x - $track_half}] 0 [expr {$x + $track_half}] $top
     label_port $net metal1 [expr {$x - $track_half}] [expr {$top - $pin_length}] \
         [expr {$x + $track_half}] $top
 }
+
+# Collectors up to the top edge in metal1, right of the drain pins
+set riser_x {}
+foreach net $collectors {
+    dict set riser_x $net [expr {$right + $riser_first + [lsearch $collectors $net] * $riser_pitch}]
+}
 dict for {net y} $collector_y {
-    label_port $net metal2 [expr {$right - $pin_length}] [expr {$y - $track_half}] \
-        $right [expr {$y + $track_half}]
+    set x [dict get $riser_x $net]
+    rectangle metal2 [expr {$right - 0.3}] [expr {$y - $track_half}] \
+        [expr {$x + $riser_half}] [expr {$y + $track_half}]
+    centred via1 $x $y $track_half $track_half
+    rectangle metal1 [expr {$x - $riser_half}] [expr {$y - $track_half}] \
+        [expr {$x + $riser_half}] $top
+    label_port $net metal1 [expr {$x - $riser_half}] [expr {$top - $pin_length}] \
+        [expr {$x + $riser_half}] $top
 }
 
-set middle [expr {$core_top / 2}]
-set x      [lindex $p_ring 0]
-label_port VDD metal3 -$outer [expr {$middle - 2}] 0 [expr {$middle + 2}]
-label_port VSS metal1 [expr {$x + $contact_half}] [expr {$middle - 2}] \
-    [expr {$x + $tap_metal / 2}] [expr {$middle + 2}]
+# Supplies, VDD on the mesh ring and VSS up from the substrate ring
+label_port VDD metal3 $supply_x [expr {$top - $pin_length}] \
+    [expr {$supply_x + $supply_width}] $top
+set x [expr {$supply_x + $supply_width + $supply_gap}]
+rectangle metal1 $x [expr {[lindex $p_ring 3] - $tap_metal / 2}] \
+    [expr {$x + $supply_width}] $top
+label_port VSS metal1 $x [expr {$top - $pin_length}] [expr {$x + $supply_width}] $top
 
 # -----------------------------------------------------------------------------
 # Output
@@ -429,5 +434,4 @@ label_port VSS metal1 [expr {$x + $contact_half}] [expr {$middle - 2}] \
 select top cell
 units microns
 puts "dac_array: [box width] x [box height] um, $rows x $columns units"
-gds write $::env(OUT)
-quit -noprompt
+finish_cell

@@ -22,11 +22,19 @@ def rendered(rendered_folder):
             for name in ("channel", "dac_array")}
 
 
+BLOCKS = ("select_drivers", "code_select", "cascode_bias", "gain_hold", "output_stage")
+
+
 def subckt(text, name):
     match = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends {name}", text, re.M | re.S)
     assert match, name
     return match.group(1).split(), [l for l in match.group(2).splitlines()
                                     if l.strip() and not l.startswith("*")]
+
+
+def blocks(text):
+    """Device lines of every block of the channel but the unit array."""
+    return [line for name in BLOCKS for line in subckt(text, name)[1]]
 
 
 def test_channel_ports_in_architecture_order(rendered):
@@ -61,7 +69,7 @@ def test_units_are_repeated_instances(rendered):
 
 
 def test_every_group_count_is_drawn(rendered):
-    _, body = subckt(rendered["channel"], "channel")
+    body = blocks(rendered["channel"])
     devices = [l for l in body if "sky130_fd_pr__" in l]
     selects = [l for l in devices if re.match(r"X\w+_sel\d+_(phase|code) ", l)]
     cascodes = [l for l in devices if re.match(r"X\w+_cascode ", l)]
@@ -72,7 +80,7 @@ def test_every_group_count_is_drawn(rendered):
 
 
 def test_cascode_and_select_scale_with_weight(rendered):
-    _, body = subckt(rendered["channel"], "channel")
+    body = blocks(rendered["channel"])
     for branch in DESIGN.branches:
         if branch.dac == "offset":
             continue
@@ -83,7 +91,7 @@ def test_cascode_and_select_scale_with_weight(rendered):
 
 
 def test_code_shift_wiring(rendered):
-    _, body = subckt(rendered["channel"], "channel")
+    body = blocks(rendered["channel"])
     gates = {}
     for line in body:
         match = re.match(r"X(\w+)_sel(\d+)_(phase|code) \S+ (\S+)", line)
@@ -96,7 +104,7 @@ def test_code_shift_wiring(rendered):
 
 
 def test_dac_sources_straight_into_src(rendered):
-    _, body = subckt(rendered["channel"], "channel")
+    body = blocks(rendered["channel"])
     cascodes = [l.split() for l in body if re.match(r"X\w+_cascode ", l)]
     assert cascodes and all(fields[1] == "src" and fields[2] == "vcp" for fields in cascodes)
     into_src = [l.split() for l in body if "src" in l.split()[1:4]]
@@ -121,7 +129,7 @@ def test_gain_units_on_the_buffered_line(rendered):
 
 
 def test_hold_switch_samples_the_input_diode(rendered):
-    _, body = subckt(rendered["channel"], "channel")
+    body = blocks(rendered["channel"])
     fields = {l.split()[0]: l.split() for l in body}
     assert fields["Xhold_switch"][1:5] == ["held", "HOLD", "IIN", "vg"]
     assert fields["Xhold_comp"][1:5] == ["held", "HOLD_b", "held", "vg"]
@@ -132,13 +140,14 @@ def test_hold_switch_samples_the_input_diode(rendered):
 
 
 def test_buffer_is_a_follower_onto_the_gain_line(rendered):
-    _, body = subckt(rendered["channel"], "channel")
+    body = blocks(rendered["channel"])
     fields = {l.split()[0]: l.split() for l in body}
     assert fields["Xbuffer_in_held"][1:4] == ["buffer_m", "held", "buffer_t"]
     assert fields["Xbuffer_in_line"][1:4] == ["vg", "vg", "buffer_t"]
     assert fields["Xbuffer_load_m"][1:3] == ["buffer_m", "buffer_m"]
     assert fields["Xbuffer_load_o"][1:3] == ["vg", "buffer_m"]
-    array = next(f for name, f in fields.items() if name == "xarray")
+    _, top = subckt(rendered["channel"], "channel")
+    array = next(l.split() for l in top if l.startswith("xarray "))
     assert array[6] == "vg"
     tails = [f for name, f in fields.items() if name.startswith("Xbuffer_tail_")]
     assert len(tails) == DESIGN.groups["buffer_tail"].count
@@ -146,10 +155,23 @@ def test_buffer_is_a_follower_onto_the_gain_line(rendered):
 
 def test_no_net_shares_a_port_name_in_other_case(rendered):
     """SPICE folds case, so a net hold inside the channel would be port HOLD."""
-    ports, body = subckt(rendered["channel"], "channel")
-    for line in body:
-        for net in line.split()[1:]:
-            if "=" in net or net.startswith("sky130_fd_pr__"):
-                continue
-            folded = [p for p in ports if p.lower() == net.lower()]
-            assert not folded or folded == [net], line
+    for name in (*BLOCKS, "channel"):
+        ports, body = subckt(rendered["channel"], name)
+        for line in body:
+            nets = line.split()[1:-1] if line.startswith("x") else line.split()[1:]
+            for net in nets:
+                if "=" in net or net.startswith("sky130_fd_pr__"):
+                    continue
+                folded = [p for p in ports if p.lower() == net.lower()]
+                assert not folded or folded == [net], line
+
+
+def test_blocks_join_the_nets_of_their_port_names(rendered):
+    """Each block port carries the name of the channel net it joins, which
+    the layout's labels follow."""
+    _, top = subckt(rendered["channel"], "channel")
+    instances = {l.split()[-1]: l.split()[1:-1] for l in top}
+    assert set(instances) == {*BLOCKS, "dac_array"}
+    for name in BLOCKS:
+        ports, _ = subckt(rendered["channel"], name)
+        assert instances[name] == ports, name

@@ -12,6 +12,9 @@ CHANNEL_PORTS = ("VDD", "VSS", "ITH", "IOFS", "IIN", "E1", "E2", "CATH", "ANOD",
                  "SRC1", "SRC2", "RET1", "RET2", "DUM", "SHORT", "T0", "T1", "T2",
                  "G0", "G1", "G2", "G3", "O0", "O1", "O2", "HOLD")
 
+# inverted inputs that the select block reads
+SELECT_GATES = ("CATH", "ANOD", "T0", "T1", "T2", "G0", "G1", "G2", "G3", "O0", "O1", "O2")
+
 # The gain units' gate line VG is driven by the gain hold's buffer.
 ARRAY_NETS = ("VDD", "VSS", "ITH", "IOFS", "IIN", "VG")
 GATE_OF    = {"threshold": "ITH", "gain": "VG", "offset": "IOFS"}
@@ -22,11 +25,13 @@ def _fmt(value):
 
 
 def _environment():
-    return jinja2.Environment(
+    env = jinja2.Environment(
         loader=jinja2.PackageLoader("urbane", "templates"),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
+    env.filters["add_suffix"] = lambda name, suffix: f"{name}{suffix}"
+    return env
 
 
 def array_ports(sizing):
@@ -67,6 +72,8 @@ def context(sizing, grid):
         "channel_ports":   CHANNEL_PORTS,
         "inverted":        ("CATH", "ANOD", "T0", "T1", "T2", "G0", "G1", "G2",
                             "G3", "O0", "O1", "O2", "DUM", "HOLD"),
+        "select_drains":   [f"d{b.name}" for b in sizing.branches],
+        "select_gates":    [f"{net}_b" for net in SELECT_GATES],
         "dac_branches":    [b for b in sizing.branches if b.dac != "offset"],
         "offset_branches": sizing.branches_of("offset"),
     }

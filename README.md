@@ -67,6 +67,6 @@ The targets are listed in the following table.
 | make place   | build/place/dac_array.map, the common-centroid unit map            |
 | make netlist | build/netlist/channel.spice and dac_array.spice from the sizing    |
 | make stimuli | build/stimuli/, one PWL file a pulse run of benches/pulse.toml     |
-| make layout  | build/gds/dac_array.gds from the Magic generator                   |
+| make layout  | build/gds/channel.gds and every block's GDS from the Magic generators |
 | make signoff | netlist, stimuli and layout, then signoff run signoff/channel.toml |
 | make test    | pytest, including the short ngspice tests                          |

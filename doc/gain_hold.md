@@ -22,7 +22,7 @@ designs/channel.toml. Its parts are listed in the following table.
 | Buffer input pair | Xbuffer_in_held, _in_line, NMOS | gates on held and vg, tail buffer_t    |
 | Buffer load       | Xbuffer_load_m, _o, PMOS mirror | diode at buffer_m, output vg           |
 | Buffer tail       | Xbuffer_tail_0, _1, NMOS        | copies of the NMOS bias diode bias_n   |
-| Added tail        | Xbuffer_boost_0 to _3, NMOS     | copies of bias_n, under Xbuffer_boost_switch on HOLD |
+| Added tail        | Xbuffer_boost_0 to _3, NMOS     | gates on bias_n, under Xbuffer_boost_switch on HOLD |
 
 The gain units' gates moved from IIN to the line vg, a port of the unit
 array of its own. The input diode stays on IIN, so it still carries
@@ -53,11 +53,12 @@ load is the gain line, 63 units of 6 um by 6 um, about 7 pF. When a phase
 turns its gain branches on, their drains fall from VDD by about 1.4 V and
 kick the line by 84 mV to 119 mV (section 4). With the 2 uA tail alone the
 line is still 0.43 % of the gain term away a quarter clock later, at 2 uA and
-200 kHz (the bench on the netlist of
-test_buffer_without_added_tail_misses_the_settling_limit, tt). Four more
-copies of the bias diode behind a switch on HOLD add 4 uA while HOLD is high,
-which brings that to 0.004 %. While HOLD is low, in the SHORT clocks and at
-idle, the buffer takes 2 uA.
+200 kHz on the schematic (the bench on the netlist of
+test_buffer_without_added_tail_misses_the_settling_limit, tt). Four NMOS at
+half the bias diode's length behind a switch on HOLD add about 8 uA while
+HOLD is high. While HOLD is low, in the SHORT clocks and at idle, the buffer
+takes 2 uA. After extraction the line settles more slowly than the budget
+allows at 50 nA and 200 kHz (section 9).
 
 ## 2 Sizes
 
@@ -71,12 +72,12 @@ The sizes of designs/channel.toml are given in the following table.
 | buffer_input        | nfet_g5v0d10v5  | 10.0   | 2.0    | 2     |
 | buffer_load         | pfet_g5v0d10v5  | 4.0    | 4.0    | 2     |
 | buffer_tail         | nfet_g5v0d10v5  | 2.0    | 4.0    | 2     |
-| buffer_boost        | nfet_g5v0d10v5  | 2.0    | 4.0    | 4     |
+| buffer_boost        | nfet_g5v0d10v5  | 2.0    | 2.0    | 4     |
 | buffer_boost_switch | nfet_g5v0d10v5  | 4.0    | 0.5    | 1     |
 
 Each tail copy matches the NMOS bias diode bias_n, which carries the
-half-unit copy of ITH, 1 uA. The HOLD driver is one more pair of the
-select-driver inverters.
+half-unit copy of ITH, 1 uA, and each added tail device carries about twice
+that. The HOLD driver is one more pair of the select-driver inverters.
 
 ## 3 Bench
 
@@ -102,19 +103,24 @@ are printed too, with the input and clock in the name.
 ## 4 Results
 
 The bench's figures in the sign-off run of signoff/channel.toml on the
-schematic are given in the following table, each the worst of its four runs.
+extracted channel are given in the following table, each the worst of its
+four runs.
 
 | Figure              | tt       | ss_cold  | ff_hot   | Limit  |
 |---------------------|----------|----------|----------|--------|
-| held_change (%)     | 0.00039  | 0.00028  | 0.00055  | 0.25   |
-| gate_settling (%)   | 0.0040   | 0.00064   | 0.0143   | 0.1    |
-| sampling_error (%)  | 0.169   | 0.132   | 0.220   | 1.0    |
+| held_change (%)     | 0.00069  | 0.00049  | 0.011    | 0.25   |
+| gate_settling (%)   | 0.232    | 0.186    | 0.295    | 0.1    |
+| sampling_error (%)  | 0.545    | 0.422    | 0.723    | 1.0    |
 
-The runs' own figures at tt, from the same run, are given in the following
-table. The offset is the gate line at the cathodic centre less the input
-diode's DC gate voltage, and so holds the sampling step and the buffer's
-offset together. At 50 nA it reaches -711 uV at ss_cold and -1834 uV at
-ff_hot.
+gate_settling misses after extraction, at 50 nA and 200 kHz, and stays in
+signoff/pending (section 9). On the schematic, with the added tail at
+L = 4 um, the same bench gave 0.0040 %, 0.00064 % and 0.0143 % (sign-off run
+of the previous landing).
+
+The runs' own figures at tt on the schematic, from that run, are given in
+the following table. The offset is the gate line at the cathodic centre less
+the input diode's DC gate voltage, and so holds the sampling step and the
+buffer's offset together.
 
 | Input, clock   | gate (V) | per_percent (uV) | offset (uV) | kick (mV) | gate_settling (%) |
 |----------------|----------|------------------|-------------|-----------|-------------------|
@@ -125,7 +131,7 @@ ff_hot.
 
 The pulse bench holds the same design at system level. Its own rows
 moving_input_balance and low_input_balance, and offset_change_balance,
-are given in doc/pulse.md.
+are given in doc/pulse.md and doc/layout.md.
 
 ## 5 Droop
 
@@ -179,7 +185,7 @@ a 0.75 uA gain term, 0.03 % of the anodic full scale.
 
 With HOLD low the buffer takes its two tail copies, 2 uA, which the idle
 bench counts in the SHORT state (doc/supply_benches.md). While HOLD is high,
-in clocks 0 to 31, the added tail brings it to 6 uA. The hold itself takes no
+in clocks 0 to 31, the added tail brings it to about 10 uA. The hold itself takes no
 static current.
 
 ## 8 Tests
@@ -197,3 +203,27 @@ The tests of the gain hold are listed in the following table.
 | test_feedback_offset_of_both_signs        | a 2 mV offset in the buffer's feedback, of either sign, reads within 5 % of its hand share of the full scale |
 | test_channel_without_a_gain_line_fails    | a channel whose gate line is not vg gives no figures                  |
 | test_input_held_moving_keeps_balance      | the moving input of the second review's case 2 on the pulse bench at tt |
+
+## 9 Settling after extraction
+
+After extraction the gate line settles more slowly at 50 nA and 200 kHz.
+A quarter clock after the cathodic branches switch off the line is still
+about 260 uV (tt) from its value before the edge, while the input node IIN,
+which the diode's 50 nA holds only weakly, swings by 36 mV to 45 mV and
+recovers over most of the clock. At 2 uA the same edge leaves 22 uV. The
+attempts are given in the following table, each measured with
+benches/gain_hold.sp on the channel extracted by signoff run
+signoff/channel.toml --only drc,lvs,pex.
+
+| Attempt                                                         | gate_settling, tt | ff_hot   |
+|-----------------------------------------------------------------|-------------------|----------|
+| First layout, added tail of four copies at L = 4 um             | 0.46 %            | 0.65 %   |
+| IIN line run only from the input diode up, not in every column  | 0.53 %            | not run  |
+| Eight added tail copies                                         | not run, LVS fails: the gain_hold generator then leaves one capacitor's VDD plate unjoined | |
+| Added tail at L = 2 um, about 8 uA (kept)                        | 0.23 %            | 0.30 %   |
+| Added tail at L = 1 um                                          | not run, LVS of gain_hold fails | |
+
+The kept sizing raises the buffer's offset, and sampling_error to 0.72 % at
+ff_hot, inside its 1 % row. The mechanism through which the node IIN reaches
+the gate line after extraction is not found, and the row stays listed as
+missed with its best figure.

@@ -276,6 +276,6 @@ instead of two in designs/channel.toml, so that the cathodic phase carries
 twice the anodic code's weight and not four times. The branches of weight 16
 and 32 are then left with no term, which the sizing loader refuses, so the
 patch also lets an empty term list through. The [[fault]] in
-signoff/channel.toml rebuilds the netlist and stimuli in the copy, and
+signoff/channel.toml rebuilds the netlist, stimuli and layout in the copy, and
 charge_balance on the schematic then reads 99.99 % to 100.01 % at the three
 corners (q_ca 2.20 nC against q_an 4.40 nC at tt), and catches it.

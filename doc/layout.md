@@ -1,0 +1,130 @@
+# Channel layout
+
+The channel is laid out whole in Magic from Tcl generators that read the
+committed sizing (architecture section 5). This page gives the blocks, the
+floorplan, the routing between the blocks and the results of the layout
+checks and of the rows after extraction.
+
+## 1 Blocks
+
+The schematic has one subcircuit for each layout cell, and every block port
+carries the name of the channel net that it joins (src/urbane/templates/
+channel.spice.j2). The blocks are listed in the following table, with the
+sizes that their generators print in make layout.
+
+| Cell           | Generator               | Contents                                                  | Size (um)      |
+|----------------|-------------------------|-----------------------------------------------------------|----------------|
+| dac_array      | layout/dac_array.tcl    | Unit array with its dummy ring, n-well and substrate rings, VDD mesh | 124.78 x 93.15 |
+| code_select    | layout/code_select.tcl  | Select pairs and cascodes by branch, offset switches      | 120.58 x 18.61 |
+| output_stage   | layout/output_stage.tcl | H-bridge, dummy switch with compensation, res_high_po, short pair, guard rings | 33.32 x 15.71 |
+| select_drivers | layout/select_drivers.tcl | 14 inverters, one a control input                       | 61.40 x 6.71   |
+| cascode_bias   | layout/cascode_bias.tcl | VCP bias: ITH copy, NMOS mirror, diode stack              | 18.04 x 9.23   |
+| gain_hold      | layout/gain_hold.tcl    | Sample switch and compensation in an n-well on vg, hold capacitors, buffer | 94.80 x 40.51 |
+
+Devices come from the kit's Magic device generators. Each generator labels
+its ports on metal along the top edge of its cell and writes a pins file of
+their boxes. make layout builds every block alone, for the blocks' own DRC
+and LVS items, and the channel's generator draws them all again in one Magic
+session.
+
+The output stage holds the H-bridge, the short pair and the dummy load inside
+a closed p+ ring on VSS, inside an n-well ring on VDD, so the electrodes are
+kept apart from the mirrors and the hold. Its VDD port ties only that ring.
+The sample switch and its compensation device sit in an n-well of their own
+on the gain line vg (doc/gain_hold.md).
+
+## 2 Floorplan and routing
+
+layout/channel.tcl places the unit array, the select block and the output
+stage in a lower row, and the drivers, the bias and the gain hold turned
+upside down in an upper row, with a routing channel between the two rows
+whose pins face it. Every net with pins on two or more blocks takes one
+metal2 track across the channel. Each pin reaches its track by one straight
+stub at its own x: a metal2 pin is carried 1.2 um out of its block and meets
+a metal3 stub (lower row) or a metal1 stub (upper row), and the unit array's
+metal1 and metal3 pins run on in their own layer. A stub therefore crosses
+other nets' tracks only in another layer, and the generator stops with an
+error if two stubs of different nets meet in one layer. A port with a pin on
+one block alone is labelled on that pin. VDD, VSS and src take 2 um tracks.
+
+The generator clears the globals of each block's generator before the next
+one runs and restores Magic's default units after each block, as the kit's
+device generators misread the box in microns.
+
+The channel measures 294.68 um by 173.16 um, 51,025 um2 against the 80,000
+um2 limit (signoff run of signoff/channel.toml, row area).
+
+## 3 Checks
+
+The layout checks of signoff run signoff/channel.toml are given in the
+following table.
+
+| Cell           | DRC (kit deck and Magic) | LVS                               |
+|----------------|--------------------------|-----------------------------------|
+| channel        | no violation             | 251 devices and 26 ports match    |
+| dac_array      | no violation             | 150 devices and 20 ports match    |
+| code_select    | no violation             | 42 devices and 30 ports match     |
+| output_stage   | no violation             | 10 devices and 12 ports match     |
+| select_drivers | no violation             | 28 devices and 30 ports match     |
+| cascode_bias   | no violation             | 5 devices and 5 ports match       |
+| gain_hold      | no violation             | 16 devices and 7 ports match      |
+
+pex passes for every cell, and signoff runs every bench on the channel
+extracted with its capacitances. Two planted faults rebuild the netlist and
+the layout in a copy: tests/faults/cathodic_shift_x2.patch (charge_balance
+must fail) and tests/faults/threshold_unit_halved.patch, which halves W of
+the single threshold weight-1 unit in the sizing that both views read, so
+that LVS still passes and thr_dnl must fail (about 0.57 LSB at tt on the
+schematic).
+
+## 4 Rows after extraction
+
+signoff run signoff/channel.toml ran every bench on the extracted channel at
+the three corners and 40 mismatch samples at ss_cold. The rows are given in
+the following table, worst corner first.
+
+| Row                     | Worst, corner              | Limit            |
+|-------------------------|----------------------------|------------------|
+| thr_dnl                 | 0.0016 LSB, ff_hot         | at most 0.5 LSB  |
+| gain_dnl                | 0.0028 LSB, ss_cold        | at most 0.5 LSB  |
+| thr_dnl_mc              | 0.087 LSB, ss_cold sample 18 | at most 0.5 LSB |
+| thr_dnl_3sigma          | 0.090 LSB                  | at most 0.5 LSB  |
+| gain_dnl_mc             | 0.099 LSB, ss_cold sample 38 | at most 0.5 LSB |
+| gain_dnl_3sigma         | 0.121 LSB                  | at most 0.5 LSB  |
+| anodic_full_scale       | 43.887 uA, ff_hot          | 41.8 to 46.2 uA  |
+| cathodic_full_scale     | 175.484 uA, ff_hot         | 167.2 to 184.8 uA |
+| phase_ratio_3sigma      | 0.805 %, ss_cold           | at most 1 %      |
+| phase_ratio_low_3sigma  | -0.698 %, ss_cold          | at least -1 %    |
+| offset_lsb              | 20.42 nA, ss_cold          | 16 to 24 nA      |
+| charge_balance          | 0.043 %, ff_hot            | at most 1 %      |
+| overshoot               | 1.62 %, ff_hot             | at most 5 %      |
+| compliance              | 0.025 %, ff_hot            | at most 2 %      |
+| idle_current            | 8.51 uA, ss_cold           | at most 15 uA    |
+| area                    | 51,025 um2                 | at most 80,000 um2 |
+| unit_vsd_min            | 1.111 V, ff_hot            | at least 0.8 V   |
+| unit_vsd_spread         | 0.065 V, ff_hot            | at most 0.15 V   |
+| residual_overshoot      | 1.62 %, ff_hot             | at most 5 %      |
+| code_change_balance     | 0.136 %, ff_hot            | at most 1 %      |
+| code_change_overshoot   | 2.34 %, ff_hot             | at most 5 %      |
+| code_change_amplitude   | 0.0013 %, ss_cold          | at most 1 %      |
+| offset_change_balance   | 0.124 %, ff_hot            | at most 1 %      |
+| offset_change_overshoot | 1.26 %, ff_hot             | at most 5 %      |
+| offset_change_amplitude | 0.0016 %, ff_hot           | at most 1 %      |
+| moving_input_balance    | 0.050 %, ff_hot            | at most 1 %      |
+| low_input_balance       | 0.147 %, ff_hot            | at most 1 %      |
+| held_change             | 0.011 %, ff_hot            | at most 0.25 %   |
+| gate_settling           | 0.295 %, ff_hot, missed    | at most 0.1 %    |
+| sampling_error          | 0.72 %, ff_hot             | at most 1 %      |
+
+gate_settling is the one row missed after extraction, and it stays in
+signoff/pending with its attempts (doc/gain_hold.md, section 9). The least
+unit source-drain voltage, 1.11 V at ff_hot, holds the 0.8 V of
+architecture section 2.1.
+
+## 5 Open items
+
+The hand estimate of the largest drop between unit sources on the VDD mesh
+at cathodic full scale, against the 0.1 mV of architecture section 4.2, and
+an extracted run with resistance to compare with it, are not written; the
+sign-off extraction carries capacitance only. signoff/pending lists them as
+urbane:layout:vdd_feed.
