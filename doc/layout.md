@@ -121,10 +121,27 @@ signoff/pending with its attempts (doc/gain_hold.md, section 9). The least
 unit source-drain voltage, 1.11 V at ff_hot, holds the 0.8 V of
 architecture section 2.1.
 
-## 5 Open items
+## 5 VDD feed of the unit sources
 
-The hand estimate of the largest drop between unit sources on the VDD mesh
-at cathodic full scale, against the 0.1 mV of architecture section 4.2, and
-an extracted run with resistance to compare with it, are not written; the
-sign-off extraction carries capacitance only. signoff/pending lists them as
-urbane:layout:vdd_feed.
+Architecture section 4.2 budgets 0.1 mV between any two unit sources at
+cathodic full scale. Each unit's source reaches the met2 row strap through
+the same via1 and the met3 mesh through the same via2 rows, so those drops
+are alike for every unit and cancel. What differs is the path in the met3
+mesh, which the channel feeds at the array's top-left corner. The mesh has
+13 column straps 6.2 um wide over the 84 um of the array's height, and across
+its 105 um of width a row strap 1.2 um wide in each of the 8 rows and the
+ring's top and bottom sides, 3.56 um each. With the kit's typical met3 sheet
+resistance of 0.047 Ohm a square and the 176 uA drawn evenly along each
+direction from one end, the largest drop is half the full current through
+each direction's resistance.
+
+| Path                  | Width (um) | Length (um) | R (Ohm) | Drop (uV) |
+|-----------------------|------------|-------------|---------|-----------|
+| Across, rows and ring | 16.7       | 105         | 0.30    | 26        |
+| Down, column straps   | 80.6       | 84          | 0.049   | 4.3       |
+| Largest, both         |            |             |         | 30        |
+
+The estimate, 30 uV, lies within the 0.1 mV budget by a factor of three. It
+is not yet held against an extracted run with resistance, because the
+sign-off extraction carries capacitance only; signoff/pending lists that run
+as urbane:layout:vdd_feed.
