@@ -142,6 +142,7 @@ each direction's resistance.
 | Largest, both         |            |             |         | 30        |
 
 The estimate, 30 uV, lies within the 0.1 mV budget by a factor of three. It
-is not yet held against an extracted run with resistance, because the
-sign-off extraction carries capacitance only; signoff/pending lists that run
-as urbane:layout:vdd_feed.
+is not yet held against an extracted run with resistance. The sign-off
+extraction of the cells carries capacitance only, and that run is left open
+in the issue that asks for it, as signoff/pending takes no new row of the
+project's own.
