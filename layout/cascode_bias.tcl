@@ -314,15 +314,10 @@ tap_strip mvpsd mvpsc 0 $width $p_tap_y 0
 # Supply pins
 # -----------------------------------------------------------------------------
 
-set via_inset 0.2
-rectangle metal2 0 [expr {$n_tap_y - $half}] $supply_width $top
-rectangle via1   $via_inset [expr {$n_tap_y - $half + 0.1}] \
-    [expr {$supply_width - $via_inset}] [expr {$n_tap_y + $half - 0.1}]
+tap_drop 0 $supply_width [expr {$n_tap_y - $half}] [expr {$n_tap_y + $half}] $top
 pin VDD 0 $supply_width
 
-rectangle metal2 $vss_left 0 $vss_right $top
-rectangle via1   [expr {$vss_left + $via_inset}] 0.1 [expr {$vss_right - $via_inset}] \
-    [expr {$tap_width - 0.1}]
+tap_drop $vss_left $vss_right 0 $tap_width $top
 pin VSS $vss_left $vss_right
 
 # -----------------------------------------------------------------------------

@@ -50,6 +50,14 @@ proc tap_strip {diffusion contact x1 x2 y metal_left} {
     rectangle metal1 $metal_left [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
+# A metal2 drop from a tap strip's metal1 between y1 and y2 up to top.
+proc tap_drop {x1 x2 y1 y2 top} {
+    set inset 0.2
+    rectangle metal2 $x1 $y1 $x2 $top
+    rectangle via1   [expr {$x1 + $inset}] [expr {$y1 + 0.1}] \
+        [expr {$x2 - $inset}] [expr {$y2 - 0.1}]
+}
+
 # -----------------------------------------------------------------------------
 # Ports
 # -----------------------------------------------------------------------------
