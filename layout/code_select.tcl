@@ -9,7 +9,9 @@
 # and a second term mirrors the first on the cascode's other side. Gates rise
 # in met1 to met3 buses under the pins, buses that do not overlap share a
 # track, drains drop in met2 from their pins, and the cascode sources fall to
-# a met2 bus over the bottom of the n-tap ring.
+# a met2 bus over the bottom of the n-tap ring. Each column ends in the
+# branch's drain pull-up, a series pair on CATH and ANOD whose VDD end joins
+# the next n-tap strip in met1.
 
 drc off
 source $::env(SIZING_TCL)
@@ -24,11 +26,12 @@ if {![info exists branch]} {
 # -----------------------------------------------------------------------------
 
 set gates  {CATH_b ANOD_b T0_b T1_b T2_b G0_b G1_b G2_b G3_b O0_b O1_b O2_b}
+set phases {CATH ANOD}
 set drains {}
 foreach name [dict keys $branch] {
     lappend drains d$name
 }
-set ports [concat {VDD src vcp IIN} $drains $gates]
+set ports [concat {VDD src vcp IIN} $phases $drains $gates]
 
 cellname create code_select
 load code_select
@@ -90,6 +93,7 @@ set tap_half       [expr {$tap_width / 2}]
 set select  [dict get $group select_switches]
 set cascode [dict get $group cascodes]
 set offset  [dict get $group offset_switches]
+set pullup  [dict get $group pullup_switches]
 
 proc width_of {size weight} {
     if {[dict get $size per_weight]} {
@@ -118,7 +122,7 @@ dict for {name entry} $branch {
     incr select_count [expr {2 * [llength $terms]}]
 }
 foreach {size count} [list $select $select_count $cascode [llength $dac_branches] \
-        $offset [llength $offset_branches]] {
+        $offset [llength $offset_branches] $pullup [expr {2 * [llength $dac_branches]}]] {
     if {[dict get $size count] != $count} {
         error "the sizing counts [dict get $size count] devices where the branches need $count"
     }
@@ -195,6 +199,8 @@ foreach name $dac_branches {
     if {$side == 0} {
         error "branch $name has no term"
     }
+    lappend column [list slot {} $phases] [list device \
+        [device $pullup [dict get $pullup w] 2] [list d$name ${name}_up VDD] $phases]
     lappend columns $column
 }
 
@@ -243,7 +249,7 @@ proc contact_x {key} {
 
 # Align all diffusion tops on y = 0, with the left ring on x = 0. Each pin
 # keeps the pin gap to the one before, which may push its device right.
-set bus_nets     [concat vcp $gates]
+set bus_nets     [concat vcp $phases $gates]
 set placed       {}
 set pins         {}
 set tap_strips   {}
@@ -467,6 +473,18 @@ dict for {net list} $points {
             rectangle metal2 [expr {$x - $wire_half}] $source_low \
                 [expr {$x + $wire_half}] [expr {$low + $via1_pad}]
             lappend source_x $x
+        }
+    } elseif {$net eq "VDD"} {
+        # pull-up end across to the n-tap strip on its right
+        foreach point $list {
+            lassign $point x low
+            foreach strip [concat $tap_strips $ring_right] {
+                if {$strip > $x} {
+                    break
+                }
+            }
+            rectangle metal1 [expr {$x - $strip_half}] $low \
+                [expr {$strip + $tap_metal / 2}] 0
         }
     } elseif {[string match *_m* $net]} {
         if {[llength $list] > 1} {

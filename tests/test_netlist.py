@@ -76,7 +76,9 @@ def test_every_group_count_is_drawn(rendered):
     inverters = [l for l in devices if l.startswith("Xinv_")]
     assert len(selects) == DESIGN.groups["select_switches"].count
     assert len(cascodes) == DESIGN.groups["cascodes"].count
+    pullups = [l for l in devices if re.match(r"X\w+_pullup_(cath|anod) ", l)]
     assert len(inverters) == 2 * DESIGN.groups["inverter_pmos"].count
+    assert len(pullups) == DESIGN.groups["pullup_switches"].count
 
 
 def test_cascode_and_select_scale_with_weight(rendered):
@@ -110,6 +112,18 @@ def test_dac_sources_straight_into_src(rendered):
     into_src = [l.split() for l in body if "src" in l.split()[1:4]]
     kinds = {fields[0] for fields in into_src if not re.match(r"X\w+_cascode$", fields[0])}
     assert kinds == {"Xsource1", "Xsource2", "Xdummy_switch", "Xdummy_comp_s"}
+
+
+def test_every_dac_drain_pulls_up_between_phases(rendered):
+    body = [l.split() for l in blocks(rendered["channel"])]
+    for branch in DESIGN.branches:
+        if branch.dac == "offset":
+            continue
+        upper = next(f for f in body if f[0] == f"X{branch.name}_pullup_cath")
+        lower = next(f for f in body if f[0] == f"X{branch.name}_pullup_anod")
+        assert upper[1:4] == [f"d{branch.name}", "CATH", f"{branch.name}_up"]
+        assert lower[1:4] == [f"{branch.name}_up", "ANOD", "VDD"]
+        assert upper[5] == lower[5] == "sky130_fd_pr__pfet_g5v0d10v5"
 
 
 # -----------------------------------------------------------------------------

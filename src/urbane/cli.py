@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from . import kit, netlist, placement, pulse, sizing, spice, stimuli
+from . import kit, netlist, placement, pulse, sizing, spice, stimuli, vdd_feed
 
 
 def _place(args):
@@ -49,6 +49,19 @@ def _pulse(args):
         print(line)
 
 
+def _vdd_feed(args):
+    header = [args.header] if args.header else []
+    if not header and args.corner is None:
+        raise vdd_feed.FeedError("no model header: give --header, or --corner and "
+                                 "--temp, or run under signoff")
+    design = sizing.load(args.sizing)
+    figures = vdd_feed.measure(design, args.netlist, args.folder, header=header,
+                               corner=args.corner, temp=args.temp if not header else None,
+                               vdd=args.vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="urbane")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -78,11 +91,22 @@ def main(argv=None):
     bench.add_argument("--temp", type=float, default=37.0)
     bench.add_argument("--vdd", type=float, default=4.5)
     bench.set_defaults(run=_pulse)
+    feed = commands.add_parser("vdd-feed", help="unit source drops on the extracted VDD feed")
+    feed.add_argument("--sizing", default="designs/channel.toml")
+    feed.add_argument("--netlist", default=os.environ.get(
+        "SIGNOFF_NETLIST", "build/signoff/channel/netlists/dac_array.spice"))
+    feed.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    feed.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/vdd_feed"))
+    feed.add_argument("--corner", help="kit section, tt, ss or ff, in place of --header")
+    feed.add_argument("--temp", type=float, default=37.0)
+    feed.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "4.5")))
+    feed.set_defaults(run=_vdd_feed)
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (sizing.SizingError, placement.PlacementError, stimuli.StimulusError,
-            pulse.PulseError, spice.SpiceError, kit.KitError) as error:
+            pulse.PulseError, spice.SpiceError, kit.KitError,
+            vdd_feed.FeedError) as error:
         print(f"urbane: {error}", file=sys.stderr)
         return 1
     return 0

@@ -20,7 +20,7 @@ DEVICES = {
 GROUPS = (
     "reference_diodes", "input_diode", "offset_units", "threshold_units",
     "gain_units", "dummy_units", "offset_switches", "select_switches",
-    "cascodes", "inverter_pmos", "inverter_nmos", "bias_copy", "bias_nmos",
+    "cascodes", "pullup_switches", "inverter_pmos", "inverter_nmos", "bias_copy", "bias_nmos",
     "bias_stack_unit", "bias_stack_cascode", "source_switches",
     "return_switches", "dummy_switch", "dummy_compensation", "short_switches",
     "dummy_resistor", "hold_switch", "hold_compensation", "hold_capacitor",
@@ -238,6 +238,7 @@ def _check_topology(sizing):
         "select_switches":  2 * sum(len(b.terms) for b in sizing.branches
                                     if b.dac != "offset"),
         "cascodes":         len([b for b in sizing.branches if b.dac != "offset"]),
+        "pullup_switches":  2 * len([b for b in sizing.branches if b.dac != "offset"]),
         "inverter_pmos":    len(SELECT_INPUTS) + 2,
         "inverter_nmos":    len(SELECT_INPUTS) + 2,
         "hold_switch":       1,

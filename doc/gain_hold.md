@@ -109,13 +109,13 @@ four runs.
 | Figure              | tt       | ss_cold  | ff_hot   | Limit  |
 |---------------------|----------|----------|----------|--------|
 | held_change (%)     | 0.00069  | 0.00049  | 0.011    | 0.25   |
-| gate_settling (%)   | 0.232    | 0.186    | 0.295    | 0.1    |
-| sampling_error (%)  | 0.545    | 0.422    | 0.723    | 1.0    |
+| gate_settling (%)   | 0.042    | 0.033    | 0.049    | 0.1    |
+| sampling_error (%)  | 0.546    | 0.423    | 0.723    | 1.0    |
 
-gate_settling misses after extraction, at 50 nA and 200 kHz, and stays in
-signoff/pending (section 9). On the schematic, with the added tail at
-L = 4 um, the same bench gave 0.0040 %, 0.00064 % and 0.0143 % (sign-off run
-of the previous landing).
+gate_settling missed after extraction until each DAC branch took a drain
+pull-up (section 9). On the schematic, with the added tail at L = 4 um, the
+same bench gave 0.0040 %, 0.00064 % and 0.0143 % (sign-off run of the
+landing of the gain hold).
 
 The runs' own figures at tt on the schematic, from that run, are given in
 the following table. The offset is the gate line at the cathodic centre less
@@ -206,24 +206,38 @@ The tests of the gain hold are listed in the following table.
 
 ## 9 Settling after extraction
 
-After extraction the gate line settles more slowly at 50 nA and 200 kHz.
-A quarter clock after the cathodic branches switch off the line is still
-about 260 uV (tt) from its value before the edge, while the input node IIN,
-which the diode's 50 nA holds only weakly, swings by 36 mV to 45 mV and
-recovers over most of the clock. At 2 uA the same edge leaves 22 uV. The
-attempts are given in the following table, each measured with
-benches/gain_hold.sp on the channel extracted by signoff run
-signoff/channel.toml --only drc,lvs,pex.
+After extraction the gate line settled more slowly at 50 nA and 200 kHz. A
+quarter clock after the cathodic branches switched off, the line was still
+about 260 uV (tt) from its value before the edge. The attempts are given in
+the following table, each measured with benches/gain_hold.sp on the channel
+extracted by signoff run signoff/channel.toml --only drc,lvs,pex.
 
 | Attempt                                                         | gate_settling, tt | ff_hot   |
 |-----------------------------------------------------------------|-------------------|----------|
 | First layout, added tail of four copies at L = 4 um             | 0.46 %            | 0.65 %   |
 | IIN line run only from the input diode up, not in every column  | 0.53 %            | not run  |
 | Eight added tail copies                                         | not run, LVS fails: the gain_hold generator then leaves one capacitor's VDD plate unjoined | |
-| Added tail at L = 2 um, about 8 uA (kept)                        | 0.23 %            | 0.30 %   |
+| Added tail at L = 2 um, about 8 uA                              | 0.23 %            | 0.30 %   |
 | Added tail at L = 1 um                                          | not run, LVS of gain_hold fails | |
+| Drain pull-up on every DAC branch, added tail at L = 2 um (kept) | 0.042 %          | 0.049 %  |
 
-The kept sizing raises the buffer's offset, and sampling_error to 0.72 % at
-ff_hot, inside its 1 % row. The mechanism through which the node IIN reaches
-the gate line after extraction is not found, and the row stays listed as
-missed with its best figure.
+Probing the extracted run at tt found the cause. When a phase ends, the
+select pairs open and leave the unit drains of each branch with no path but
+the branch's own units, which charge the drain line up to VDD with their
+unit current. At 50 nA a unit the weight-4 gain branch took about half a
+clock to rise from 3.0 V to 4.5 V. The drain line's wire coupling to vg,
+about 10 fF a branch in the extraction, and the units' gate-drain overlap
+carry that slope onto vg as a current of a few nA, which the buffer can
+only hold at an offset of that current over its transconductance. The
+sample node held still (3 uV), so the hold itself was not the cause. At
+2 uA the drains rise forty times faster, which is why that input settled.
+
+Each DAC branch now ends in a drain pull-up in the code select block, a
+series pair of PMOS switches from the unit drains to VDD with gates on CATH
+and ANOD (group pullup_switches, 1 um by 0.5 um). It conducts only while
+neither phase is on, so the drains reach VDD within nanoseconds of a phase
+end, and the kick that remains on vg decays with the buffer's own time
+constant. In a phase one switch of the pair is off, with VDD less the drain
+voltage across it. The last row of the table comes from benches/gain_hold.sp
+run at tt, 37 C, and at ff, 125 C, with the kit's corner sections and
+nominal passives. The sign-off figures are in section 4.

@@ -15,7 +15,7 @@ sizes that their generators print in make layout.
 | Cell           | Generator               | Contents                                                  | Size (um)      |
 |----------------|-------------------------|-----------------------------------------------------------|----------------|
 | dac_array      | layout/dac_array.tcl    | Unit array with its dummy ring, n-well and substrate rings, VDD mesh | 124.78 x 93.15 |
-| code_select    | layout/code_select.tcl  | Select pairs and cascodes by branch, offset switches      | 120.58 x 18.61 |
+| code_select    | layout/code_select.tcl  | Select pairs, cascodes and drain pull-ups by branch, offset switches | 147.75 x 20.01 |
 | output_stage   | layout/output_stage.tcl | H-bridge, dummy switch with compensation, res_high_po, short pair, guard rings | 33.32 x 15.71 |
 | select_drivers | layout/select_drivers.tcl | 14 inverters, one a control input                       | 61.40 x 6.71   |
 | cascode_bias   | layout/cascode_bias.tcl | VCP bias: ITH copy, NMOS mirror, diode stack              | 18.04 x 9.23   |
@@ -51,8 +51,10 @@ The generator clears the globals of each block's generator before the next
 one runs and restores Magic's default units after each block, as the kit's
 device generators misread the box in microns.
 
-The channel measures 294.68 um by 173.16 um, 51,025 um2 against the 80,000
-um2 limit (signoff run of signoff/channel.toml, row area).
+The channel measures 321.85 um by 174.56 um, 56,181 um2 against the 80,000
+um2 limit (signoff run of signoff/channel.toml, row area). The drain
+pull-ups of the code select block (doc/gain_hold.md, section 9) widened it
+from 294.68 um.
 
 ## 3 Checks
 
@@ -61,9 +63,9 @@ following table.
 
 | Cell           | DRC (kit deck and Magic) | LVS                               |
 |----------------|--------------------------|-----------------------------------|
-| channel        | no violation             | 251 devices and 26 ports match    |
+| channel        | no violation             | 273 devices and 26 ports match    |
 | dac_array      | no violation             | 150 devices and 20 ports match    |
-| code_select    | no violation             | 42 devices and 30 ports match     |
+| code_select    | no violation             | 64 devices and 32 ports match     |
 | output_stage   | no violation             | 10 devices and 12 ports match     |
 | select_drivers | no violation             | 28 devices and 30 ports match     |
 | cascode_bias   | no violation             | 5 devices and 5 ports match       |
@@ -80,69 +82,108 @@ schematic).
 ## 4 Rows after extraction
 
 signoff run signoff/channel.toml ran every bench on the extracted channel at
-the three corners and 40 mismatch samples at ss_cold. The rows are given in
-the following table, worst corner first.
+the three corners and 40 mismatch samples at ss_cold, and ended in SIGNOFF
+PASS. The rows are given in the following table, worst corner first.
 
 | Row                     | Worst, corner              | Limit            |
 |-------------------------|----------------------------|------------------|
 | thr_dnl                 | 0.0016 LSB, ff_hot         | at most 0.5 LSB  |
 | gain_dnl                | 0.0028 LSB, ss_cold        | at most 0.5 LSB  |
-| thr_dnl_mc              | 0.087 LSB, ss_cold sample 18 | at most 0.5 LSB |
-| thr_dnl_3sigma          | 0.090 LSB                  | at most 0.5 LSB  |
-| gain_dnl_mc             | 0.099 LSB, ss_cold sample 38 | at most 0.5 LSB |
-| gain_dnl_3sigma         | 0.121 LSB                  | at most 0.5 LSB  |
+| thr_dnl_mc              | 0.071 LSB, ss_cold sample 13 | at most 0.5 LSB |
+| thr_dnl_3sigma          | 0.089 LSB                  | at most 0.5 LSB  |
+| gain_dnl_mc             | 0.135 LSB, ss_cold sample 26 | at most 0.5 LSB |
+| gain_dnl_3sigma         | 0.162 LSB                  | at most 0.5 LSB  |
 | anodic_full_scale       | 43.887 uA, ff_hot          | 41.8 to 46.2 uA  |
-| cathodic_full_scale     | 175.484 uA, ff_hot         | 167.2 to 184.8 uA |
-| phase_ratio_3sigma      | 0.805 %, ss_cold           | at most 1 %      |
-| phase_ratio_low_3sigma  | -0.698 %, ss_cold          | at least -1 %    |
+| cathodic_full_scale     | 175.48 uA, ff_hot          | 167.2 to 184.8 uA |
+| phase_ratio_3sigma      | 0.960 %, ss_cold           | at most 1 %      |
+| phase_ratio_low_3sigma  | -0.934 %, ss_cold          | at least -1 %    |
 | offset_lsb              | 20.42 nA, ss_cold          | 16 to 24 nA      |
 | charge_balance          | 0.043 %, ff_hot            | at most 1 %      |
 | overshoot               | 1.62 %, ff_hot             | at most 5 %      |
 | compliance              | 0.025 %, ff_hot            | at most 2 %      |
 | idle_current            | 8.51 uA, ss_cold           | at most 15 uA    |
-| area                    | 51,025 um2                 | at most 80,000 um2 |
+| area                    | 56,181 um2                 | at most 80,000 um2 |
 | unit_vsd_min            | 1.111 V, ff_hot            | at least 0.8 V   |
 | unit_vsd_spread         | 0.065 V, ff_hot            | at most 0.15 V   |
 | residual_overshoot      | 1.62 %, ff_hot             | at most 5 %      |
 | code_change_balance     | 0.136 %, ff_hot            | at most 1 %      |
 | code_change_overshoot   | 2.34 %, ff_hot             | at most 5 %      |
 | code_change_amplitude   | 0.0013 %, ss_cold          | at most 1 %      |
-| offset_change_balance   | 0.124 %, ff_hot            | at most 1 %      |
+| offset_change_balance   | 0.127 %, ff_hot            | at most 1 %      |
 | offset_change_overshoot | 1.26 %, ff_hot             | at most 5 %      |
-| offset_change_amplitude | 0.0016 %, ff_hot           | at most 1 %      |
+| offset_change_amplitude | 0.0015 %, ff_hot           | at most 1 %      |
 | moving_input_balance    | 0.050 %, ff_hot            | at most 1 %      |
-| low_input_balance       | 0.147 %, ff_hot            | at most 1 %      |
+| low_input_balance       | 0.155 %, ff_hot            | at most 1 %      |
+| vdd_feed_drop           | 4.53 uV, ff_hot            | at most 100 uV   |
 | held_change             | 0.011 %, ff_hot            | at most 0.25 %   |
-| gate_settling           | 0.295 %, ff_hot, missed    | at most 0.1 %    |
+| gate_settling           | 0.049 %, ff_hot            | at most 0.1 %    |
 | sampling_error          | 0.72 %, ff_hot             | at most 1 %      |
 
-gate_settling is the one row missed after extraction, and it stays in
-signoff/pending with its attempts (doc/gain_hold.md, section 9). The least
-unit source-drain voltage, 1.11 V at ff_hot, holds the 0.8 V of
-architecture section 2.1.
+The least unit source-drain voltage, 1.11 V at ff_hot, holds the 0.8 V of
+architecture section 2.1. The mismatch rows rest on 40 samples, whose draw
+follows the order of the devices in the extracted netlist. Adding the 22
+pull-up devices redrew the samples, and phase_ratio_3sigma moved from
+0.805 % to 0.960 %. The same 40 sample decks run again with the pull-ups
+taken out of the extracted netlist gave 1.086 %, so the spread is that of
+the estimate from 40 samples and not of the pull-ups. The row is met with
+little margin. The 500-sample run of make mc500, not yet built, is to give
+the statistic more firmly.
 
 ## 5 VDD feed of the unit sources
 
 Architecture section 4.2 budgets 0.1 mV between any two unit sources at
 cathodic full scale. Each unit's source reaches the met2 row strap through
-the same via1 and the met3 mesh through the same via2 rows, so those drops
-are alike for every unit and cancel. What differs is the path in the met3
-mesh, which the channel feeds at the array's top-left corner. The mesh has
-13 column straps 6.2 um wide over the 84 um of the array's height, and across
-its 105 um of width a row strap 1.2 um wide in each of the 8 rows and the
-ring's top and bottom sides, 3.56 um each. With the kit's typical met3 sheet
-resistance of 0.047 Ohm a square and the 176 uA drawn evenly along each
-direction from one end, the largest drop is half the full current through
-each direction's resistance.
+its own contact and via1 and the met3 mesh through the same via2 rows, so
+that path is alike for every unit that carries the same current. What
+differs is the path in the met3 mesh, which the channel feeds at the
+array's top-left corner through a pin 2.5 um wide.
 
-| Path                  | Width (um) | Length (um) | R (Ohm) | Drop (uV) |
-|-----------------------|------------|-------------|---------|-----------|
-| Across, rows and ring | 16.7       | 105         | 0.30    | 26        |
-| Down, column straps   | 80.6       | 84          | 0.049   | 4.3       |
-| Largest, both         |            |             |         | 30        |
+### 5.1 Hand estimate
 
-The estimate, 30 uV, lies within the 0.1 mV budget by a factor of three. It
-is not yet held against an extracted run with resistance. The sign-off
-extraction of the cells carries capacitance only, and that run is left open
-in the issue that asks for it, as signoff/pending takes no new row of the
-project's own.
+The mesh has 15 column straps 6.2 um wide on a 7 um pitch over the 84 um of
+the array's height. Across the array the current runs in the column straps
+themselves and crosses the 0.8 um slits between them in the 10 row straps,
+1.2 um wide, and the ring's two sides, 3.56 um wide. With the kit's typical
+met3 sheet resistance of 0.047 Ohm a square, one pitch across is
+0.047 x (6.2 / 84 + 0.8 / 19.1) = 5.4 mOhm and the 15 pitches 0.082 Ohm.
+The 176 uA of cathodic full scale, drawn evenly, drops half its full value
+through each direction's resistance from the fed corner.
+
+| Path                          | R (Ohm) | Drop (uV) |
+|-------------------------------|---------|-----------|
+| Across, straps and slits      | 0.082   | 7.2       |
+| Down, column straps           | 0.049   | 4.3       |
+| Largest, pin to far corner    |         | 11.5      |
+
+The estimate, 11.5 uV, bounds the difference between any two unit sources
+and lies within the 0.1 mV budget by a factor of eight. A first estimate of
+30 uV took the row straps alone across the array and left out the column
+straps, which carry most of that current.
+
+### 5.2 Extracted run
+
+signoff/channel.toml extracts the unit array with wire resistance
+(parasitics = "rc" on the dac_array cell), and the bench vdd_feed (urbane
+vdd-feed, src/urbane/vdd_feed.py) runs it at cathodic full scale. The
+cathodic branches and the ITH and IIN diodes conduct 2 uA a unit with their
+drains held 1.5 V below VDD, and the other 14 units idle with their drains
+on VDD. One operating point gives every unit's source voltage. The results
+of the sign-off run of signoff/channel.toml are given in the following
+table.
+
+| Figure                                        | tt      | ss_cold | ff_hot  |
+|-----------------------------------------------|---------|---------|---------|
+| source_drop, conducting units (uV)            | 4.52    | 4.51    | 4.53    |
+| feed_drop, pin to the farthest idle unit (uV) | 11.17   | 11.15   | 11.19   |
+| Supply current (uA)                           | 180.6   | 180.3   | 181.0   |
+
+An idle unit's own path carries no current, so its source shows the mesh
+alone. The farthest idle unit sits 11.17 uV below the pin at tt against the
+hand estimate of 11.5 uV for the far corner. The nearest idle unit already
+sits 8.3 uV below the pin, a drop that every unit shares, so the conducting
+units differ by only 4.5 uV. Their sources sit about 85 uV below the mesh
+beneath them, the drop of each unit's own 2 uA in its contact, local
+interconnect and via1, about 42 Ohm a unit. That resistance is alike for
+every unit and degenerates each by a gm R of about 0.001, which leaves the
+ratios of the branches unchanged. The row vdd_feed_drop of
+signoff/channel.toml holds source_drop to the 0.1 mV budget.
