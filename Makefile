@@ -11,7 +11,7 @@ STIMULI  := build/stimuli/written
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 
-.PHONY: all place netlist stimuli layout signoff test clean
+.PHONY: all place netlist stimuli layout guard_ring signoff test clean
 
 all: netlist stimuli layout
 
@@ -72,6 +72,11 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl $(MAP) build/place/sizing.tcl
 	  OUT=$(CURDIR)/build/gds/$*.gds PINS=$(CURDIR)/build/gds/$*.pins \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
 	test -f $@ && test -f build/gds/$*.pins
+
+# The output stage's guard rings, checked in KLayout on the kit's layer map
+guard_ring: build/gds/channel.gds
+	klayout -b -r layout/guard_ring.py -rd gds=$< \
+	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 
 # -----------------------------------------------------------------------------
 # Sign-off and tests

@@ -72,12 +72,39 @@ following table.
 | gain_hold      | no violation             | 16 devices and 7 ports match      |
 
 pex passes for every cell, and signoff runs every bench on the channel
-extracted with its capacitances. Two planted faults rebuild the netlist and
-the layout in a copy: tests/faults/cathodic_shift_x2.patch (charge_balance
-must fail) and tests/faults/threshold_unit_halved.patch, which halves W of
-the single threshold weight-1 unit in the sizing that both views read, so
-that LVS still passes and thr_dnl must fail (about 0.57 LSB at tt on the
-schematic).
+extracted with its capacitances. The planted faults of architecture section
+8.3 that signoff enters are given in the following table. Each rebuilds what
+its patch touches in a copy of the project, and signoff's faults check holds
+the named item to failing there.
+
+| Fault                          | Patch                                  | Must fail       |
+|--------------------------------|----------------------------------------|-----------------|
+| cathodic_shift_x2              | tests/faults/cathodic_shift_x2.patch    | spec:charge_balance |
+| threshold_unit_halved          | tests/faults/threshold_unit_halved.patch | spec:thr_dnl   |
+| steering_switch_open_lvs       | tests/faults/steering_switch_open.patch | lvs             |
+| steering_switch_open_overshoot | tests/faults/steering_switch_open.patch | spec:overshoot  |
+
+threshold_unit_halved halves W of the single threshold weight-1 unit in the
+sizing that both views read, so that LVS still passes and thr_dnl must fail
+(about 0.57 LSB at tt on the schematic). steering_switch_open leaves out the
+metal1 strip that joins the SRC-side diffusion of the SRC to RDUM switch to
+the source bar, in the layout only. LVS then finds the switch's drain on a
+net of its own, in the channel and in the output stage. In the extracted
+copy SRC charges towards VDD while the dummy load should take the current,
+and dumps that charge into the electrode when the source switch closes. The
+overshoot figures of the faulted copy (signoff run signoff/channel.toml
+--only faults) are given against the clean channel's in the following
+table.
+
+| Corner  | Overshoot row, clean | Faulted | Faulted, full-scale runs alone |
+|---------|----------------------|---------|--------------------------------|
+| tt      | 1.36 %               | 990 %   | 56.6 %                         |
+| ss_cold | 1.21 %               | 1044 %  | 56.1 %                         |
+| ff_hot  | 1.62 %               | 932 %   | 56.7 %                         |
+
+The worst faulted edge is the anodic start of threshold_code_1_e20_d20 at
+every corner, as design review finding O2 expects, where SRC's charge meets
+the smallest electrode charge.
 
 ## 4 Rows after extraction
 
@@ -187,3 +214,45 @@ interconnect and via1, about 42 Ohm a unit. That resistance is alike for
 every unit and degenerates each by a gm R of about 0.001, which leaves the
 ratios of the branches unchanged. The row vdd_feed_drop of
 signoff/channel.toml holds source_drop to the 0.1 mV budget.
+
+## 6 Guard-ring check
+
+layout/guard_ring.py is a KLayout Python check of the rings that architecture
+sections 5 and 8.4 ask for. make guard_ring runs it on build/gds/channel.gds,
+and .ci/run runs it after make layout. It reads the layer numbers by name
+from the kit's layer map, sky130A.lyp, and checks the following.
+
+| Step | What it finds                                                             |
+|------|---------------------------------------------------------------------------|
+| 1    | Every MOS gate and the resistor body of cell output_stage (the H-bridge, the short pair and the dummy load) |
+| 2    | A closed p+ tap ring, a merged tap and psdm polygon with a hole, around each of them |
+| 3    | That ring's net, traced through the contacts and metals, labelled VSS and nothing else |
+| 4    | No MOS gate or capacitor of cells dac_array or gain_hold in the ring's hole |
+| 5    | A closed n-well ring around the p+ ring, with its n-taps on VDD           |
+
+It prints what it found and ends with guard_ring: PASS, or exits 1 with one
+line guard_ring: FAIL and the reason, also when a file, a layer or a cell is
+missing. On the channel it finds 9 MOS gates and 1 resistor body in the
+output stage inside one p+ ring on VSS, 172 MOS gates and 3 capacitors of
+the kept-out cells outside it, and the n-well ring with its n-tap on VDD.
+
+tests/test_guard_ring.py runs the check on small layouts written by
+tests/cases/guard_ring/make_fixtures.py and committed in KLayout's GDS2 text
+format, as the project commits no GDS. The cases and their expected
+verdicts are given in the following table.
+
+| Fixture                          | Verdict                                   |
+|----------------------------------|-------------------------------------------|
+| ring_closed.gds.txt              | PASS                                      |
+| ring_gap_0p28.gds.txt            | FAIL, the ring is open (a 0.28 um gap, just over the 0.27 um tap spacing) |
+| mirror_inside_ring.gds.txt       | FAIL, a kept-out device inside the ring   |
+| ring_not_tied_to_vss.gds.txt     | FAIL, the ring is not on VSS              |
+| nmos_outside_ring.gds.txt        | FAIL, no ring around a device             |
+| psdm_layer_missing.gds.txt       | FAIL, a layer missing from the layout     |
+| ring_closed_garbled.gds.txt      | FAIL, the file is unreadable              |
+
+A missing layout and a missing or short layer map fail too. The same test
+file builds the channel with tests/faults/guard_ring_removed.patch applied in
+a copy of the project and holds the check to failing on it, and holds it to
+passing on the channel that make layout builds.
+
