@@ -10,8 +10,9 @@ MAP      := build/place/dac_array.map
 STIMULI  := build/stimuli/written
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
+JOBS     ?= 2
 
-.PHONY: all place netlist stimuli layout guard_ring signoff test clean
+.PHONY: all place netlist stimuli layout guard_ring signoff mc500 crossings test clean
 
 all: netlist stimuli layout
 
@@ -84,6 +85,19 @@ guard_ring: build/gds/channel.gds
 
 signoff: netlist stimuli layout
 	signoff run signoff/channel.toml
+
+# 500 mismatch samples of the dnl bench on the extracted channel
+mc500: netlist stimuli layout
+	signoff run signoff/channel.toml --only drc,lvs,pex
+	$(PYTHON) -m urbane mc500 --netlist build/signoff/channel/netlists/channel.spice \
+	  --samples 500 --jobs $(JOBS) --report doc/mc500.md \
+	  --origin "signoff run signoff/channel.toml --only drc,lvs,pex on commit $$(git rev-parse --short HEAD)"
+
+# The corners that CI does not run, on the sign-off's extracted channel
+crossings: netlist stimuli layout
+	signoff run signoff/channel.toml --only drc,lvs,pex
+	$(PYTHON) -m urbane crossings --netlist build/signoff/channel/netlists/channel.spice \
+	  --folder build/crossings --doc doc/crossings.md --workers $(JOBS)
 
 test: netlist stimuli
 	$(PYTHON) -m pytest -q -p no:cacheprovider

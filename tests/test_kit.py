@@ -59,3 +59,36 @@ def test_nested_library_line_fails(tmp_path, monkeypatch):
     fake_kit(tmp_path, monkeypatch, ".lib tt\n.lib other.spice ss\n.endl tt\n")
     with pytest.raises(kit.KitError, match="unread line"):
         kit.corner_lines("tt")
+
+
+# -----------------------------------------------------------------------------
+# Corner headers
+# -----------------------------------------------------------------------------
+
+def test_header_takes_its_own_passives():
+    lines = kit.corner_header("ss", res="low", cap="high", mismatch=True)
+    assert lines[0] == ".param MC_MM_SWITCH=1"
+    names = [line.split("/")[-1] for line in lines if line.startswith(".include")]
+    assert "parameters_fet_ss.spice" in names
+    assert "parameters_res_low.spice" in names and "parameters_cap_high.spice" in names
+    assert "res_low__cap_high.spice" in names and "ss.spice" in names
+
+
+def test_header_without_mismatch():
+    assert kit.corner_header("fs")[0] == ".param MC_MM_SWITCH=0"
+
+
+@pytest.mark.parametrize("process, res, cap, message", [
+    ("xx", "nom", "nom", "no process corner xx"),
+    ("ff", "middle", "nom", "no res corner middle"),
+    ("ff", "nom", "middle", "no cap corner middle"),
+])
+def test_unknown_corner_fails(process, res, cap, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.corner_header(process, res, cap)
+
+
+def test_header_of_a_kit_without_its_files_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, ".lib tt\n.endl tt\n")
+    with pytest.raises(kit.KitError, match="model file .* not found"):
+        kit.corner_header("tt")

@@ -5,8 +5,10 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
-from . import kit, netlist, placement, pulse, sizing, spice, stimuli, vdd_feed
+from . import (crossings, kit, mc500, netlist, pelgrom, placement, pulse, sizing, spice,
+               stimuli, vdd_feed)
 
 
 def _place(args):
@@ -62,6 +64,72 @@ def _vdd_feed(args):
         print(f"{name} = {value:.6g}")
 
 
+CROSSING_OPTIONS = ("netlist", "limits", "config", "settings", "stimuli", "benches",
+                    "folder", "doc", "workers")
+
+
+def _crossings(args):
+    options = " ".join(f"--{name} {getattr(args, name)}" for name in CROSSING_OPTIONS)
+    command = f"{os.path.relpath(sys.executable)} -m urbane crossings {options}"
+    report = crossings.run(args.netlist, args.limits, args.config, args.settings,
+                           args.stimuli, args.benches, args.folder, args.workers,
+                           command, sorted(os.sched_getaffinity(0)))
+    with open(args.doc, "w") as page:
+        page.write(crossings.page(report))
+    for row, worst in crossings.worst_rows(report):
+        print(f"{row.name} = {worst.value:.6g} {row.unit} at {worst.corner}, "
+              f"{worst.status()} ({row.limit()})")
+    print(args.doc)
+    binding = [v for v in report.misses() if not v.row.stretch]
+    if binding:
+        raise crossings.CrossingError(f"{len(binding)} figures miss their limit, "
+                                      f"see {args.doc}")
+
+
+def _pelgrom(args):
+    design = sizing.load(args.sizing)
+    model = pelgrom.build(design, args.folder)
+    for line in pelgrom.report(model):
+        print(line)
+    comparisons = []
+    if args.samples:
+        found, lines = pelgrom.pair_comparisons(model, args.folder, samples=args.samples)
+        for line in lines + pelgrom.comparison_lines("Unit sigma, hand against the unit pair",
+                                                      found):
+            print(line)
+        comparisons += found
+    tables = []
+    if args.channel:
+        if args.corner not in model.corners:
+            raise pelgrom.PelgromError(f"no corner {args.corner} in the limits")
+        tables.append(("Channel schematic samples", pelgrom.channel_rows(
+            model.corners[args.corner], args.netlist, args.folder, args.channel)))
+    if args.against:
+        tables.append(("Sign-off rows", pelgrom.read_rows(args.against)))
+    for title, table in tables:
+        found = pelgrom.row_comparisons(design, table, model.sigmas)
+        for line in pelgrom.row_lines(design, table, model.sigmas, title) + \
+                pelgrom.comparison_lines(f"{title}, hand against Monte Carlo", found):
+            print(line)
+        comparisons += found
+    if comparisons:
+        pelgrom.check(comparisons)
+        print(f"pelgrom: {len(comparisons)} figures within "
+              f"{pelgrom.TOLERANCE * 100:g} % of Monte Carlo")
+
+
+def _mc500(args):
+    limits = mc500.rows(args.limits)
+    results = mc500.run(args.netlist, args.folder, args.samples, args.jobs)
+    lines = mc500.figures(results, limits)
+    Path(args.report).write_text(mc500.report(lines, args.samples, args.netlist, args.origin))
+    for line in lines:
+        for name, value, met in line["checks"]:
+            print(f"{name} = {value:.6g}   {'met' if met else 'missed'}, "
+                  f"yield {100 * line['yield']:.1f} %")
+    print(args.report)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="urbane")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -101,12 +169,45 @@ def main(argv=None):
     feed.add_argument("--temp", type=float, default=37.0)
     feed.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "4.5")))
     feed.set_defaults(run=_vdd_feed)
+    cross = commands.add_parser("crossings", help="the corner crossings on the extracted channel")
+    cross.add_argument("--netlist", default="build/signoff/channel/netlists/channel.spice")
+    cross.add_argument("--limits", default="signoff/channel.limits.toml")
+    cross.add_argument("--config", default="signoff/channel.toml")
+    cross.add_argument("--settings", default="benches/pulse.toml")
+    cross.add_argument("--stimuli", default="build/stimuli")
+    cross.add_argument("--benches", default="benches")
+    cross.add_argument("--folder", default="build/crossings")
+    cross.add_argument("--doc", default="doc/crossings.md")
+    cross.add_argument("--workers", type=int, default=crossings.MOST_WORKERS)
+    cross.set_defaults(run=_crossings)
+    hand = commands.add_parser("pelgrom", help="hand mismatch model of the unit DAC")
+    hand.add_argument("--sizing", default="designs/channel.toml")
+    hand.add_argument("--folder", default="build/pelgrom")
+    hand.add_argument("--samples", type=int, default=0,
+                      help="unit pair Monte Carlo samples at ss_cold and tt, seeds 1 to N")
+    hand.add_argument("--against", help="the sign-off's spec/values.csv to compare with")
+    hand.add_argument("--channel", type=int, default=0,
+                      help="dnl bench samples on the channel netlist, seeds 1 to N")
+    hand.add_argument("--netlist", default="build/netlist/channel.spice")
+    hand.add_argument("--corner", default="ss_cold", help="corner of the channel samples")
+    hand.set_defaults(run=_pelgrom)
+    carlo = commands.add_parser("mc500", help="mismatch Monte Carlo of the dnl bench")
+    carlo.add_argument("--netlist", default="build/signoff/channel/netlists/channel.spice")
+    carlo.add_argument("--folder", default="build/mc500")
+    carlo.add_argument("--samples", type=int, default=500)
+    carlo.add_argument("--jobs", type=int, default=2)
+    carlo.add_argument("--limits", nargs="+",
+                       default=["signoff/channel.limits.toml", "signoff/channel.toml"])
+    carlo.add_argument("--report", default="doc/mc500.md")
+    carlo.add_argument("--origin", default="not given")
+    carlo.set_defaults(run=_mc500)
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (sizing.SizingError, placement.PlacementError, stimuli.StimulusError,
             pulse.PulseError, spice.SpiceError, kit.KitError,
-            vdd_feed.FeedError) as error:
+            vdd_feed.FeedError, crossings.CrossingError,
+            pelgrom.PelgromError) as error:
         print(f"urbane: {error}", file=sys.stderr)
         return 1
     return 0

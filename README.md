@@ -68,5 +68,8 @@ The targets are listed in the following table.
 | make netlist | build/netlist/channel.spice and dac_array.spice from the sizing    |
 | make stimuli | build/stimuli/, one PWL file a pulse run of benches/pulse.toml     |
 | make layout  | build/gds/channel.gds and every block's GDS from the Magic generators |
+| make guard_ring | the KLayout guard-ring check of layout/guard_ring.py on build/gds/channel.gds |
 | make signoff | netlist, stimuli and layout, then signoff run signoff/channel.toml |
+| make mc500   | 500 mismatch samples of the dnl bench on the extracted channel, doc/mc500.md |
+| make crossings | the shortest benches at the corner crossings on the extracted channel, doc/crossings.md |
 | make test    | pytest, including the short ngspice tests                          |

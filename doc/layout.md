@@ -152,9 +152,9 @@ follows the order of the devices in the extracted netlist. Adding the 22
 pull-up devices redrew the samples, and phase_ratio_3sigma moved from
 0.805 % to 0.960 %. The same 40 sample decks run again with the pull-ups
 taken out of the extracted netlist gave 1.086 %, so the spread is that of
-the estimate from 40 samples and not of the pull-ups. The row is met with
-little margin. The 500-sample run of make mc500, not yet built, is to give
-the statistic more firmly.
+the estimate from 40 samples and not of the pull-ups. make mc500 ran 500
+fixed-seed samples of the same bench on the same extracted channel and gave
+0.874 % (doc/mc500.md), with every sample's ratio error inside 1 %.
 
 ## 5 VDD feed of the unit sources
 
