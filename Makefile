@@ -12,7 +12,7 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 JOBS     ?= 2
 
-.PHONY: all place netlist stimuli layout guard_ring signoff mc500 crossings test clean
+.PHONY: all place netlist stimuli layout guard_ring signoff mc500 crossings size size_ci test clean
 
 all: netlist stimuli layout
 
@@ -98,6 +98,28 @@ crossings: netlist stimuli layout
 	signoff run signoff/channel.toml --only drc,lvs,pex
 	$(PYTHON) -m urbane crossings --netlist build/signoff/channel/netlists/channel.spice \
 	  --folder build/crossings --doc doc/crossings.md --workers $(JOBS)
+
+# -----------------------------------------------------------------------------
+# Sizing search
+# -----------------------------------------------------------------------------
+
+# One Optuna search of fixed trial count and seed, resumed from its folder,
+# then every figure of its best sizing measured again in fresh runs.
+SIZE_TRIALS  := 8
+SIZE_SEED    := 1
+SIZE_SAMPLES := 40
+
+size: $(VENV)/installed
+	$(PYTHON) -m urbane size --folder build/size/search --trials $(SIZE_TRIALS) \
+	  --seed $(SIZE_SEED) --samples $(SIZE_SAMPLES) --workers $(JOBS) \
+	  --best build/size/channel_best.toml --copy designs/channel_best.toml
+	$(PYTHON) -m urbane remeasure --best build/size/search/best.json \
+	  --folder build/size/remeasure --workers $(JOBS)
+
+# The short search of CI, which must find a feasible sizing from the committed one
+size_ci: $(VENV)/installed
+	$(PYTHON) -m urbane size --folder build/size/ci --trials 3 --seed 1 --samples 20 \
+	  --workers $(JOBS) --best build/size/ci_best.toml
 
 test: netlist stimuli
 	$(PYTHON) -m pytest -q -p no:cacheprovider

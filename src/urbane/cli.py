@@ -7,8 +7,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import (crossings, kit, mc500, netlist, pelgrom, placement, pulse, sizing, spice,
-               stimuli, vdd_feed)
+from . import (crossings, kit, mc500, netlist, optimise, pelgrom, placement, pulse, remeasure,
+               sizing, spice, stimuli, vdd_feed)
 
 
 def _place(args):
@@ -201,13 +201,20 @@ def main(argv=None):
     carlo.add_argument("--report", default="doc/mc500.md")
     carlo.add_argument("--origin", default="not given")
     carlo.set_defaults(run=_mc500)
+    size = commands.add_parser("size", help="search the sizing, least area or the front")
+    optimise.add_arguments(size)
+    size.set_defaults(run=optimise.main_size)
+    again = commands.add_parser("remeasure", help="measure the best sizing again in fresh runs")
+    remeasure.add_arguments(again)
+    again.set_defaults(run=remeasure.main_remeasure)
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (sizing.SizingError, placement.PlacementError, stimuli.StimulusError,
             pulse.PulseError, spice.SpiceError, kit.KitError,
-            vdd_feed.FeedError, crossings.CrossingError,
-            pelgrom.PelgromError) as error:
+            vdd_feed.FeedError, crossings.CrossingError, mc500.MonteCarloError,
+            pelgrom.PelgromError, optimise.OptimiseError,
+            remeasure.RemeasureError) as error:
         print(f"urbane: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,467 @@
+# -----------------------------------------------------------------------------
+# test_optimise.py   Grid, candidates, area estimate, screen and resume
+# -----------------------------------------------------------------------------
+# No test here runs a bench. Stages that would run benches are replaced by
+# figures worked from the grid point, and the unit pair's gm/I is given, so
+# the searches run in seconds. The footprints are held to the kit's Magic
+# generators, which tests/cases/optimise/footprints.tcl draws.
+
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from urbane import figures, kit, optimise, pelgrom, sizing, spice
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "optimise"
+
+COMMITTED = {"unit_width": 6.0, "unit_length": 6.0, "select_width": 1.0, "cascode_ratio": 2,
+             "source_width": 4.0, "return_width": 2.1, "hold_count": 3, "buffer_width": 10.0}
+
+# gm/I of the unit pair at ss_cold, urbane pelgrom on the committed sizing
+GM_ID_COMMITTED = 6.4655
+
+
+def no_spice(*args, **kwargs):
+    raise AssertionError("a bench ran")
+
+
+# -----------------------------------------------------------------------------
+# Grid
+# -----------------------------------------------------------------------------
+
+def test_grid_stays_within_the_kit_and_the_generators(design):
+    assert optimise.grid_problems() == []
+    for v in optimise.VARIABLES:
+        assert list(v.choices) == sorted(v.choices)
+        for value in v.choices:
+            params = dict(COMMITTED, **{v.name: value})
+            for group, keys in optimise.groups_of(params).items():
+                least = sizing.DEVICES[design.groups[group].device]
+                for key in ("w", "l"):
+                    if key in keys:
+                        assert keys[key] >= least[f"{key}_min"], (v.name, value, group)
+
+
+@pytest.mark.parametrize("variable, value, message", [
+    ("unit_width",    0.8,  "bias_copy.w 0.4 is below the kit's 0.42"),
+    ("unit_length",   0.45, "below the kit's 0.5"),
+    ("unit_length",   6.5,  "past the array pitch's 6 um"),
+    ("unit_width",    6.01, "past the array pitch's 6 um"),
+    ("cascode_ratio", 3,    "even count"),
+    ("buffer_width",  1.6,  "a quarter is below 0.42 um"),
+])
+def test_grid_just_past_a_limit_is_found(variable, value, message):
+    variables = tuple(optimise.Variable(v.name, (value,) if v.name == variable else v.choices,
+                                        v.unit, v.about) for v in optimise.VARIABLES)
+    problems = optimise.grid_problems(variables)
+    assert any(message in p for p in problems), problems
+
+
+def test_committed_sizing_is_a_grid_point():
+    assert optimise.committed_params() == COMMITTED
+    assert optimise.params_of(optimise.indices_of(COMMITTED)) == COMMITTED
+
+
+@pytest.mark.parametrize("params, message", [
+    ({**COMMITTED, "unit_width": 5.5},         "not one of"),
+    ({k: v for k, v in COMMITTED.items() if k != "hold_count"}, "missing ['hold_count']"),
+    ({**COMMITTED, "unit_depth": 1.0},         "unknown ['unit_depth']"),
+    ("unit 6 x 6",                             "not 'unit 6 x 6'"),
+])
+def test_garbled_grid_point_fails(params, message):
+    with pytest.raises(optimise.OptimiseError, match=re.escape(message)):
+        optimise.check_params(params)
+
+
+def test_index_off_the_grid_fails():
+    with pytest.raises(optimise.OptimiseError, match="off the grid"):
+        optimise.params_of([6, 0, 0, 0, 0, 0, 0, 0])
+
+
+# -----------------------------------------------------------------------------
+# Candidate sizing
+# -----------------------------------------------------------------------------
+
+def test_committed_point_renders_the_committed_groups(tmp_path, design):
+    path = optimise.write_candidate(COMMITTED, tmp_path / "channel.toml")
+    again = sizing.load(path)
+    for name, group in design.groups.items():
+        other = again.groups[name]
+        assert (other.device, other.w, other.l, other.count, other.per_weight) == \
+               (group.device, group.w, group.l, group.count, group.per_weight), name
+    assert path.read_text().splitlines()[1].startswith("# channel.toml   Candidate sizing")
+
+
+@pytest.mark.parametrize("indices", [[0, 0, 0, 0, 0, 0, 0, 0], [5, 2, 4, 1, 4, 3, 3, 4],
+                                     [2, 5, 1, 0, 2, 1, 0, 2]])
+def test_every_candidate_keeps_the_topology(tmp_path, design, indices):
+    params = optimise.params_of(indices)
+    candidate = sizing.load(optimise.write_candidate(params, tmp_path / "channel.toml"))
+    for name, group in design.groups.items():
+        if name != "hold_capacitor":
+            assert candidate.groups[name].count == group.count, name
+    assert candidate.groups["hold_capacitor"].count == params["hold_count"]
+    assert candidate.groups["cascodes"].w == params["select_width"] * params["cascode_ratio"]
+    assert candidate.groups["bias_copy"].w == params["unit_width"] / 2
+    assert [b.name for b in candidate.branches] == [b.name for b in design.branches]
+
+
+def test_committed_sizing_is_never_written(tmp_path):
+    with pytest.raises(optimise.OptimiseError, match="never written"):
+        optimise.write_candidate(COMMITTED, optimise.COMMITTED)
+    record = {"params": COMMITTED}
+    with pytest.raises(optimise.OptimiseError, match="never written"):
+        optimise.write_best(record, tmp_path, [optimise.COMMITTED], "title")
+
+
+def test_best_sizing_is_written_and_loads(tmp_path):
+    params = dict(COMMITTED, unit_width=3.0, hold_count=1)
+    record = {"key": "k", "params": params, "area": 1.0, "feasible": True}
+    written = optimise.write_best(record, tmp_path, [tmp_path / "a" / "channel_best.toml"],
+                                  "Best sizing of a test")
+    assert optimise.committed_params(written[0]) == params
+    assert written[0].read_text().splitlines()[1] == "# channel_best.toml   Best sizing of a test"
+    assert json.loads((tmp_path / "best.json").read_text())["key"] == "k"
+
+
+def test_sizing_without_a_line_fails(tmp_path):
+    source = tmp_path / "short.toml"
+    text = optimise.COMMITTED.read_text()
+    hold = "w      = 30.0\nl      = 30.0\ncount  = 3\n"
+    assert text.count(hold) == 1
+    source.write_text(text.replace(hold, "w      = 30.0\nl      = 30.0\n"))
+    with pytest.raises(optimise.OptimiseError, match="no line for hold_capacitor.count"):
+        optimise.render_candidate(COMMITTED, "title", source)
+
+
+# -----------------------------------------------------------------------------
+# Area estimate
+# -----------------------------------------------------------------------------
+
+def test_area_estimate_of_the_committed_sizing_against_the_drawn_area(design):
+    drawn = re.search(r"The channel measures .*?, ([\d,]+) um2",
+                      (ROOT / "doc" / "layout.md").read_text(), re.S)
+    assert drawn, "doc/layout.md gives no drawn channel area"
+    assert float(drawn.group(1).replace(",", "")) == optimise.DRAWN_AREA
+    estimate = optimise.area_estimate(design)
+    assert estimate == pytest.approx(34541.6, abs=0.1)
+    # held within a factor of two of the drawn channel
+    assert 0.5 < estimate / optimise.DRAWN_AREA < 2
+
+
+# Cell areas of the sign-off run of signoff/channel.toml, <cell>.area_um2
+DRAWN_BLOCKS = {"dac_array": 11623.257, "code_select": 2955.739, "select_drivers": 425.904,
+                "cascode_bias": 173.238, "output_stage": 523.457, "gain_hold": 3839.874}
+
+
+def test_area_estimate_of_the_blocks_against_the_drawn_blocks(design):
+    drawn = DRAWN_BLOCKS
+    parts = optimise.area_parts(design)
+    assert list(parts)[-1] == optimise.ROUTING
+    for block, area in drawn.items():
+        assert parts[block] == pytest.approx(area, rel=0.002), block
+
+
+@pytest.mark.parametrize("variable, smaller, larger", [
+    ("unit_width", 5.0, 6.0), ("unit_length", 3.0, 4.0), ("hold_count", 2, 3),
+    ("select_width", 0.75, 1.0), ("source_width", 3.0, 4.0), ("buffer_width", 8.0, 10.0),
+])
+def test_area_estimate_follows_the_sizing_in_both_orders(tmp_path, variable, smaller, larger):
+    areas = {}
+    for value in (larger, smaller):
+        path = optimise.write_candidate(dict(COMMITTED, **{variable: value}),
+                                        tmp_path / f"{value}.toml")
+        areas[value] = optimise.area_estimate(sizing.load(path))
+    assert areas[smaller] < areas[larger]
+
+
+def test_group_outside_every_block_fails(design, monkeypatch):
+    blocks = dict(optimise.BLOCKS, gain_hold=optimise.BLOCKS["gain_hold"][1:])
+    monkeypatch.setattr(optimise, "BLOCKS", blocks)
+    with pytest.raises(optimise.OptimiseError, match="hold_switch belong to no block"):
+        optimise.area_parts(design)
+
+
+def test_footprints_against_the_kit_generators():
+    rc = kit.root() / "libs.tech" / "magic" / f"{kit.root().name}.magicrc"
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc),
+                           str(CASES / "footprints.tcl")], capture_output=True, text=True,
+                          timeout=120, stdin=subprocess.DEVNULL)
+    found = [line.split()[1:] for line in done.stdout.splitlines()
+             if line.startswith("footprint ")]
+    assert len(found) == 11, done.stdout + done.stderr
+    for device, w, l, n, x1, y1, x2, y2 in found:
+        w, l, n = float(w), float(l), int(n)
+        drawn = (float(x2) - float(x1)) * (float(y2) - float(y1))
+        if device == "cap_mim_m3_1":
+            estimate = optimise.capacitor_footprint(w, l, n)
+        elif device == "res_high_po":
+            estimate = optimise.resistor_footprint(w, l)
+        else:
+            estimate = optimise.mos_footprint(device, w * n, l, fingers=n)
+        assert estimate == pytest.approx(drawn, abs=0.02), (device, w, l, n)
+
+
+# -----------------------------------------------------------------------------
+# Rows and constraints
+# -----------------------------------------------------------------------------
+
+def test_rows_of_every_constraint_are_read():
+    rows = optimise.load_rows()
+    assert list(rows) == list(optimise.CONSTRAINTS)
+    assert rows["hand_phase_ratio"]["max"] == rows["phase_ratio_3sigma"]["max"] == 1.0
+    assert rows["unit_vsd_min"]["min"] == 0.8
+
+
+def test_missing_row_fails(tmp_path):
+    text = optimise.LIMITS.read_text().replace('name   = "idle_current"', 'name   = "idle"')
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(optimise.OptimiseError, match="no spec row idle_current"):
+        optimise.load_rows((limits, optimise.CONFIG))
+
+
+@pytest.mark.parametrize("value, inside", [(0.9999, True), (1.0001, False)])
+def test_constraint_just_past_a_limit(value, inside):
+    row = {"name": "phase_ratio_3sigma", "max": 1.0}
+    entry = optimise.judged(row, optimise.single(row, value, "high"))
+    assert (entry["constraint"] <= 0) == inside
+    assert (entry["margin"] >= 0) == inside
+
+
+def test_worst_corner_in_both_orders():
+    row = {"name": "unit_vsd_min", "min": 0.8}
+    for values in ({"tt": 1.2, "ss_cold": 0.79, "ff_hot": 1.1},
+                   {"tt": 0.79, "ss_cold": 1.2, "ff_hot": 1.1}):
+        pick = figures.worst(row, values, optimise.CORNERS)
+        assert pick.value == 0.79
+        assert optimise.judged(row, pick)["constraint"] > 0
+
+
+# -----------------------------------------------------------------------------
+# Pelgrom screen
+# -----------------------------------------------------------------------------
+
+def test_screen_of_the_committed_unit_against_hand(design):
+    constant = kit.mismatch_constants()["pfet_g5v0d10v5"]
+    hand = optimise.screen(design, GM_ID_COMMITTED, constant)
+    # 3 x 0.2007 x 6.4655 /V x 2 mV, pelgrom report at ss_cold
+    assert hand.ratio == pytest.approx(0.7787, abs=1e-3)
+    assert hand.thr_dnl == pytest.approx(0.1026, abs=1e-3)
+    assert hand.gain_dnl == pytest.approx(0.1502, abs=1e-3)
+
+
+@pytest.mark.parametrize("scale, inside", [(0.9999, True), (1.0001, False)])
+def test_screen_just_past_one_percent(design, scale, inside):
+    constant = kit.mismatch_constants()["pfet_g5v0d10v5"]
+    unit = optimise.screen(design, GM_ID_COMMITTED, constant).ratio / GM_ID_COMMITTED
+    hand = optimise.screen(design, scale / unit, constant)
+    row = optimise.load_rows()["hand_phase_ratio"]
+    assert (optimise.single(row, hand.ratio, "hand").margin >= 0) == inside
+
+
+def test_unit_pair_deck_takes_the_geometry(tmp_path):
+    text = optimise.pair_deck(2.5, 4.0, tmp_path).read_text()
+    assert "Xdiode  gate  gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=4" in text
+    assert "Xmirror drain gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=4" in text
+
+
+def test_unit_pair_deck_without_its_units_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "unit_pair.sp"
+    deck.write_text(pelgrom.DECK.read_text().replace("Xmirror", "Ymirror"))
+    monkeypatch.setattr(pelgrom, "DECK", deck)
+    with pytest.raises(optimise.OptimiseError, match="1 unit lines"):
+        optimise.pair_deck(6, 6, tmp_path / "out")
+
+
+# -----------------------------------------------------------------------------
+# Evaluation
+# -----------------------------------------------------------------------------
+
+def fake_stages(evaluator, calls, feasible=lambda p: True):
+    """Stages that judge every row from the grid point, and count calls."""
+
+    def stage(name):
+        def run(record, folder, heads, channel):
+            calls.append((record["key"], name))
+            ok = feasible(record["params"])
+            for row in optimise.STAGES[name]:
+                value = 0.0 if ok else 1e3
+                limits = evaluator.rows[row]
+                if "min" in limits and "max" in limits:
+                    value = (limits["min"] + limits["max"]) / 2 if ok else 1e3
+                elif "min" in limits:
+                    value = limits["min"] + 1 if ok else limits["min"] - 1
+                evaluator._judge(record, row, optimise.single(limits, value, "tt"))
+        return run
+
+    for name in ("dc", "mismatch", "gain_hold", "pulse"):
+        setattr(evaluator, f"_stage_{name}", stage(name))
+    evaluator.gm_id = lambda w, l: GM_ID_COMMITTED
+
+
+@pytest.fixture
+def evaluator(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", no_spice)
+    found = optimise.Evaluator(tmp_path / "run", samples=2, progress=lambda line: None)
+    found.calls = []
+    fake_stages(found, found.calls)
+    return found
+
+
+def test_refused_candidate_is_infeasible_not_a_crash(evaluator, monkeypatch):
+    groups_of = optimise.groups_of
+
+    def broken(params):
+        found = groups_of(params)
+        found["threshold_units"]["count"] = 30
+        return found
+
+    monkeypatch.setattr(optimise, "groups_of", broken)
+    record = evaluator.evaluate(COMMITTED)
+    assert (record["feasible"], record["stage"], record["area"]) == (False, "sizing", None)
+    assert "the topology needs 31" in record["reason"]
+    assert evaluator.constraints(record) == [optimise.NOT_RUN] * len(optimise.CONSTRAINTS)
+    assert evaluator.calls == []
+    lines = (evaluator.folder / optimise.TRIALS).read_text().splitlines()
+    assert json.loads(lines[-1])["key"] == record["key"]
+
+
+def test_screen_rejects_a_tiny_unit_without_simulating(evaluator):
+    evaluator.gm_id = lambda w, l: 6.747 if (w, l) == (1.0, 1.0) else GM_ID_COMMITTED
+    record = evaluator.evaluate(dict(COMMITTED, unit_width=1.0, unit_length=1.0))
+    assert (record["feasible"], record["stage"]) == (False, "screen")
+    assert record["hand"]["ratio"] > 4
+    assert "hand_phase_ratio" in record["reason"]
+    assert evaluator.calls == []
+    assert not (evaluator.folder / "candidates" / record["key"] / "netlist").exists()
+
+
+def test_feasible_candidate_runs_every_stage_once(evaluator):
+    record = evaluator.evaluate(COMMITTED)
+    assert record["feasible"] and record["stage"] == "done"
+    assert [name for _, name in evaluator.calls] == ["dc", "mismatch", "gain_hold", "pulse"]
+    assert all(c <= 0 for c in evaluator.constraints(record))
+    assert evaluator.evaluate(COMMITTED) is record
+    assert len(evaluator.calls) == 4
+
+
+def test_failed_stage_stops_the_candidate(evaluator):
+    fake_stages(evaluator, evaluator.calls, feasible=lambda p: False)
+    record = evaluator.evaluate(COMMITTED)
+    assert (record["feasible"], record["stage"]) == (False, "dc")
+    assert [name for _, name in evaluator.calls] == ["dc"]
+    vector = dict(zip(optimise.CONSTRAINTS, evaluator.constraints(record)))
+    assert vector["overshoot"] == optimise.NOT_RUN
+    assert vector["thr_dnl"] > 0
+
+
+def test_stage_error_is_infeasible(evaluator):
+    def failing(record, folder, heads, channel):
+        raise optimise.StageError("tt.dnl: no figure thr_dnl")
+
+    evaluator._stage_dc = failing
+    record = evaluator.evaluate(COMMITTED)
+    assert (record["feasible"], record["stage"], record["reason"]) == \
+           (False, "dc", "tt.dnl: no figure thr_dnl")
+
+
+def test_area_bound_is_not_simulated_and_not_kept(evaluator):
+    record = evaluator.evaluate(COMMITTED, bound=30000)
+    assert record["stage"] == "bound" and evaluator.calls == []
+    assert record["key"] not in evaluator.records
+
+
+# -----------------------------------------------------------------------------
+# Trials file and resume
+# -----------------------------------------------------------------------------
+
+def test_garbled_trials_file_fails(tmp_path):
+    path = tmp_path / optimise.TRIALS
+    path.write_text('{"key": "a"}\nnot json\n')
+    with pytest.raises(optimise.OptimiseError, match=":1: not a trial record"):
+        optimise.read_trials(path, "digest")
+    path.write_text("not json\n")
+    with pytest.raises(optimise.OptimiseError, match=":1: not JSON"):
+        optimise.read_trials(path, "digest")
+
+
+def test_record_of_other_inputs_is_not_reused(evaluator):
+    record = evaluator.evaluate(COMMITTED)
+    assert optimise.read_trials(evaluator.trials, evaluator.digest) == {record["key"]: record}
+    assert optimise.read_trials(evaluator.trials, "another digest") == {}
+
+
+def test_folder_of_another_run_fails(tmp_path):
+    optimise.prepare(tmp_path, {"seed": 1, "samples": 8, "budget": {"trials": 4}})
+    optimise.prepare(tmp_path, {"seed": 1, "samples": 8, "budget": {"trials": 9}})
+    with pytest.raises(optimise.OptimiseError, match="other seed"):
+        optimise.prepare(tmp_path, {"seed": 2, "samples": 8, "budget": {"trials": 9}})
+
+
+def resumed(tmp_path, name):
+    found = optimise.Evaluator(tmp_path / name, samples=2, progress=lambda line: None)
+    found.calls = []
+    fake_stages(found, found.calls, feasible=lambda p: p["unit_length"] >= 4)
+    return found
+
+
+def test_optuna_resume_skips_finished_trials(tmp_path, monkeypatch):
+    import optuna
+
+    monkeypatch.setattr(spice, "run", no_spice)
+    first = resumed(tmp_path, "optuna")
+    best = optimise.search(first, 4, seed=3, start=COMMITTED, progress=lambda line: None)
+    assert best["feasible"]
+    done = {key for key, _ in first.calls}
+    assert optimise.candidate_key(COMMITTED) in done
+
+    second = resumed(tmp_path, "optuna")
+    assert done <= set(second.records)
+    optimise.search(second, 7, seed=3, start=COMMITTED, progress=lambda line: None)
+    again = {key for key, _ in second.calls}
+    assert not again & done
+    study = optuna.load_study(study_name="size",
+                              storage=f"sqlite:///{tmp_path / 'optuna' / 'study.db'}")
+    assert len(study.trials) == 7
+    assert set(study.trials[0].constraints) == set(optimise.CONSTRAINTS)
+    assert max(study.trials[0].constraints.values()) <= 0
+    assert study.trials[0].params == {v.name: v.choices.index(COMMITTED[v.name])
+                                      for v in optimise.VARIABLES}
+
+
+def test_front_resume_evaluates_nothing_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", no_spice)
+    first = resumed(tmp_path, "front")
+    found = optimise.front(first, population=4, generations=2, seed=5, start=COMMITTED)
+    assert found and all(r["feasible"] for r in found)
+    second = resumed(tmp_path, "front")
+    again = optimise.front(second, population=4, generations=2, seed=5, start=COMMITTED)
+    assert second.calls == []
+    assert [r["key"] for r in again] == [r["key"] for r in found]
+
+
+def record(key, area, ratio, feasible=True):
+    return {"key": key, "area": area, "feasible": feasible, "hand": {},
+            "rows": {"phase_ratio_3sigma": {"value": ratio},
+                     "phase_ratio_low_3sigma": {"value": -ratio / 2}}}
+
+
+def test_front_keeps_the_undominated_in_both_orders():
+    a, b, c = record("a", 30000, 0.9), record("b", 32000, 0.7), record("c", 33000, 0.8)
+    d = record("d", 20000, 0.5, feasible=False)
+    for order in ([a, b, c, d], [d, c, b, a]):
+        assert [r["key"] for r in optimise.front_of(order)] == ["a", "b"]
+
+
+def test_ratio_objective_takes_the_worse_tail():
+    found = record("a", 30000, 0.6)
+    found["rows"]["phase_ratio_low_3sigma"]["value"] = -0.7
+    assert optimise.ratio_objective(found) == 0.7
+    found["rows"]["phase_ratio_low_3sigma"]["value"] = -0.5
+    assert optimise.ratio_objective(found) == 0.6
+    assert optimise.ratio_objective({"rows": {}, "hand": {"ratio": 0.8}}) == 0.8

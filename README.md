@@ -72,4 +72,6 @@ The targets are listed in the following table.
 | make signoff | netlist, stimuli and layout, then signoff run signoff/channel.toml |
 | make mc500   | 500 mismatch samples of the dnl bench on the extracted channel, doc/mc500.md |
 | make crossings | the shortest benches at the corner crossings on the extracted channel, doc/crossings.md |
+| make size    | one seeded Optuna search of the sizing, designs/channel_best.toml, then urbane remeasure |
+| make size_ci | the short search of CI, three trials from the committed sizing   |
 | make test    | pytest, including the short ngspice tests                          |
