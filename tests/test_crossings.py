@@ -66,11 +66,25 @@ def test_rows_of_both_files_are_read(rows):
     ("anodic_full_scale", (46.1, 42.0), 46.1),
     ("anodic_full_scale", (42.0, 46.1), 46.1),
 ])
+@pytest.mark.picks
 def test_worst_corner_in_both_orders(rows, name, values, worst):
     verdicts = [verdict(rows[name], v, corner) for v, corner in zip(values, ("sf_cold", "fs_hot"))]
     assert crossings.worst(verdicts).value == worst
 
 
+def test_worst_of_two_rows_fails(rows):
+    verdicts = [verdict(rows["thr_dnl"], 0.3), verdict(rows["unit_vsd_min"], 0.9, "fs_hot")]
+    with pytest.raises(crossings.CrossingError, match="not of one row"):
+        crossings.worst(verdicts)
+
+
+def test_worst_of_two_verdicts_at_one_corner_fails(rows):
+    verdicts = [verdict(rows["thr_dnl"], 0.3), verdict(rows["thr_dnl"], 0.4)]
+    with pytest.raises(crossings.CrossingError, match="two verdicts at one corner"):
+        crossings.worst(verdicts)
+
+
+@pytest.mark.picks
 def test_worst_pulse_runs_by_group():
     runs = [r for r in stimuli.load(SETTINGS) if r.group in crossings.PULSE_GROUPS]
     corner = crossings.CORNERS[0]
@@ -131,8 +145,8 @@ def test_figure_that_is_no_number_fails(rows, value):
 @pytest.mark.parametrize("name, message", [
     ("missing.toml",    "no such limits file"),
     ("garbled.toml",    "not a TOML file"),
-    ("text_limit.toml", "is not a number"),
-    ("no_limit.toml",   "no min or max"),
+    ("text_limit.toml", "max '0.5' is not a finite number"),
+    ("no_limit.toml",   "has neither min nor max"),
 ])
 def test_bad_limits_file_fails(name, message):
     with pytest.raises(crossings.CrossingError, match=message):

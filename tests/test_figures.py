@@ -1,9 +1,8 @@
 # -----------------------------------------------------------------------------
 # test_figures.py   Worst corner, least, greatest and three-sigma picks
 # -----------------------------------------------------------------------------
-# The worst-corner tests of min and max rows carry min_row or max_row in their
-# names, and tests/test_typical_reported_worst.py selects them by it. None of
-# them has tt as its worst corner. No other test carries those names.
+# The pick tests marked picks have no pick at tt, and
+# tests/test_typical_reported_worst.py holds them to failing under the fault.
 
 import math
 import statistics
@@ -53,6 +52,7 @@ def test_margin_of_garbled_value_fails():
     {"ss_cold": 0.45, "tt": 0.20, "ff_hot": 0.30},
     {"ff_hot": 0.30, "tt": 0.20, "ss_cold": 0.45},
 ], ids=["worst_first", "worst_last"])
+@pytest.mark.picks
 def test_worst_of_max_row(by_corner):
     pick = figures.worst(MAX_ROW, by_corner)
     assert (pick.corner, pick.value) == ("ss_cold", 0.45)
@@ -63,18 +63,21 @@ def test_worst_of_max_row(by_corner):
     {"ff_hot": 16.5, "tt": 20.0, "ss_cold": 18.0},
     {"ss_cold": 18.0, "tt": 20.0, "ff_hot": 16.5},
 ], ids=["worst_first", "worst_last"])
+@pytest.mark.picks
 def test_worst_of_min_row(by_corner):
     pick = figures.worst(MIN_ROW, by_corner)
     assert (pick.corner, pick.value) == ("ff_hot", 16.5)
     assert pick.margin == pytest.approx(0.5)
 
 
+@pytest.mark.picks
 def test_worst_of_max_row_just_past_limit():
     pick = figures.worst(MAX_ROW, {"tt": 0.30, "ss_cold": 0.5001, "ff_hot": 0.4999})
     assert pick.corner == "ss_cold"
     assert pick.margin == pytest.approx(-0.0001)
 
 
+@pytest.mark.picks
 def test_worst_of_min_row_just_past_limit():
     pick = figures.worst(MIN_ROW, {"tt": 20.0, "ss_cold": 16.001, "ff_hot": 15.999})
     assert pick.corner == "ff_hot"
@@ -85,6 +88,7 @@ def test_worst_of_min_row_just_past_limit():
     ({"ss_cold": 0.45, "ff_hot": 0.45, "tt": 0.20}, "ss_cold"),
     ({"ff_hot": 0.45, "ss_cold": 0.45, "tt": 0.20}, "ff_hot"),
 ], ids=["ss_cold_first", "ff_hot_first"])
+@pytest.mark.picks
 def test_worst_of_max_row_tie_takes_the_first(by_corner, first):
     assert figures.worst(MAX_ROW, by_corner).corner == first
 
@@ -93,15 +97,18 @@ def test_worst_of_max_row_tie_takes_the_first(by_corner, first):
     ({"ss_cold": 17.0, "ff_hot": 17.0, "tt": 20.0}, "ss_cold"),
     ({"ff_hot": 17.0, "ss_cold": 17.0, "tt": 20.0}, "ff_hot"),
 ], ids=["ss_cold_first", "ff_hot_first"])
+@pytest.mark.picks
 def test_worst_of_min_row_tie_takes_the_first(by_corner, first):
     assert figures.worst(MIN_ROW, by_corner).corner == first
 
 
+@pytest.mark.picks
 def test_worst_of_max_row_takes_the_corners_given():
     by_corner = {"tt": 0.20, "ff_hot": 0.45, "ss_cold": 0.45}
     assert figures.worst(MAX_ROW, by_corner, corners=CORNERS).corner == "ss_cold"
 
 
+@pytest.mark.picks
 def test_worst_of_max_row_holds_the_row_to_its_corners():
     row = {"name": "thr_dnl_3sigma", "max": 0.5, "corners": ["ss_cold"]}
     pick = figures.worst(row, {"tt": 0.48, "ss_cold": 0.25, "ff_hot": 0.40})
@@ -138,6 +145,7 @@ def test_worst_of_a_single_corner():
     {"ff_hot": 41.9, "tt": 44.0, "ss_cold": 45.1},
     {"ss_cold": 45.1, "tt": 44.0, "ff_hot": 41.9},
 ], ids=["least_first", "least_last"])
+@pytest.mark.picks
 def test_least(by_corner):
     pick = figures.least(BOTH_ROW, by_corner)
     assert (pick.corner, pick.value) == ("ff_hot", 41.9)
@@ -148,6 +156,7 @@ def test_least(by_corner):
     {"ss_cold": 45.1, "tt": 44.0, "ff_hot": 41.9},
     {"ff_hot": 41.9, "tt": 44.0, "ss_cold": 45.1},
 ], ids=["greatest_first", "greatest_last"])
+@pytest.mark.picks
 def test_greatest(by_corner):
     pick = figures.greatest(BOTH_ROW, by_corner)
     assert (pick.corner, pick.value) == ("ss_cold", 45.1)

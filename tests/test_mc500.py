@@ -36,8 +36,21 @@ def test_summary_against_hand():
 
 
 @pytest.mark.parametrize("values", [[0.1, -0.4, 0.3], [0.3, 0.1, -0.4], [-0.4, 0.3, 0.1]])
+@pytest.mark.picks
 def test_worst_is_the_largest_magnitude_in_any_order(values):
     assert mc500.summary(values)["worst"] == -0.4
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.picks
+def test_worst_seed_in_either_order(order):
+    limits = mc500.rows(LIMITS)
+    thr = [0.1, 0.3, 0.2][::order]
+    lines = mc500.figures(results_of(thr, [0.1, 0.1, 0.1], [0.2, -0.5, 0.1][::order]), limits)
+    by_figure = {line["figure"]: line for line in lines}
+    assert by_figure["thr_dnl"]["worst_seed"] == 2
+    assert by_figure["ratio_error"]["stats"]["worst"] == -0.5
+    assert by_figure["ratio_error"]["worst_seed"] == 2
 
 
 @pytest.mark.parametrize("values", [[0.2], [0.1, float("nan")]])
@@ -46,6 +59,7 @@ def test_too_few_or_garbled_samples_fail(values):
         mc500.summary(values)
 
 
+@pytest.mark.picks
 def test_worst_sample_just_past_the_row_misses():
     limits = mc500.rows(LIMITS)
     limit = limits["thr_dnl_mc"]["max"]
@@ -79,14 +93,14 @@ def test_yield_counts_samples_inside():
 # -----------------------------------------------------------------------------
 
 def test_missing_limits_file_fails(tmp_path):
-    with pytest.raises(mc500.MonteCarloError, match="no limits file"):
+    with pytest.raises(mc500.MonteCarloError, match="no such limits file"):
         mc500.rows([tmp_path / "none.toml"])
 
 
 def test_limits_without_the_rows_fail(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[spec]]\nname = "area"\nfigure = "channel.area_um2"\nmax = 1\n')
-    with pytest.raises(mc500.MonteCarloError, match="no row thr_dnl_mc"):
+    with pytest.raises(mc500.MonteCarloError, match="no spec row thr_dnl_mc"):
         mc500.rows([path])
 
 

@@ -465,3 +465,61 @@ def test_ratio_objective_takes_the_worse_tail():
     found["rows"]["phase_ratio_low_3sigma"]["value"] = -0.5
     assert optimise.ratio_objective(found) == 0.6
     assert optimise.ratio_objective({"rows": {}, "hand": {"ratio": 0.8}}) == 0.8
+
+
+# -----------------------------------------------------------------------------
+# Picks of the stages and of the best record
+# -----------------------------------------------------------------------------
+
+def dc_found(order):
+    """Made-up dc figures whose worst corner is ss_cold or ff_hot by row."""
+    quiet = {"thr_dnl": 0.01, "gain_dnl": 0.01, "ian_fs": 44.0, "ica_fs": 176.0,
+             "offset_lsb": 20.0, "ratio_error": 0.1, "unit_vsd_min": 1.2,
+             "unit_vsd_spread": 0.05}
+    found = {f"{c}.dnl": dict(quiet) for c in optimise.CORNERS[::order]}
+    found["ss_cold.dnl"].update(thr_dnl=0.3, ian_fs=42.0)
+    found["ff_hot.dnl"].update(thr_dnl=0.2, ian_fs=46.1, unit_vsd_min=0.9)
+    for c in optimise.CORNERS[::order]:
+        found[f"{c}.idle"] = {"idd": {"tt": 8.0, "ss_cold": 8.5, "ff_hot": 9.0}[c]}
+        found[f"{c}.compliance"] = {"fs_shift": {"tt": 0.02, "ss_cold": 0.03, "ff_hot": 0.01}[c]}
+    return found
+
+
+@pytest.mark.picks
+@pytest.mark.parametrize("order", [1, -1])
+def test_dc_picks_in_both_orders(order):
+    rows = optimise.load_rows()
+    corners = optimise.CORNERS[::order]
+    picked = optimise.stage_picks("dc", rows, dc_found(order), corners, 0, [])
+    assert (picked["thr_dnl"].corner, picked["thr_dnl"].value) == ("ss_cold", 0.3)
+    assert (picked["anodic_full_scale"].corner, picked["anodic_full_scale"].value) == \
+        ("ff_hot", 46.1)
+    assert (picked["unit_vsd_min"].corner, picked["unit_vsd_min"].value) == ("ff_hot", 0.9)
+    assert picked["idle_current"].corner == "ff_hot"
+    assert picked["compliance"].corner == "ss_cold"
+
+
+@pytest.mark.picks
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_is_the_least_area_in_both_orders(tmp_path, monkeypatch, order):
+    monkeypatch.setattr(spice, "run", no_spice)
+    found = optimise.Evaluator(tmp_path / "run", samples=2, progress=lambda line: None)
+    made = [("tt", 31000.0), ("ss", 29000.0), ("ff", 30000.0)][::order]
+    found.records = {key: {"key": key, "area": area, "feasible": True} for key, area in made}
+    found.records["zz"] = {"key": "zz", "area": 20000.0, "feasible": False}
+    assert found.best()["key"] == "ss"
+
+
+@pytest.mark.picks
+@pytest.mark.parametrize("high, low, worse", [(0.6, -0.7, 0.7), (0.7, -0.6, 0.7)])
+def test_ratio_objective_takes_the_worse_tail_in_both_orders(high, low, worse):
+    found = record("a", 30000, high)
+    found["rows"]["phase_ratio_low_3sigma"]["value"] = low
+    assert optimise.ratio_objective(found) == worse
+
+
+def test_stage_pick_of_a_missing_run_fails():
+    found = dc_found(1)
+    del found["ff_hot.idle"]
+    with pytest.raises(KeyError, match="ff_hot.idle"):
+        optimise.stage_picks("dc", optimise.load_rows(), found, optimise.CORNERS, 0, [])

@@ -9,13 +9,16 @@ from pathlib import Path
 
 import pytest
 
-from urbane import cli, pulse, spice, stimuli
+from urbane import cli, limits, pulse, spice, stimuli
 
 ROOT     = Path(__file__).resolve().parents[1]
 DECK     = ROOT / "benches" / "pulse.sp"
 SETTINGS = ROOT / "benches" / "pulse.toml"
 STANDIN  = ROOT / "tests" / "cases" / "pulse_standin.sp"
 SOURCE   = "benches/pulse.toml"
+
+OVERSHOOT = limits.load()["overshoot"]
+BALANCE   = limits.load()["charge_balance"]
 
 LIMIT    = 5.0
 PERIOD   = 5e-6
@@ -150,27 +153,30 @@ def results(runs, **special):
     return {name: special.get(name, figures()) for name in runs}
 
 
+@pytest.mark.picks
 def test_worst_edge_first_or_last(runs):
     chosen = [runs["full_scale_e5_d20"]]
     first = {"full_scale_e5_d20": figures(edges=(3.0, 1.0, 1.0, 2.0))}
     last = {"full_scale_e5_d20": figures(edges=(2.0, 1.0, 1.0, 3.0))}
-    assert pulse.worst_edge(chosen, first).edge == "cathodic_start"
-    assert pulse.worst_edge(chosen, last).edge == "anodic_end"
-    assert pulse.worst_edge(chosen, last).value == 3.0
+    assert pulse.worst_edge(chosen, first, OVERSHOOT).edge == "cathodic_start"
+    assert pulse.worst_edge(chosen, last, OVERSHOOT).edge == "anodic_end"
+    assert pulse.worst_edge(chosen, last, OVERSHOOT).value == 3.0
 
 
 @pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.picks
 def test_worse_of_two_runs_whichever_runs_first(runs, order):
     chosen = [runs["full_scale_e5_d20"], runs["full_scale_e20_d50"]][::order]
     made = results(runs, full_scale_e5_d20=figures(0.2, (1.0, 0, 0, 0)),
                    full_scale_e20_d50=figures(-0.4, (0, 0, 2.5, 0)))
-    assert pulse.worst_magnitude(chosen, made, "charge_error").value == 0.4
-    assert pulse.worst_magnitude(chosen, made, "charge_error").run == "full_scale_e20_d50"
-    worst = pulse.worst_edge(chosen, made)
+    assert pulse.worst_magnitude(chosen, made, "charge_error", BALANCE).value == 0.4
+    assert pulse.worst_magnitude(chosen, made, "charge_error", BALANCE).run == "full_scale_e20_d50"
+    worst = pulse.worst_edge(chosen, made, OVERSHOOT)
     assert (worst.run, worst.edge, worst.value) == ("full_scale_e20_d50", "anodic_start", 2.5)
 
 
 @pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.picks
 def test_summary_takes_the_worst_of_every_group(runs, order):
     ordered = list(runs.values())[::order]
     made = results(runs,
@@ -189,6 +195,7 @@ def test_summary_takes_the_worst_of_every_group(runs, order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.picks
 def test_summary_takes_the_worst_moving_and_low_input(runs, order):
     ordered = list(runs.values())[::order]
     made = results(runs,
@@ -203,6 +210,22 @@ def test_summary_takes_the_worst_moving_and_low_input(runs, order):
         (0.9, "low_input_50k")
     assert summary["low_input_overshoot"].value == 5.1
     assert summary["overshoot"].value == 0.0
+
+
+def test_row_of_each_figure():
+    rows = limits.load()
+    assert pulse.row_of(rows, "charge_error").name == "charge_balance"
+    assert pulse.row_of(rows, "moving_input_error").name == "moving_input_balance"
+    assert pulse.row_of(rows, "low_input_overshoot").name == "overshoot"
+    assert pulse.row_of(rows, "code_change_overshoot").name == "code_change_overshoot"
+
+
+def test_figure_without_a_row_fails():
+    rows = {name: row for name, row in limits.load().items() if name != "overshoot"}
+    with pytest.raises(pulse.PulseError, match="0 rows hold figure pulse.low_input_overshoot"):
+        pulse.row_of(rows, "low_input_overshoot")
+    with pytest.raises(pulse.PulseError, match="0 rows hold figure pulse.q_ca"):
+        pulse.row_of(rows, "q_ca")
 
 
 @pytest.mark.parametrize("group", ["moving_input", "low_input"])

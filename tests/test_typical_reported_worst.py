@@ -1,10 +1,10 @@
 # -----------------------------------------------------------------------------
 # test_typical_reported_worst.py   Planted worst-corner fault held to failing
 # -----------------------------------------------------------------------------
-# Copies src/urbane and tests/test_figures.py to a temporary folder, applies
+# Copies src/urbane and tests to a temporary folder, applies
 # tests/faults/typical_reported_worst.patch there and runs the copied tests
-# of min and max rows on the copy's sources. Each must fail with the patch
-# and pass without it.
+# marked picks of every module that reports a worst, least or greatest. Each
+# must fail with the patch and pass without it.
 
 import os
 import re
@@ -15,18 +15,30 @@ from pathlib import Path
 
 import pytest
 
-ROOT    = Path(__file__).resolve().parents[1]
-PATCH   = ROOT / "tests" / "faults" / "typical_reported_worst.patch"
-TESTS   = ROOT / "tests" / "test_figures.py"
-SELECT  = "min_row or max_row"
-OUTCOME = re.compile(r"^(PASSED|FAILED|ERROR|SKIPPED|XFAIL|XPASS) tests/test_figures\.py::(\S+)")
+ROOT  = Path(__file__).resolve().parents[1]
+PATCH = ROOT / "tests" / "faults" / "typical_reported_worst.patch"
+
+# Modules that report a worst, least or greatest, by their test file
+MODULES = {
+    "figures":   "test_figures.py",
+    "crossings": "test_crossings.py",
+    "mc500":     "test_mc500.py",
+    "pulse":     "test_pulse.py",
+    "optimise":  "test_optimise.py",
+    "remeasure": "test_remeasure.py",
+    "vdd_feed":  "test_vdd_feed.py",
+    "pelgrom":   "test_pelgrom.py",
+}
+OUTCOME = re.compile(r"^(PASSED|FAILED|ERROR|SKIPPED|XFAIL|XPASS) tests/(test_\w+\.py)::(\S+)")
 
 
 def copy(folder):
-    shutil.copytree(ROOT / "src" / "urbane", folder / "src" / "urbane",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    (folder / "tests").mkdir()
-    shutil.copy2(TESTS, folder / "tests" / TESTS.name)
+    skip = shutil.ignore_patterns("__pycache__")
+    shutil.copytree(ROOT / "src" / "urbane", folder / "src" / "urbane", ignore=skip)
+    shutil.copytree(ROOT / "tests", folder / "tests", ignore=skip)
+    for name in ("signoff", "benches", "designs"):
+        shutil.copytree(ROOT / name, folder / name, ignore=skip)
+    shutil.copy2(ROOT / "pyproject.toml", folder / "pyproject.toml")
     return folder
 
 
@@ -48,25 +60,26 @@ def environment(folder):
 
 
 def outcomes(folder):
-    """Outcome of every selected test of the copy, by test name."""
+    """Outcome of every test marked picks of the copy, by module and test."""
     source = subprocess.run([sys.executable, "-c",
                              "import urbane.figures; print(urbane.figures.__file__)"],
                             cwd=folder, env=environment(folder), capture_output=True,
                             text=True, timeout=60)
     assert source.returncode == 0, source.stderr
     assert Path(source.stdout.strip()) == folder / "src" / "urbane" / "figures.py"
+    files = [f"tests/{name}" for name in MODULES.values()]
     done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rA",
                            "-p", "no:cacheprovider", "--rootdir", str(folder),
-                           "-k", SELECT, f"tests/{TESTS.name}"],
+                           "-m", "picks", *files],
                           cwd=folder, env=environment(folder), capture_output=True,
-                          text=True, timeout=300)
+                          text=True, timeout=600)
     found = {}
     for line in done.stdout.splitlines():
         match = OUTCOME.match(line)
         if match:
-            found[match[2]] = match[1]
-    names = " ".join(found)
-    assert "min_row" in names and "max_row" in names, f"{done.stdout}{done.stderr}"
+            found.setdefault(match[2], {})[match[3]] = match[1]
+    missing = [module for module, name in MODULES.items() if not found.get(name)]
+    assert not missing, f"no test marked picks of {missing}\n{done.stdout}{done.stderr}"
     return done, found
 
 
@@ -75,17 +88,27 @@ def test_patch_says_it_is_a_test_bug():
                                         "typical_reported_worst")
 
 
-def test_clean_copy_passes_min_and_max_tests(tmp_path):
-    done, found = outcomes(copy(tmp_path))
-    failing = sorted(name for name, outcome in found.items() if outcome != "PASSED")
-    assert not failing, f"{failing}\n{done.stdout}{done.stderr}"
-    assert done.returncode == 0, f"{done.stdout}{done.stderr}"
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    return outcomes(copy(tmp_path_factory.mktemp("clean")))
 
 
-def test_fault_fails_min_and_max_tests(tmp_path):
-    folder = copy(tmp_path)
+@pytest.fixture(scope="module")
+def faulted(tmp_path_factory):
+    folder = copy(tmp_path_factory.mktemp("faulted"))
     apply(folder)
-    done, found = outcomes(folder)
-    passing = sorted(name for name, outcome in found.items() if outcome != "FAILED")
-    assert not passing, f"{passing} do not fail with the fault\n{done.stdout}"
-    assert done.returncode == 1, f"{done.stdout}{done.stderr}"
+    return outcomes(folder)
+
+
+@pytest.mark.parametrize("module", list(MODULES))
+def test_clean_copy_passes_the_picks(clean, module):
+    done, found = clean
+    failing = sorted(t for t, outcome in found[MODULES[module]].items() if outcome != "PASSED")
+    assert not failing, f"{failing}\n{done.stdout[-3000:]}"
+
+
+@pytest.mark.parametrize("module", list(MODULES))
+def test_fault_fails_the_picks(faulted, module):
+    done, found = faulted
+    passing = sorted(t for t, outcome in found[MODULES[module]].items() if outcome != "FAILED")
+    assert not passing, f"{passing} do not fail with the fault\n{done.stdout[-3000:]}"

@@ -64,6 +64,7 @@ def test_unit_order_does_not_matter(design, tmp_path):
 
 
 @pytest.mark.parametrize("drops", [[4.0, 1.0, 9.0], [9.0, 1.0, 4.0], [1.0, 9.0, 4.0]])
+@pytest.mark.picks
 def test_spread_in_any_order(drops):
     assert vdd_feed.spread(drops) == (9.0, 1.0, 8.0)
 
@@ -94,5 +95,10 @@ def test_garbled_netlist_fails(design, tmp_path, old, new, message):
 
 
 def test_single_source_fails():
-    with pytest.raises(vdd_feed.FeedError):
+    with pytest.raises(vdd_feed.FeedError, match="1 source drops"):
         vdd_feed.spread([3.0])
+
+
+def test_garbled_drop_fails():
+    with pytest.raises(vdd_feed.FeedError, match="figure at corner 1 nan is not a finite"):
+        vdd_feed.spread([3.0, float("nan")])

@@ -11,12 +11,11 @@ import math
 import shutil
 import subprocess
 import textwrap
-import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, pulse, spice, stimuli
+from . import figures, kit, limits, pulse, spice, stimuli
 
 # the project's core budget
 MOST_WORKERS = 3
@@ -74,86 +73,12 @@ NOT_RUN = {
 }
 
 
-@dataclass(frozen=True)
-class Row:
-    name:    str
-    figure:  str
-    low:     float | None
-    high:    float | None
-    unit:    str
-    stretch: bool
-    source:  str
-    table:   dict = field(compare=False, repr=False)
-
-    @property
-    def bench(self):
-        return self.figure.split(".", 1)[0]
-
-    @property
-    def measure(self):
-        return self.figure.split(".", 1)[1]
-
-    def limit(self):
-        words = []
-        if self.low is not None:
-            words.append(f"at least {self.low:g}")
-        if self.high is not None:
-            words.append(f"at most {self.high:g}")
-        return ", ".join(words)
-
-
-def _bound(where, table, key):
-    if key not in table:
-        return None
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) \
-            or not math.isfinite(value):
-        raise CrossingError(f"{where}.{key}: {value!r} is not a number")
-    return float(value)
-
-
-def _row(path, index, table):
-    where = f"{path}: spec {index + 1}"
-    if not isinstance(table, dict):
-        raise CrossingError(f"{where}: not a table")
-    for key in ("name", "figure"):
-        if not isinstance(table.get(key), str) or not table[key]:
-            raise CrossingError(f"{where}: no {key}")
-    where = f"{path}: spec {table['name']}"
-    bench, _, measure = table["figure"].partition(".")
-    if not bench or not measure:
-        raise CrossingError(f"{where}.figure: {table['figure']!r} is not bench.figure")
-    low, high = _bound(where, table, "min"), _bound(where, table, "max")
-    if low is None and high is None:
-        raise CrossingError(f"{where}: no min or max")
-    if low is not None and high is not None and low > high:
-        raise CrossingError(f"{where}: min {low:g} above max {high:g}")
-    return Row(table["name"], table["figure"], low, high, str(table.get("unit", "")),
-               bool(table.get("stretch", False)), Path(path).as_posix(), table)
-
-
 def load_rows(*paths):
     """The [[spec]] rows of each file, in order."""
-    rows = []
-    for path in paths:
-        path = Path(path)
-        try:
-            data = tomllib.loads(path.read_text())
-        except FileNotFoundError:
-            raise CrossingError(f"{path}: no such limits file") from None
-        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-            raise CrossingError(f"{path}: not a TOML file ({error})") from None
-        tables = data.get("spec", [])
-        if not isinstance(tables, list):
-            raise CrossingError(f"{path}: spec is not a list of rows")
-        rows += [_row(path, k, t) for k, t in enumerate(tables)]
-    if not rows:
-        raise CrossingError(f"{', '.join(map(str, paths))}: no spec rows")
-    names = [r.name for r in rows]
-    for name in names:
-        if names.count(name) > 1:
-            raise CrossingError(f"spec {name}: named twice")
-    return rows
+    try:
+        return list(limits.load(paths).values())
+    except limits.LimitsError as error:
+        raise CrossingError(str(error)) from None
 
 
 def left_out(row):
@@ -186,7 +111,7 @@ class Measured:
 
 @dataclass(frozen=True)
 class Verdict:
-    row:    Row
+    row:    limits.Row
     corner: str
     value:  float
     where:  str
@@ -194,12 +119,7 @@ class Verdict:
     @property
     def margin(self):
         """Distance inside the nearer limit, negative past it."""
-        sides = []
-        if self.row.low is not None:
-            sides.append(self.value - self.row.low)
-        if self.row.high is not None:
-            sides.append(self.row.high - self.value)
-        return min(sides)
+        return figures.margin(self.row, self.value)
 
     @property
     def met(self):
@@ -210,11 +130,11 @@ class Verdict:
         return f"{text} (stretch)" if self.row.stretch else text
 
 
-def judge(row, corner, figures):
+def judge(row, corner, found):
     """The row's verdict at one corner from the corner's figures."""
-    if row.figure not in figures:
+    if row.figure not in found:
         raise CrossingError(f"corner {corner}: no figure {row.figure} for row {row.name}")
-    measured = figures[row.figure]
+    measured = found[row.figure]
     value = measured.value
     if isinstance(value, bool) or not isinstance(value, (int, float)) \
             or not math.isfinite(value):
@@ -224,14 +144,17 @@ def judge(row, corner, figures):
 
 
 def worst(verdicts):
-    """The verdict of least margin, the first of equal ones."""
+    """The verdict of least margin of one row, the first of equal ones."""
     if not verdicts:
         raise CrossingError("no verdicts to take the worst of")
-    least = verdicts[0]
-    for verdict in verdicts[1:]:
-        if verdict.margin < least.margin:
-            least = verdict
-    return least
+    rows = {v.row.name for v in verdicts}
+    if len(rows) > 1:
+        raise CrossingError(f"verdicts of rows {', '.join(sorted(rows))}, not of one row")
+    by_corner = {v.corner: v for v in verdicts}
+    if len(by_corner) < len(verdicts):
+        raise CrossingError(f"row {verdicts[0].row.name}: two verdicts at one corner")
+    pick = figures.worst(verdicts[0].row, {v.corner: v.value for v in verdicts})
+    return by_corner[pick.corner]
 
 
 # -----------------------------------------------------------------------------
@@ -312,28 +235,33 @@ def execute(all_jobs, workers):
         for future in as_completed(futures):
             job = futures[future]
             try:
-                figures = future.result()
+                found = future.result()
             except (spice.SpiceError, pulse.PulseError) as error:
                 pool.shutdown(cancel_futures=True)
                 raise CrossingError(f"{job.label}: {error}") from None
-            done[(job.corner.name, job.bench, job.run.name if job.run else None)] = figures
+            done[(job.corner.name, job.bench, job.run.name if job.run else None)] = found
     return done
 
 
-def corner_figures(corner, done, runs, folder):
+def corner_figures(corner, done, runs, folder, rows=None):
     """The figures of one corner by row figure name, with where each came from."""
-    figures = {}
+    rows = limits.load() if rows is None else rows
+    found = {}
     for bench in DC_BENCHES:
         where = (Path(folder) / corner.name / bench).as_posix()
         for name, value in done[(corner.name, bench, None)].items():
-            figures[f"{bench}.{name}"] = Measured(value, where)
+            found[f"{bench}.{name}"] = Measured(value, where)
     results = {r.name: done[(corner.name, "pulse", r.name)] for r in runs}
     full_scale = [r for r in runs if r.group == "full_scale"]
-    balance = pulse.worst_magnitude(full_scale, results, "charge_error")
-    edge = pulse.worst_edge(runs, results)
-    figures["pulse.charge_error"] = Measured(balance.value, balance.run)
-    figures["pulse.overshoot"]    = Measured(edge.value, f"{edge.run}, {edge.edge}")
-    return figures
+    try:
+        balance = pulse.worst_magnitude(full_scale, results, "charge_error",
+                                        pulse.row_of(rows, "charge_error"))
+        edge = pulse.worst_edge(runs, results, pulse.row_of(rows, "overshoot"))
+    except pulse.PulseError as error:
+        raise CrossingError(f"corner {corner.name}: {error}") from None
+    found["pulse.charge_error"] = Measured(balance.value, balance.run)
+    found["pulse.overshoot"] = Measured(edge.value, f"{edge.run}, {edge.edge}")
+    return found
 
 
 # -----------------------------------------------------------------------------
@@ -403,11 +331,12 @@ class Report:
         return [v for v in self.verdicts if not v.met]
 
 
-def run(netlist, limits, config, settings, stimulus_folder, benches, folder, workers,
+def run(netlist, limit_file, config, settings, stimulus_folder, benches, folder, workers,
         command, cores, corners=None):
     """Runs every crossing and returns the report of the page."""
     corners = tuple(corners or CORNERS)
-    reasons = {r: left_out(r) for r in load_rows(limits, config)}
+    every = load_rows(limit_file, config)
+    reasons = {r: left_out(r) for r in every}
     chosen = [r for r, reason in reasons.items() if reason is None]
     skipped = [(r, reason) for r, reason in reasons.items() if reason is not None]
     if not chosen:
@@ -426,9 +355,9 @@ def run(netlist, limits, config, settings, stimulus_folder, benches, folder, wor
                         stimulus_folder), workers)
     verdicts = []
     for corner in corners:
-        figures = corner_figures(corner, done, runs, folder)
-        verdicts += [judge(r, corner.name, figures) for r in chosen]
-    inputs = [Path(p) for p in (*decks, settings, limits, config)]
+        found = corner_figures(corner, done, runs, folder, {r.name: r for r in every})
+        verdicts += [judge(r, corner.name, found) for r in chosen]
+    inputs = [Path(p) for p in (*decks, settings, limit_file, config)]
     inputs += [Path(stimulus_folder) / f"{r.name}.pwl" for r in runs]
     return Report(command, cores, workers, Path(netlist).as_posix(), title,
                   kit.root().as_posix(), models, version,

@@ -134,25 +134,29 @@ def _picks(row, figures, corners):
     return picks
 
 
+def _first_least(picks, key):
+    """The pick of least key, the first of equal ones."""
+    return min(picks, key=key)
+
+
 def worst(row, figures, corners=None):
     """The corner of least margin to the nearer limit."""
-    return min(_picks(row, figures, corners), key=lambda pick: pick.margin)
+    return _first_least(_picks(row, figures, corners), lambda pick: pick.margin)
 
 
 def least(row, figures, corners=None):
     """The least figure; row may be None where no row bounds the figures."""
-    return min(_picks(row, figures, corners), key=lambda pick: pick.value)
+    return _first_least(_picks(row, figures, corners), lambda pick: pick.value)
 
 
 def greatest(row, figures, corners=None):
     """The greatest figure; row may be None where no row bounds the figures."""
-    return max(_picks(row, figures, corners), key=lambda pick: pick.value)
+    return _first_least(_picks(row, figures, corners), lambda pick: -pick.value)
 
 
 def largest_magnitude(row, figures, corners=None):
     """The figure of largest magnitude, given as that magnitude."""
-    picks = _picks(row, figures, corners)
-    found = max(picks, key=lambda pick: abs(pick.value))
+    found = _first_least(_picks(row, figures, corners), lambda pick: -abs(pick.value))
     value = abs(found.value)
     return Pick(value, found.corner, margin(row, value) if row is not None else None)
 

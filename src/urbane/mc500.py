@@ -9,14 +9,13 @@
 # again, so an interrupted run resumes.
 
 import hashlib
-import math
 import shutil
-import statistics
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import kit, spice
+from . import figures as picks
+from . import kit, limits, spice
 
 DECK    = Path("benches/dnl.sp")
 PROCESS = ("ss", "high", "high")
@@ -96,67 +95,68 @@ def run(netlist, folder, samples, jobs, deck=DECK, progress=print):
 # Statistics
 # -----------------------------------------------------------------------------
 
-def summary(values):
-    """Worst (largest magnitude), mean, sigma and both three-sigma bounds."""
+def summary(values, row=None):
+    """Worst sample, mean, sigma and both three-sigma bounds. The worst is the
+    sample of least margin to the row, or of largest magnitude without one."""
     if len(values) < 2:
         raise MonteCarloError(f"{len(values)} samples, two or more needed")
-    if any(not math.isfinite(v) for v in values):
-        raise MonteCarloError("a sample figure is not a number")
-    mean  = statistics.fmean(values)
-    sigma = statistics.stdev(values)
-    worst = max(values, key=abs)
-    return {"worst": worst, "mean": mean, "sigma": sigma,
-            "high": mean + 3 * sigma, "low": mean - 3 * sigma}
+    by_seed = dict(enumerate(values, start=1))
+    try:
+        spread = picks.moments(list(values), row)
+        if row is None:
+            index = picks.largest_magnitude(None, by_seed).corner
+        else:
+            index = picks.worst(_free(row), by_seed).corner
+    except picks.FigureError as error:
+        raise MonteCarloError(str(error)) from None
+    return {"worst": by_seed[index], "sample": index, "mean": spread.mean,
+            "sigma": spread.sigma, "high": spread.high, "low": spread.low}
+
+
+def _free(row):
+    """The row without its corners list, to pick among samples."""
+    return {key: value for key, value in row.items() if key != "corners"}
 
 
 def within(value, row):
-    low, high = row.get("min", -math.inf), row.get("max", math.inf)
-    return low <= value <= high
+    return picks.within(row, value)
 
 
 def yield_of(values, row):
     """Share of samples inside the row's bounds."""
     if not values:
         raise MonteCarloError("no samples")
-    return sum(within(v, row) for v in values) / len(values)
+    return picks.share_within(row, list(values))
 
 
 def rows(paths):
     """Mismatch rows of the locked limits and the project's own rows."""
-    found = {}
-    for path in map(Path, paths):
-        if not path.is_file():
-            raise MonteCarloError(f"{path}: no limits file")
-        try:
-            table = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise MonteCarloError(f"{path}: {error}") from None
-        found.update({row["name"]: row for row in table.get("spec", [])})
     names = [name for pair in FIGURES.values() for name in pair]
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MonteCarloError(f"{path}: no row {', '.join(missing)}")
-    return found
+    try:
+        return limits.need(limits.load(paths), names)
+    except limits.LimitsError as error:
+        raise MonteCarloError(str(error)) from None
 
 
 def figures(results, limits):
     """One line a bench figure: its statistics, its rows and their verdicts."""
     lines = []
     for figure, (sample_row, sigma_row) in FIGURES.items():
-        values = [results[seed][figure] for seed in sorted(results)]
-        stats = summary(values)
-        worst_seed = max(sorted(results), key=lambda s: abs(results[s][figure]))
+        seeds = sorted(results)
+        values = [results[seed][figure] for seed in seeds]
         if figure == "ratio_error":
-            bounds = {"high": (limits[sample_row], stats["high"]),
-                      "low":  (limits[sigma_row], stats["low"])}
-            checks = [(name, value, within(value, row)) for name, (row, value) in
-                      [(sample_row, bounds["high"]), (sigma_row, bounds["low"])]]
-            share = yield_of(values, {"min": limits[sigma_row]["min"],
-                                      "max": limits[sample_row]["max"]})
+            both = {"name": f"{sample_row} and {sigma_row}",
+                    "min": limits[sigma_row]["min"], "max": limits[sample_row]["max"]}
+            stats = summary(values, both)
+            checks = [(sample_row, stats["high"], within(stats["high"], limits[sample_row])),
+                      (sigma_row, stats["low"], within(stats["low"], limits[sigma_row]))]
+            share = yield_of(values, both)
         else:
+            stats = summary(values, limits[sample_row])
             checks = [(sample_row, stats["worst"], within(stats["worst"], limits[sample_row])),
                       (sigma_row, stats["high"], within(stats["high"], limits[sigma_row]))]
             share = yield_of(values, limits[sample_row])
+        worst_seed = seeds[stats["sample"] - 1]
         lines.append({"figure": figure, "stats": stats, "worst_seed": worst_seed,
                       "checks": checks, "yield": share, "count": len(values)})
     return lines

@@ -20,7 +20,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import figures, kit, netlist, pelgrom, placement, pulse, sizing, spice, stimuli
+from . import figures, kit, limits, netlist, pelgrom, placement, pulse, sizing, spice, stimuli
 
 ROOT      = Path(__file__).resolve().parents[2]
 COMMITTED = ROOT / "designs" / "channel.toml"
@@ -403,27 +403,15 @@ CONSTRAINTS = tuple(name for stage in ORDER for name in STAGES[stage])
 
 def load_rows(paths=(LIMITS, CONFIG)):
     """The spec rows that the constraints take, by name."""
-    found = {}
-    for path in map(Path, paths):
-        try:
-            table = tomllib.loads(path.read_text())
-        except FileNotFoundError:
-            raise OptimiseError(f"{path}: no such limits file") from None
-        except tomllib.TOMLDecodeError as error:
-            raise OptimiseError(f"{path}: not TOML ({error})") from None
-        for row in table.get("spec", []):
-            if isinstance(row, dict) and "name" in row:
-                found[row["name"]] = row
+    sources = [SCREEN_ROWS.get(name, name) for name in CONSTRAINTS]
+    try:
+        found = limits.need(limits.load(paths), sources)
+    except limits.LimitsError as error:
+        raise OptimiseError(str(error)) from None
     rows = {}
     for name in CONSTRAINTS:
         source = SCREEN_ROWS.get(name, name)
-        if source not in found:
-            raise OptimiseError(f"no spec row {source} in {', '.join(map(str, paths))}")
         row = found[source]
-        try:
-            figures.bounds(row)
-        except figures.FigureError as error:
-            raise OptimiseError(str(error)) from None
         if name in SCREEN_ROWS:
             row = {"name": name, "max": row["max"], "unit": row.get("unit", ""),
                    "about": f"hand three sigma against row {source}"}
@@ -577,12 +565,66 @@ def run_jobs(jobs, workers):
 
 
 # -----------------------------------------------------------------------------
+# Row picks of a stage
+# -----------------------------------------------------------------------------
+# Runs are named CORNER.BENCH, CORNER.mismatch.seedN and CORNER.pulse.RUN, by
+# the evaluator and by urbane remeasure alike, and both judge them here.
+
+MISMATCH_FIGURES = ("thr_dnl", "gain_dnl", "ratio_error")
+
+
+def _by_corner(found, key, measure, corners):
+    return {corner: found[f"{corner}.{key}"][measure] for corner in corners}
+
+
+def stage_picks(stage, rows, found, corners, samples, runs):
+    """The pick of every row of a stage from its runs' figures, by row."""
+    picked = {}
+    if stage == "dc":
+        for bench, names in DC_ROWS.items():
+            for name in names:
+                values = _by_corner(found, bench, rows[name]["figure"].split(".", 1)[1], corners)
+                picked[name] = figures.worst(rows[name], values, corners)
+    elif stage == "gain_hold":
+        for name in HOLD_ROWS:
+            values = _by_corner(found, "gain_hold", rows[name]["figure"].split(".", 1)[1],
+                                corners)
+            picked[name] = figures.worst(rows[name], values, corners)
+    elif stage == "mismatch":
+        for name in SAMPLE_ROWS + SIGMA_ROWS:
+            row = rows[name]
+            measure = row["figure"].split(".", 1)[1]
+            values = [found[f"{MISMATCH_CORNER}.mismatch.seed{seed}"][measure]
+                      for seed in range(1, samples + 1)]
+            if name in SIGMA_ROWS:
+                picked[name] = figures.three_sigma(row, values)
+            else:
+                every = {f"seed{seed}": value for seed, value in enumerate(values, 1)}
+                free = {k: v for k, v in row.items() if k != "corners"}
+                picked[name] = figures.worst(free, every)
+    elif stage == "pulse":
+        balance, edge = {}, {}
+        full = [r for r in runs if r.group == "full_scale"]
+        for corner in corners:
+            results = {r.name: found[f"{corner}.pulse.{r.name}"] for r in runs}
+            balance[corner] = pulse.worst_magnitude(full, results, "charge_error",
+                                                    rows["charge_balance"]).value
+            edge[corner] = pulse.worst_edge(runs, results, rows["overshoot"]).value
+        picked["charge_balance"] = figures.worst(rows["charge_balance"], balance, corners)
+        picked["overshoot"] = figures.worst(rows["overshoot"], edge, corners)
+    else:
+        raise OptimiseError(f"no stage {stage} with bench runs")
+    return picked
+
+
+# -----------------------------------------------------------------------------
 # Inputs of a run
 # -----------------------------------------------------------------------------
 
-def inputs_digest(samples):
-    """One sha256 over every input an evaluation reads, the grid and the
-    sample count; a trials file of another digest is not reused."""
+def inputs_digest(samples, corners=CORNERS):
+    """One sha256 over every input an evaluation reads, the grid, the
+    corners and the sample count; a trials file of another digest is not
+    reused."""
     total = hashlib.sha256()
     files = [COMMITTED, LIMITS, CONFIG, ROOT / SETTINGS, pelgrom.DECK]
     files += [BENCHES / f"{name}.sp" for name in ("dnl", "idle", "compliance", "gain_hold",
@@ -592,7 +634,8 @@ def inputs_digest(samples):
         if not path.is_file():
             raise OptimiseError(f"{path}: no such input")
         total.update(path.name.encode() + b"\0" + path.read_bytes())
-    total.update(repr((VARIABLES, CORNERS, MISMATCH_CORNER, PULSE_GROUPS, samples)).encode())
+    total.update(repr((VARIABLES, tuple(corners), MISMATCH_CORNER, PULSE_GROUPS,
+                       samples)).encode())
     return total.hexdigest()
 
 
@@ -663,16 +706,20 @@ def prepare(folder, settings):
 class Evaluator:
     """Evaluates grid points into records, each once, in a run folder."""
 
-    def __init__(self, folder, samples=SAMPLES, workers=1, progress=print):
+    def __init__(self, folder, samples=SAMPLES, workers=1, progress=print, corners=CORNERS):
         if samples < 2:
             raise OptimiseError(f"{samples} mismatch samples give no sigma")
+        unknown = [name for name in corners if name not in CORNERS]
+        if unknown or not corners:
+            raise OptimiseError(f"corners {list(corners)}: give some of {list(CORNERS)}")
         if shutil.which("ngspice") is None:
             raise OptimiseError("ngspice is not on PATH")
         self.folder   = Path(folder).resolve()
         self.samples  = samples
         self.workers  = workers
         self.progress = progress
-        self.digest   = inputs_digest(samples)
+        self.held     = tuple(corners)
+        self.digest   = inputs_digest(samples, self.held)
         self.rows     = load_rows()
         self.corners  = self._corners()
         self.constant = kit.mismatch_constants()["pfet_g5v0d10v5"]
@@ -742,8 +789,12 @@ class Evaluator:
         return [r for r in self.records.values() if r["feasible"]]
 
     def best(self):
-        found = self.feasible()
-        return min(found, key=lambda r: (r["area"], r["key"])) if found else None
+        """The feasible record of least area, the first by key of equal ones."""
+        found = sorted(self.feasible(), key=lambda r: r["key"])
+        if not found:
+            return None
+        pick = figures.least(None, {r["key"]: r["area"] for r in found})
+        return self.records[pick.corner]
 
     def _append(self, record):
         self.records[record["key"]] = record
@@ -759,14 +810,8 @@ class Evaluator:
         jobs = [Job(f"{corner}.{bench}", str(BENCHES / f"{bench}.sp"),
                     str(folder / "runs" / corner / bench), (str(heads[corner]), channel),
                     self.corners[corner].temp, self.corners[corner].vdd, BENCH_FIGURES[bench])
-                for corner in CORNERS for bench in DC_ROWS]
-        found = run_jobs(jobs, self.workers)
-        record["figures"].update(found)
-        for bench, names in DC_ROWS.items():
-            for name in names:
-                measure = self.rows[name]["figure"].split(".", 1)[1]
-                values = {c: found[f"{c}.{bench}"][measure] for c in CORNERS}
-                self._judge(record, name, figures.worst(self.rows[name], values, CORNERS))
+                for corner in self.held for bench in DC_ROWS]
+        self._keep(record, "dc", run_jobs(jobs, self.workers))
 
     def _stage_mismatch(self, record, folder, heads, channel):
         corner = self.corners[MISMATCH_CORNER]
@@ -778,32 +823,15 @@ class Evaluator:
             header.write_text("\n".join(corner.header(seed)) + "\n")
             jobs.append(Job(f"{MISMATCH_CORNER}.mismatch.seed{seed}", str(BENCHES / "dnl.sp"),
                             str(place / "run"), (str(header.resolve()), channel), corner.temp,
-                            corner.vdd, ("thr_dnl", "gain_dnl", "ratio_error")))
-        found = run_jobs(jobs, self.workers)
-        record["figures"].update(found)
-        for name in SAMPLE_ROWS + SIGMA_ROWS:
-            row = self.rows[name]
-            measure = row["figure"].split(".", 1)[1]
-            values = [found[f"{MISMATCH_CORNER}.mismatch.seed{seed}"][measure]
-                      for seed in range(1, self.samples + 1)]
-            if name in SIGMA_ROWS:
-                self._judge(record, name, figures.three_sigma(row, values))
-            else:
-                every = {f"seed{seed}": value for seed, value in enumerate(values, 1)}
-                free = {k: v for k, v in row.items() if k != "corners"}
-                self._judge(record, name, figures.worst(free, every))
+                            corner.vdd, MISMATCH_FIGURES))
+        self._keep(record, "mismatch", run_jobs(jobs, self.workers))
 
     def _stage_gain_hold(self, record, folder, heads, channel):
         jobs = [Job(f"{corner}.gain_hold", str(BENCHES / "gain_hold.sp"),
                     str(folder / "runs" / corner / "gain_hold"), (str(heads[corner]), channel),
                     self.corners[corner].temp, self.corners[corner].vdd,
-                    BENCH_FIGURES["gain_hold"]) for corner in CORNERS]
-        found = run_jobs(jobs, self.workers)
-        record["figures"].update(found)
-        for name in HOLD_ROWS:
-            measure = self.rows[name]["figure"].split(".", 1)[1]
-            values = {c: found[f"{c}.gain_hold"][measure] for c in CORNERS}
-            self._judge(record, name, figures.worst(self.rows[name], values, CORNERS))
+                    BENCH_FIGURES["gain_hold"]) for corner in self.held]
+        self._keep(record, "gain_hold", run_jobs(jobs, self.workers))
 
     def _stage_pulse(self, record, folder, heads, channel):
         stimulus = (self.folder / "stimuli").resolve()
@@ -811,18 +839,17 @@ class Evaluator:
                     str(folder / "runs" / corner / "pulse" / r.name),
                     (str(heads[corner]), channel, str(stimulus / f"{r.name}.pwl")),
                     self.corners[corner].temp, self.corners[corner].vdd, pulse.RUN_FIGURES)
-                for corner in CORNERS for r in self.runs]
-        found = run_jobs(jobs, self.workers)
+                for corner in self.held for r in self.runs]
+        self._keep(record, "pulse", run_jobs(jobs, self.workers))
+
+    def _keep(self, record, stage, found):
         record["figures"].update(found)
-        balance, edge = {}, {}
-        for corner in CORNERS:
-            results = {r.name: found[f"{corner}.pulse.{r.name}"] for r in self.runs}
-            full = [r for r in self.runs if r.group == "full_scale"]
-            balance[corner] = pulse.worst_magnitude(full, results, "charge_error").value
-            edge[corner] = pulse.worst_edge(self.runs, results).value
-        self._judge(record, "charge_balance",
-                    figures.worst(self.rows["charge_balance"], balance, CORNERS))
-        self._judge(record, "overshoot", figures.worst(self.rows["overshoot"], edge, CORNERS))
+        try:
+            picked = stage_picks(stage, self.rows, found, self.held, self.samples, self.runs)
+        except (figures.FigureError, pulse.PulseError, KeyError) as error:
+            raise StageError(f"stage {stage}: {error}") from None
+        for name, pick in picked.items():
+            self._judge(record, name, pick)
 
     # one grid point
 
@@ -962,7 +989,9 @@ def ratio_objective(record):
     ran, else the hand screen's, else 100 %."""
     rows = record["rows"]
     if "phase_ratio_3sigma" in rows and "phase_ratio_low_3sigma" in rows:
-        return max(rows["phase_ratio_3sigma"]["value"], -rows["phase_ratio_low_3sigma"]["value"])
+        tails = {"high": rows["phase_ratio_3sigma"]["value"],
+                 "low":  -rows["phase_ratio_low_3sigma"]["value"]}
+        return figures.greatest(None, tails).value
     if "ratio" in record.get("hand", {}):
         return record["hand"]["ratio"]
     return 100.0

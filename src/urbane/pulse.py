@@ -3,12 +3,13 @@
 # -----------------------------------------------------------------------------
 # Every run of the settings file is one ngspice run of benches/pulse.sp with
 # its stimulus file, in a folder of its own. The figures of a group take the
-# worst run; a missing stimulus, a stale one or a failed run fails the bench.
+# worst run against the row of the figure, read from the sign-off files; a
+# missing stimulus, a stale one or a failed run fails the bench.
 
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice, stimuli
+from . import figures, limits, spice, stimuli
 
 RUN_FIGURES = ("q_ca", "q_an", "charge_error", "i_ca", "i_an",
                "cathodic_start", "cathodic_end", "anodic_start", "anodic_end")
@@ -79,31 +80,44 @@ def _figure(results, run, name):
         raise PulseError(f"run {run.name}: no figure {name}") from None
 
 
-def worst_edge(runs, results):
-    """Largest overshoot over the runs and their four drive edges."""
-    worst = None
-    for run in runs:
-        for edge in EDGES:
-            value = _figure(results, run, edge)
-            if worst is None or value > worst.value:
-                worst = Worst(value, run.name, edge)
-    return worst
+def row_of(rows, name):
+    """The row of a bench figure; an overshoot without a row of its own is
+    held to the overshoot row, which binds every transition."""
+    found = [row for row in rows.values() if row.figure == f"pulse.{name}"]
+    if len(found) == 1:
+        return found[0]
+    if not found and name.endswith("overshoot") and "overshoot" in rows:
+        return rows["overshoot"]
+    raise PulseError(f"{len(found)} rows hold figure pulse.{name}")
 
 
-def worst_magnitude(runs, results, name):
-    worst = None
-    for run in runs:
-        value = abs(_figure(results, run, name))
-        if worst is None or value > worst.value:
-            worst = Worst(value, run.name)
-    return worst
+def _pick(row, entries):
+    try:
+        return figures.worst(row, entries)
+    except figures.FigureError as error:
+        raise PulseError(str(error)) from None
 
 
-def amplitude_error(changes, runs, results):
-    """Largest deviation of a second pair's amplitude, either phase, from its
-    reference run's amplitude (%)."""
+def worst_edge(runs, results, row):
+    """The overshoot of least margin to the row over the runs and their four
+    drive edges."""
+    entries = {(run.name, edge): _figure(results, run, edge) for run in runs for edge in EDGES}
+    pick = _pick(row, entries)
+    return Worst(pick.value, *pick.corner)
+
+
+def worst_magnitude(runs, results, name, row):
+    """The run whose figure's magnitude has least margin to the row."""
+    entries = {run.name: abs(_figure(results, run, name)) for run in runs}
+    pick = _pick(row, entries)
+    return Worst(pick.value, pick.corner)
+
+
+def amplitude_error(changes, runs, results, row):
+    """Deviation of a second pair's amplitude, either phase, from its
+    reference run's amplitude (%), of least margin to the row."""
     by_name = {r.name: r for r in runs}
-    worst = None
+    entries = {}
     for run in changes:
         if run.reference is None:
             raise PulseError(f"run {run.name}: a code change needs a reference run")
@@ -114,35 +128,39 @@ def amplitude_error(changes, runs, results):
             held = _figure(results, reference, name)
             if held <= 0:
                 raise PulseError(f"run {reference.name}: {name} {held} uA is no amplitude")
-            value = abs(_figure(results, run, name) / held - 1) * 100
-            if worst is None or value > worst.value:
-                worst = Worst(value, run.name, name)
-    return worst
+            entries[(run.name, name)] = abs(_figure(results, run, name) / held - 1) * 100
+    pick = _pick(row, entries)
+    return Worst(pick.value, *pick.corner)
 
 
-def summarise(runs, results):
+def summarise(runs, results, rows=None):
     """The bench's figures, by name, with the run that sets each."""
+    if rows is None:
+        rows = limits.load()
     overshoot_runs = [r for g in OVERSHOOT_GROUPS for r in _of(runs, g)]
     first = _of(runs, "full_scale")[0]
-    figures = {
-        "charge_error":       worst_magnitude(_of(runs, "full_scale"), results, "charge_error"),
+    found = {
+        "charge_error":       worst_magnitude(_of(runs, "full_scale"), results, "charge_error",
+                                              row_of(rows, "charge_error")),
         "q_ca":               Worst(_figure(results, first, "q_ca"), first.name),
         "q_an":               Worst(_figure(results, first, "q_an"), first.name),
-        "overshoot":          worst_edge(overshoot_runs, results),
-        "residual_overshoot": worst_edge(_of(runs, "residual"), results),
+        "overshoot":          worst_edge(overshoot_runs, results, row_of(rows, "overshoot")),
+        "residual_overshoot": worst_edge(_of(runs, "residual"), results,
+                                         row_of(rows, "residual_overshoot")),
     }
-    for group in BALANCE_GROUPS:
-        figures[f"{group}_error"]     = worst_magnitude(_of(runs, group), results, "charge_error")
-        figures[f"{group}_overshoot"] = worst_edge(_of(runs, group), results)
+    for group in BALANCE_GROUPS + CHANGE_GROUPS:
+        chosen = _of(runs, group)
+        found[f"{group}_error"] = worst_magnitude(chosen, results, "charge_error",
+                                                  row_of(rows, f"{group}_error"))
+        found[f"{group}_overshoot"] = worst_edge(chosen, results,
+                                                 row_of(rows, f"{group}_overshoot"))
     for group in CHANGE_GROUPS:
-        changes = _of(runs, group)
-        figures[f"{group}_error"]     = worst_magnitude(changes, results, "charge_error")
-        figures[f"{group}_overshoot"] = worst_edge(changes, results)
-        figures[f"{group}_amplitude"] = amplitude_error(changes, runs, results)
-    return figures
+        found[f"{group}_amplitude"] = amplitude_error(_of(runs, group), runs, results,
+                                                      row_of(rows, f"{group}_amplitude"))
+    return found
 
 
-def report(runs, results):
+def report(runs, results, rows=None):
     """Lines of name = value: every run's figures, then the bench's."""
     lines = []
     for run in runs:
@@ -151,7 +169,7 @@ def report(runs, results):
             lines.append(f"{run.name}_start_mv = {start * 1e3:.6g}")
         for name in RUN_FIGURES:
             lines.append(f"{run.name}_{name} = {_figure(results, run, name):.6g}")
-    for name, worst in summarise(runs, results).items():
+    for name, worst in summarise(runs, results, rows).items():
         where = f"{worst.run}, {worst.edge}" if worst.edge else worst.run
         lines.append(f"* {name} from {where}")
         lines.append(f"{name} = {worst.value:.6g}")

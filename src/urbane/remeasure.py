@@ -15,15 +15,14 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import figures, kit, netlist, optimise, pelgrom, placement, pulse, sizing, spice, stimuli
+from . import kit, netlist, optimise, pelgrom, placement, pulse, sizing, spice, stimuli
 
 ROOT    = optimise.ROOT
 BENCHES = ROOT / "benches"
 FACTOR  = 2.0
 
 # Figures of each bench run that the optimiser's records hold
-FIGURES = {**optimise.BENCH_FIGURES,
-           "mismatch": ("thr_dnl", "gain_dnl", "ratio_error")}
+FIGURES = {**optimise.BENCH_FIGURES, "mismatch": optimise.MISMATCH_FIGURES}
 DC_BENCHES = ("dnl", "idle", "compliance", "gain_hold")
 
 
@@ -215,36 +214,11 @@ def measure(params, folder, samples, workers=1, progress=print):
 
 
 def _rows(rows, found, runs, samples, area):
+    """The optimiser's row picks of the fresh runs, by row."""
     picked = {"area": area}
-    by_corner = lambda key, measure: {c: found[f"{c}.{key}"][measure] for c in optimise.CORNERS}
-    for bench, names in optimise.DC_ROWS.items():
-        for name in names:
-            measure = rows[name]["figure"].split(".", 1)[1]
-            picked[name] = figures.worst(rows[name], by_corner(bench, measure),
-                                         optimise.CORNERS).value
-    for name in optimise.HOLD_ROWS:
-        measure = rows[name]["figure"].split(".", 1)[1]
-        picked[name] = figures.worst(rows[name], by_corner("gain_hold", measure),
-                                     optimise.CORNERS).value
-    for name in optimise.SAMPLE_ROWS + optimise.SIGMA_ROWS:
-        measure = rows[name]["figure"].split(".", 1)[1]
-        values = [found[f"{optimise.MISMATCH_CORNER}.mismatch.seed{seed}"][measure]
-                  for seed in range(1, samples + 1)]
-        if name in optimise.SIGMA_ROWS:
-            picked[name] = figures.three_sigma(rows[name], values).value
-        else:
-            free = {k: v for k, v in rows[name].items() if k != "corners"}
-            picked[name] = figures.worst(free, {f"seed{k}": v for k, v in
-                                                enumerate(values, 1)}).value
-    balance, edge = {}, {}
-    for c in optimise.CORNERS:
-        results = {r.name: found[f"{c}.pulse.{r.name}"] for r in runs}
-        balance[c] = pulse.worst_magnitude([r for r in runs if r.group == "full_scale"],
-                                           results, "charge_error").value
-        edge[c] = pulse.worst_edge(runs, results).value
-    picked["charge_balance"] = figures.worst(rows["charge_balance"], balance,
-                                             optimise.CORNERS).value
-    picked["overshoot"] = figures.worst(rows["overshoot"], edge, optimise.CORNERS).value
+    for stage in ("dc", "mismatch", "gain_hold", "pulse"):
+        chosen = optimise.stage_picks(stage, rows, found, optimise.CORNERS, samples, runs)
+        picked.update({name: pick.value for name, pick in chosen.items()})
     return {name: {"value": value} for name, value in picked.items()}
 
 

@@ -13,7 +13,7 @@
 import re
 from pathlib import Path
 
-from . import spice
+from . import figures, spice
 
 UNIT_MODEL  = "sky130_fd_pr__pfet_g5v0d10v5"
 GATE_LINES  = ("ITH", "IIN", "VG", "IOFS")
@@ -119,11 +119,19 @@ DIODES = ("ITH", "IIN")
 # Figures
 # -----------------------------------------------------------------------------
 
+def _pick(pick, drops):
+    try:
+        return pick(None, dict(enumerate(drops))).value
+    except figures.FigureError as error:
+        raise FeedError(f"source drops: {error}") from None
+
+
 def spread(drops):
     """Largest, least and their difference of the source drops (uV)."""
     if len(drops) < 2:
         raise FeedError(f"{len(drops)} source drops, two or more needed")
-    return max(drops), min(drops), max(drops) - min(drops)
+    largest, least = _pick(figures.greatest, drops), _pick(figures.least, drops)
+    return largest, least, largest - least
 
 
 def measure(sizing, netlist, folder, header=(), corner=None, temp=None, vdd=4.5):
@@ -138,16 +146,16 @@ def measure(sizing, netlist, folder, header=(), corner=None, temp=None, vdd=4.5)
     bench = folder / "vdd_feed.sp"
     bench.write_text(deck(ports, sources, conducting, vdd))
     expect = ["supply_current"] + [f"drop_{i}" for i in range(len(sources))]
-    figures = spice.run(bench, folder / "run", includes=[*header, netlist],
-                        corner=corner, temp=temp, expect=expect)
-    drops = [figures[f"drop_{i}"] for i in range(len(sources))]
+    found = spice.run(bench, folder / "run", includes=[*header, netlist],
+                      corner=corner, temp=temp, expect=expect)
+    drops = [found[f"drop_{i}"] for i in range(len(sources))]
     on = [d for d, (_, end) in zip(drops, sources) if end in conducting or end in DIODES]
     idle = [d for d, (_, end) in zip(drops, sources) if not (end in conducting or end in DIODES)]
     if not idle:
         raise FeedError(f"{netlist}: no idle unit, so the mesh alone is not seen")
     _, _, difference = spread(on)
     return {"source_drop":     difference,
-            "feed_drop":       max(idle),
-            "supply_current":  figures["supply_current"],
+            "feed_drop":       _pick(figures.greatest, idle),
+            "supply_current":  found["supply_current"],
             "conducting_units": len(on),
             "idle_units":      len(idle)}
