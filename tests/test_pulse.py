@@ -220,11 +220,40 @@ def test_row_of_each_figure():
     assert pulse.row_of(rows, "code_change_overshoot").name == "code_change_overshoot"
 
 
+def test_runs_of_each_bench(runs):
+    every = list(runs.values())
+    found = {bench: {r.group for r in pulse.runs_of(every, bench)} for bench in pulse.BENCHES}
+    assert found == {"pulse":        {"full_scale", "threshold_code_1", "residual"},
+                     "pulse_change": {"code_change", "offset_change", "reference"},
+                     "pulse_input":  {"moving_input", "low_input"}}
+    assert sum(len(pulse.runs_of(every, bench)) for bench in pulse.BENCHES) == len(every)
+
+
+def test_bench_without_a_group_or_unknown_fails(runs):
+    chosen = [r for r in runs.values() if r.group != "reference"]
+    with pytest.raises(pulse.PulseError, match="no run of group reference"):
+        pulse.runs_of(chosen, "pulse_change")
+    with pytest.raises(pulse.PulseError, match="no pulse bench pulse_other"):
+        pulse.runs_of(list(runs.values()), "pulse_other")
+
+
+def test_each_bench_summarises_its_own_figures(runs):
+    made = results(runs)
+    every = list(runs.values())
+    names = {bench: set(pulse.summarise(pulse.runs_of(every, bench), made, benches=(bench,)))
+             for bench in pulse.BENCHES}
+    assert names["pulse"] == {"charge_error", "q_ca", "q_an", "overshoot", "residual_overshoot"}
+    assert names["pulse_input"] == {"moving_input_error", "moving_input_overshoot",
+                                    "low_input_error", "low_input_overshoot"}
+    assert "code_change_amplitude" in names["pulse_change"]
+    assert not names["pulse"] & names["pulse_change"]
+
+
 def test_figure_without_a_row_fails():
     rows = {name: row for name, row in limits.load().items() if name != "overshoot"}
-    with pytest.raises(pulse.PulseError, match="0 rows hold figure pulse.low_input_overshoot"):
+    with pytest.raises(pulse.PulseError, match="0 rows hold the pulse figure low_input_overshoot"):
         pulse.row_of(rows, "low_input_overshoot")
-    with pytest.raises(pulse.PulseError, match="0 rows hold figure pulse.q_ca"):
+    with pytest.raises(pulse.PulseError, match="0 rows hold the pulse figure q_ca"):
         pulse.row_of(rows, "q_ca")
 
 

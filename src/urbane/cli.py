@@ -43,11 +43,11 @@ def _pulse(args):
     if header and args.corner is not None:
         raise pulse.PulseError("give --header or --corner, not both")
     params = None if header else {"vdd": args.vdd}
-    runs = stimuli.load(args.settings)
+    runs = pulse.runs_of(stimuli.load(args.settings), args.bench)
     results = pulse.measure(runs, args.deck, args.stimuli, args.settings, args.netlist,
                             args.folder, header=header, corner=args.corner,
                             temp=args.temp, params=params)
-    for line in pulse.report(runs, results):
+    for line in pulse.report(runs, results, benches=(args.bench,)):
         print(line)
 
 
@@ -92,18 +92,41 @@ def _pelgrom(args):
     for line in pelgrom.report(model):
         print(line)
     comparisons = []
+    pairs = []
     if args.samples:
-        found, lines = pelgrom.pair_comparisons(model, args.folder, samples=args.samples)
-        for line in lines + pelgrom.comparison_lines("Unit sigma, hand against the unit pair",
-                                                      found):
+        found = pelgrom.pair_runs(model, args.folder, samples=args.samples)
+        if args.write_fixtures:
+            pelgrom.write_pair_fixture(pelgrom.PAIR_FIXTURE, found,
+                                       f"python -m urbane pelgrom --samples {args.samples} "
+                                       f"--write-fixtures")
+            print(pelgrom.PAIR_FIXTURE)
+        pairs.append(("Unit sigma, hand against the unit pair", found))
+    if args.fixtures:
+        pairs.append(("Unit sigma, hand against the stored unit pair",
+                      pelgrom.read_pair_fixture()))
+    for title, found in pairs:
+        held = pelgrom.pair_comparisons(model, found)
+        for line in pelgrom.pair_lines(model, found, held) + \
+                pelgrom.comparison_lines(title, held):
             print(line)
-        comparisons += found
+        comparisons += held
     tables = []
     if args.channel:
         if args.corner not in model.corners:
             raise pelgrom.PelgromError(f"no corner {args.corner} in the limits")
-        tables.append(("Channel schematic samples", pelgrom.channel_rows(
-            model.corners[args.corner], args.netlist, args.folder, args.channel)))
+        corner = model.corners[args.corner]
+        samples = pelgrom.channel_samples(corner, args.netlist, args.folder, args.channel)
+        if args.write_fixtures:
+            pelgrom.write_channel_fixture(pelgrom.CHANNEL_FIXTURE, corner, args.netlist, samples,
+                                          f"python -m urbane pelgrom --channel {args.channel} "
+                                          f"--netlist {args.netlist} --corner {args.corner} "
+                                          f"--write-fixtures")
+            print(pelgrom.CHANNEL_FIXTURE)
+        run = f"{pelgrom.DNL_DECK.name} on {args.netlist}, {args.corner}, seeds 1 to {args.channel}"
+        tables.append(("Channel schematic samples",
+                       pelgrom.sample_rows(args.corner, Path(args.netlist).name, samples, run)))
+    if args.fixtures:
+        tables.append(("Stored channel schematic samples", pelgrom.read_channel_fixture()))
     if args.against:
         tables.append(("Sign-off rows", pelgrom.read_rows(args.against)))
     for title, table in tables:
@@ -114,8 +137,7 @@ def _pelgrom(args):
         comparisons += found
     if comparisons:
         pelgrom.check(comparisons)
-        print(f"pelgrom: {len(comparisons)} figures within "
-              f"{pelgrom.TOLERANCE * 100:g} % of Monte Carlo")
+        print(f"pelgrom: {len(comparisons)} figures within their limits of Monte Carlo")
 
 
 def _mc500(args):
@@ -147,7 +169,9 @@ def main(argv=None):
     write.add_argument("--settings", default="benches/pulse.toml")
     write.add_argument("--out", default="build/stimuli")
     write.set_defaults(run=_stimuli)
-    bench = commands.add_parser("pulse", help="run the pulse bench and print its figures")
+    bench = commands.add_parser("pulse", help="run a pulse bench and print its figures")
+    bench.add_argument("--bench", default="pulse", choices=tuple(pulse.BENCHES),
+                       help="the bench of signoff/channel.toml, which sets the runs")
     bench.add_argument("--settings", default="benches/pulse.toml")
     bench.add_argument("--stimuli", default="build/stimuli")
     bench.add_argument("--deck", default="benches/pulse.sp")
@@ -190,6 +214,10 @@ def main(argv=None):
                       help="dnl bench samples on the channel netlist, seeds 1 to N")
     hand.add_argument("--netlist", default="build/netlist/channel.spice")
     hand.add_argument("--corner", default="ss_cold", help="corner of the channel samples")
+    hand.add_argument("--write-fixtures", action="store_true",
+                      help="store the runs of --samples and --channel in tests/fixtures/pelgrom")
+    hand.add_argument("--fixtures", action="store_true",
+                      help="compare with the runs stored in tests/fixtures/pelgrom")
     hand.set_defaults(run=_pelgrom)
     carlo = commands.add_parser("mc500", help="mismatch Monte Carlo of the dnl bench")
     carlo.add_argument("--netlist", default="build/signoff/channel/netlists/channel.spice")

@@ -66,10 +66,12 @@ PULSE_GROUPS  = ("full_scale", "threshold_code_1")
 PULSE_FIGURES = ("charge_error", "overshoot")
 
 NOT_RUN = {
-    "channel":   "a layout figure, taken by the sign-off from the drawn channel",
-    "gain_hold": "the gain hold bench is not among the shortest benches",
-    "vdd_feed":  "runs the unit array extracted with wire resistance, not the channel",
-    "lpf":       "the filter has no bench in this release",
+    "channel":      "a layout figure, taken by the sign-off from the drawn channel",
+    "gain_hold":    "the gain hold bench is not among the shortest benches",
+    "vdd_feed":     "runs the unit array extracted with wire resistance, not the channel",
+    "lpf":          "the filter has no bench in this release",
+    "pulse_change": "code and offset changes are not among the shortest benches",
+    "pulse_input":  "moving and low input runs are not among the shortest benches",
 }
 
 

@@ -20,6 +20,14 @@ OVERSHOOT_GROUPS = ("full_scale", "threshold_code_1", "residual")
 CHANGE_GROUPS    = ("code_change", "offset_change")
 BALANCE_GROUPS   = ("moving_input", "low_input")
 
+# Groups of each bench of signoff/channel.toml. A [[fault]] on a row of the
+# pulse bench then runs that bench's runs alone.
+BENCHES = {
+    "pulse":        OVERSHOOT_GROUPS,
+    "pulse_change": CHANGE_GROUPS + ("reference",),
+    "pulse_input":  BALANCE_GROUPS,
+}
+
 
 class PulseError(RuntimeError):
     """A pulse bench that can't give its figures."""
@@ -80,15 +88,25 @@ def _figure(results, run, name):
         raise PulseError(f"run {run.name}: no figure {name}") from None
 
 
+def runs_of(runs, bench):
+    """The runs of a bench, every group of it present."""
+    if bench not in BENCHES:
+        raise PulseError(f"no pulse bench {bench}, give one of {', '.join(BENCHES)}")
+    for group in BENCHES[bench]:
+        _of(runs, group)
+    return [r for r in runs if r.group in BENCHES[bench]]
+
+
 def row_of(rows, name):
     """The row of a bench figure; an overshoot without a row of its own is
     held to the overshoot row, which binds every transition."""
-    found = [row for row in rows.values() if row.figure == f"pulse.{name}"]
+    found = [row for row in rows.values()
+             if row["figure"].split(".", 1) in ([b, name] for b in BENCHES)]
     if len(found) == 1:
         return found[0]
     if not found and name.endswith("overshoot") and "overshoot" in rows:
         return rows["overshoot"]
-    raise PulseError(f"{len(found)} rows hold figure pulse.{name}")
+    raise PulseError(f"{len(found)} rows hold the pulse figure {name}")
 
 
 def _pick(row, entries):
@@ -133,34 +151,38 @@ def amplitude_error(changes, runs, results, row):
     return Worst(pick.value, *pick.corner)
 
 
-def summarise(runs, results, rows=None):
-    """The bench's figures, by name, with the run that sets each."""
+def summarise(runs, results, rows=None, benches=tuple(BENCHES)):
+    """The figures of the benches named, by name, with the run that sets each."""
     if rows is None:
         rows = limits.load()
-    overshoot_runs = [r for g in OVERSHOOT_GROUPS for r in _of(runs, g)]
-    first = _of(runs, "full_scale")[0]
-    found = {
-        "charge_error":       worst_magnitude(_of(runs, "full_scale"), results, "charge_error",
-                                              row_of(rows, "charge_error")),
-        "q_ca":               Worst(_figure(results, first, "q_ca"), first.name),
-        "q_an":               Worst(_figure(results, first, "q_an"), first.name),
-        "overshoot":          worst_edge(overshoot_runs, results, row_of(rows, "overshoot")),
-        "residual_overshoot": worst_edge(_of(runs, "residual"), results,
-                                         row_of(rows, "residual_overshoot")),
-    }
-    for group in BALANCE_GROUPS + CHANGE_GROUPS:
+    found = {}
+    if "pulse" in benches:
+        overshoot_runs = [r for g in OVERSHOOT_GROUPS for r in _of(runs, g)]
+        first = _of(runs, "full_scale")[0]
+        found.update({
+            "charge_error":       worst_magnitude(_of(runs, "full_scale"), results,
+                                                  "charge_error", row_of(rows, "charge_error")),
+            "q_ca":               Worst(_figure(results, first, "q_ca"), first.name),
+            "q_an":               Worst(_figure(results, first, "q_an"), first.name),
+            "overshoot":          worst_edge(overshoot_runs, results, row_of(rows, "overshoot")),
+            "residual_overshoot": worst_edge(_of(runs, "residual"), results,
+                                             row_of(rows, "residual_overshoot")),
+        })
+    groups = (BALANCE_GROUPS if "pulse_input" in benches else ()) \
+        + (CHANGE_GROUPS if "pulse_change" in benches else ())
+    for group in groups:
         chosen = _of(runs, group)
         found[f"{group}_error"] = worst_magnitude(chosen, results, "charge_error",
                                                   row_of(rows, f"{group}_error"))
         found[f"{group}_overshoot"] = worst_edge(chosen, results,
                                                  row_of(rows, f"{group}_overshoot"))
-    for group in CHANGE_GROUPS:
-        found[f"{group}_amplitude"] = amplitude_error(_of(runs, group), runs, results,
-                                                      row_of(rows, f"{group}_amplitude"))
+        if group in CHANGE_GROUPS:
+            found[f"{group}_amplitude"] = amplitude_error(chosen, runs, results,
+                                                          row_of(rows, f"{group}_amplitude"))
     return found
 
 
-def report(runs, results, rows=None):
+def report(runs, results, rows=None, benches=tuple(BENCHES)):
     """Lines of name = value: every run's figures, then the bench's."""
     lines = []
     for run in runs:
@@ -169,7 +191,7 @@ def report(runs, results, rows=None):
             lines.append(f"{run.name}_start_mv = {start * 1e3:.6g}")
         for name in RUN_FIGURES:
             lines.append(f"{run.name}_{name} = {_figure(results, run, name):.6g}")
-    for name, worst in summarise(runs, results, rows).items():
+    for name, worst in summarise(runs, results, rows, benches).items():
         where = f"{worst.run}, {worst.edge}" if worst.edge else worst.run
         lines.append(f"* {name} from {where}")
         lines.append(f"{name} = {worst.value:.6g}")

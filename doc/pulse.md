@@ -73,8 +73,12 @@ prints every two-hundredth of a clock and steps a twentieth of a clock at
 most, so a 50 kHz run takes no more steps than a 200 kHz one. The solver runs
 gear at reltol 1e-5 (section 5).
 
-urbane pulse runs every run of benches/pulse.toml in its own folder, one
-ngspice thread a run. Under signoff it takes the model header, the netlist and
+urbane pulse runs every run of one bench's groups in its own folder, one
+ngspice thread a run. signoff/channel.toml holds three such benches, so that a
+planted fault on a row of one bench runs that bench's runs and no others. The
+bench pulse runs the groups full_scale, threshold_code_1 and residual,
+pulse_change runs code_change, offset_change and their reference runs, and
+pulse_input runs moving_input and low_input. Under signoff it takes the model header, the netlist and
 the run folder from the environment; with --corner and --temp it runs a kit
 section itself. A missing stimulus file, or one that differs from what the
 settings give now, fails the bench before it runs.
@@ -105,6 +109,7 @@ three-sigma full-scale ratio.
 | code_change_plus         | code_change      | 7, 15, 0 then 1, 0, 0  | 5 ns  | 50 ns  | 2 uA    | +1.28 mV  |
 | code_change_minus        | code_change      | 7, 15, 0 then 1, 0, 0  | 5 ns  | 50 ns  | 2 uA    | -1.28 mV  |
 | offset_change            | offset_change    | 1, 15, 0 then 1, 15, 7 | 5 ns  | 50 ns  | 0.15 uA | 0         |
+| code_reference           | reference        | 1, 0, 0                | 5 ns  | 50 ns  | 2 uA    | 0         |
 | offset_reference         | reference        | 1, 15, 7               | 5 ns  | 50 ns  | 0.15 uA | 0         |
 | moving_input_200k_rising | moving_input     | 7, 15, 0               | 5 ns  | 20 ns  | 0 to 2 uA | 0       |
 | moving_input_200k_falling | moving_input    | 7, 15, 0               | 5 ns  | 20 ns  | 0 to 2 uA | 0       |
@@ -115,9 +120,9 @@ three-sigma full-scale ratio.
 
 A code-change run has two pairs. The frame of the second setting completes in
 clock 8 of the first pair and the codes change at its clock 32, and the bench
-measures the second pair. Its amplitude is held against threshold_code_1_e5_d50
-for the code change and against offset_reference for the offset change. The
-start voltage comes from the hand formula v = a dV / (1 - a), where dV is the
+measures the second pair. Its amplitude is held against code_reference, a
+copy of threshold_code_1_e5_d50 in the pulse_change bench, for the code change
+and against offset_reference for the offset change. The start voltage comes from the hand formula v = a dV / (1 - a), where dV is the
 ratio error times the anodic charge over 100 nF and a = exp(-64 T / (R C)),
 with R the load and both short switches (11.88 kOhm). Each run prints it as
 RUN_start_mv.
