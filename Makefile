@@ -116,10 +116,19 @@ size: $(VENV)/installed
 	$(PYTHON) -m urbane remeasure --best build/size/search/best.json \
 	  --folder build/size/remeasure --workers $(JOBS)
 
-# The short search of CI, which must find a feasible sizing from the committed one
+# The smoke search of CI: every stage runs once on the committed sizing, which
+# it must find feasible, at ff_hot, the worst corner of the pulse and gain hold
+# rows after extraction. 20 samples is the least count at which the committed
+# sizing's phase ratio meets its row (doc/optimiser.md).
+SMOKE_TRIALS  := 2
+SMOKE_SEED    := 1
+SMOKE_SAMPLES := 20
+SMOKE_CORNERS := ff_hot
+
 size_ci: $(VENV)/installed
-	$(PYTHON) -m urbane size --folder build/size/ci --trials 3 --seed 1 --samples 20 \
-	  --workers $(JOBS) --best build/size/ci_best.toml
+	$(PYTHON) -m urbane size --smoke --folder build/size/smoke --trials $(SMOKE_TRIALS) \
+	  --seed $(SMOKE_SEED) --samples $(SMOKE_SAMPLES) --corners $(SMOKE_CORNERS) \
+	  --workers $(JOBS) --best build/size/smoke_best.toml
 
 test: netlist stimuli
 	$(PYTHON) -m pytest -q -p no:cacheprovider

@@ -1,13 +1,18 @@
 # -----------------------------------------------------------------------------
-# test_optimise.py   Grid, candidates, area estimate, screen and resume
+# test_optimise.py   Grid, candidates, area, screen, stages and resume
 # -----------------------------------------------------------------------------
-# No test here runs a bench. Stages that would run benches are replaced by
-# figures worked from the grid point, and the unit pair's gm/I is given, so
-# the searches run in seconds. The footprints are held to the kit's Magic
-# generators, which tests/cases/optimise/footprints.tcl draws.
+# One test runs every real stage of one candidate at tt through ngspice.
+# Everywhere else the stages that would run benches are replaced by figures
+# worked from the grid point, and the unit pair's gm/I is given, so the
+# searches run in seconds. The footprints are held to the kit's Magic
+# generators, which tests/cases/optimise/footprints.tcl draws, and the area
+# estimate to the boxes of build/gds, which tests/cases/optimise/boxes.py
+# reads in KLayout.
 
 import json
+import math
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -142,28 +147,162 @@ def test_sizing_without_a_line_fails(tmp_path):
 # Area estimate
 # -----------------------------------------------------------------------------
 
-def test_area_estimate_of_the_committed_sizing_against_the_drawn_area(design):
-    drawn = re.search(r"The channel measures .*?, ([\d,]+) um2",
-                      (ROOT / "doc" / "layout.md").read_text(), re.S)
-    assert drawn, "doc/layout.md gives no drawn channel area"
-    assert float(drawn.group(1).replace(",", "")) == optimise.DRAWN_AREA
-    estimate = optimise.area_estimate(design)
-    assert estimate == pytest.approx(34541.6, abs=0.1)
-    # held within a factor of two of the drawn channel
-    assert 0.5 < estimate / optimise.DRAWN_AREA < 2
+GDS    = ROOT / "build" / "gds"
+BOXES  = CASES / "boxes.py"
+BLOCKS = ("dac_array", "code_select", "select_drivers", "cascode_bias", "gain_hold",
+          "output_stage")
+
+# Each block's overhead is its drawn box less its footprints on the committed
+# sizing, rounded to 0.1 um2, which is 0.03 % of the least block
+BLOCK_TOLERANCE = 0.002
+
+# Estimate over the drawn channel box on the committed sizing, 34,542 over
+# 56,181 um2 (doc/layout.md, build/gds/channel.gds). The blocks fill 19,541
+# um2 of the box, the fixed 15,000 um2 routing budget stands for the rest,
+# so the estimate stays below the box until the model follows the floorplan.
+# Dropping a block of under 2 % of the estimate fails the block check only.
+DRAWN_RATIO     = 0.615
+RATIO_TOLERANCE = 0.02
 
 
-# Cell areas of the sign-off run of signoff/channel.toml, <cell>.area_um2
-DRAWN_BLOCKS = {"dac_array": 11623.257, "code_select": 2955.739, "select_drivers": 425.904,
-                "cascode_bias": 173.238, "output_stage": 523.457, "gain_hold": 3839.874}
+def drawn_boxes(folder, cells):
+    """Width and height in um of each cell's top-cell box in folder/CELL.gds."""
+    missing = [str(Path(folder) / f"{name}.gds") for name in cells
+               if not (Path(folder) / f"{name}.gds").is_file()]
+    if missing:
+        pytest.fail(f"no layout {', '.join(missing)}; run make layout")
+    program = shutil.which("klayout")
+    if program is None:
+        pytest.fail("klayout is not on PATH")
+    done = subprocess.run([program, "-b", "-r", str(BOXES), "-rd", f"folder={folder}",
+                           "-rd", f"cells={','.join(cells)}"], capture_output=True, text=True,
+                          timeout=120, stdin=subprocess.DEVNULL)
+    found = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if len(words) == 6 and words[0] == "box":
+            x1, y1, x2, y2 = map(float, words[2:])
+            found[words[1]] = (x2 - x1, y2 - y1)
+    if done.returncode != 0 or list(found) != list(cells):
+        pytest.fail(f"boxes of {', '.join(cells)} in {folder}: exit {done.returncode}\n"
+                    f"{done.stdout}{done.stderr}")
+    return found
 
 
-def test_area_estimate_of_the_blocks_against_the_drawn_blocks(design):
-    drawn = DRAWN_BLOCKS
+@pytest.fixture(scope="module")
+def drawn():
+    """Drawn area in um2 of the channel and of each block."""
+    return {name: width * height
+            for name, (width, height) in drawn_boxes(GDS, ("channel",) + BLOCKS).items()}
+
+
+def area_problems(parts, blocks, channel):
+    """How an estimate by block misses the drawn blocks and channel box."""
+    problems = []
+    estimated = [name for name in parts if name != optimise.ROUTING]
+    if sorted(estimated) != sorted(blocks):
+        problems.append(f"estimate of blocks {sorted(estimated)}, drawn {sorted(blocks)}")
+    for name in estimated:
+        if name in blocks and abs(parts[name] / blocks[name] - 1) > BLOCK_TOLERANCE:
+            problems.append(f"{name}: estimate {parts[name]:.1f} um2, drawn "
+                            f"{blocks[name]:.1f} um2")
+    ratio = sum(parts.values()) / channel
+    if abs(ratio / DRAWN_RATIO - 1) > RATIO_TOLERANCE:
+        problems.append(f"estimate over the drawn channel {ratio:.4f}, not "
+                        f"{DRAWN_RATIO} within {RATIO_TOLERANCE:.0%}")
+    return problems
+
+
+def test_area_estimate_against_the_drawn_layout(design, drawn):
     parts = optimise.area_parts(design)
     assert list(parts)[-1] == optimise.ROUTING
-    for block, area in drawn.items():
-        assert parts[block] == pytest.approx(area, rel=0.002), block
+    assert parts[optimise.ROUTING] == optimise.ROUTING_AREA
+    blocks = {name: drawn[name] for name in BLOCKS}
+    assert area_problems(parts, blocks, drawn["channel"]) == []
+    assert optimise.area_estimate(design) == pytest.approx(sum(parts.values()))
+
+
+def test_drawn_area_is_the_channel_box(drawn):
+    # rounded to whole um2, as doc/layout.md gives it
+    assert optimise.DRAWN_AREA == pytest.approx(drawn["channel"], abs=0.5)
+    text = re.search(r"The channel measures .*?, ([\d,]+) um2",
+                     (ROOT / "doc" / "layout.md").read_text(), re.S)
+    assert text, "doc/layout.md gives no drawn channel area"
+    assert float(text.group(1).replace(",", "")) == optimise.DRAWN_AREA
+
+
+def made_parts(blocks, channel, ratio):
+    """Parts equal to the drawn blocks, with routing that sets the ratio."""
+    parts = dict(blocks)
+    parts[optimise.ROUTING] = channel * ratio - sum(blocks.values())
+    return parts
+
+
+@pytest.mark.parametrize("scale, inside", [(-1.01, False), (-0.99, True), (0.99, True),
+                                           (1.01, False)])
+@pytest.mark.parametrize("block", ["cascode_bias", "dac_array"])
+def test_block_just_past_its_tolerance(drawn, block, scale, inside):
+    blocks = {name: drawn[name] for name in BLOCKS}
+    parts = made_parts(blocks, drawn["channel"], DRAWN_RATIO)
+    parts[block] *= 1 + scale * BLOCK_TOLERANCE
+    problems = area_problems(parts, blocks, drawn["channel"])
+    assert (problems == []) == inside, problems
+
+
+@pytest.mark.parametrize("scale, inside", [(-1.01, False), (-0.99, True), (0.99, True),
+                                           (1.01, False)])
+def test_channel_just_past_its_tolerance(drawn, scale, inside):
+    blocks = {name: drawn[name] for name in BLOCKS}
+    ratio = DRAWN_RATIO * (1 + scale * RATIO_TOLERANCE)
+    problems = area_problems(made_parts(blocks, drawn["channel"], ratio), blocks,
+                             drawn["channel"])
+    assert (problems == []) == inside, problems
+
+
+@pytest.mark.parametrize("change, message", [
+    ("twice",           "estimate over the drawn channel 1.2"),
+    ("half",            "estimate over the drawn channel 0.30"),
+    ("no gain_hold",    "estimate over the drawn channel 0.54"),
+    ("no cascode_bias", "estimate of blocks"),
+])
+def test_estimate_off_the_drawn_layout_fails(design, drawn, change, message):
+    blocks = {name: drawn[name] for name in BLOCKS}
+    parts = optimise.area_parts(design)
+    if change in ("twice", "half"):
+        parts = {name: area * (2 if change == "twice" else 0.5) for name, area in parts.items()}
+    else:
+        del parts[change.split()[1]]
+    problems = area_problems(parts, blocks, drawn["channel"])
+    assert any(message in p for p in problems), problems
+
+
+def test_missing_layout_fails_naming_make_layout(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="channel.gds; run make layout"):
+        drawn_boxes(tmp_path, ("channel",))
+
+
+def built(name):
+    path = GDS / f"{name}.gds"
+    if not path.is_file():
+        pytest.fail(f"no layout {path}; run make layout")
+    return path
+
+
+@pytest.mark.parametrize("garble, message", [
+    ("bytes",     "is not readable"),
+    ("cut",       "is not readable, Unexpected end-of-file"),
+    ("other top", "has top cells code_select, not channel alone"),
+])
+def test_garbled_layout_fails(tmp_path, garble, message):
+    path = tmp_path / "channel.gds"
+    if garble == "bytes":
+        path.write_bytes(bytes(range(256)) * 8)
+    elif garble == "cut":
+        path.write_bytes(built("channel").read_bytes()[:20000])
+    else:
+        shutil.copy(built("code_select"), path)
+    with pytest.raises(pytest.fail.Exception, match=message):
+        drawn_boxes(tmp_path, ("channel",))
 
 
 @pytest.mark.parametrize("variable, smaller, larger", [
@@ -374,6 +513,71 @@ def test_area_bound_is_not_simulated_and_not_kept(evaluator):
     record = evaluator.evaluate(COMMITTED, bound=30000)
     assert record["stage"] == "bound" and evaluator.calls == []
     assert record["key"] not in evaluator.records
+
+
+# -----------------------------------------------------------------------------
+# Real stages
+# -----------------------------------------------------------------------------
+# The committed grid point through the benches of every stage once: dc,
+# gain_hold and pulse at tt, mismatch at ss_cold over seeds 1 to 3.
+
+REAL_STAGES  = ("dc", "mismatch", "gain_hold", "pulse")
+REAL_SAMPLES = 3
+
+
+@pytest.fixture(scope="module")
+def real(tmp_path_factory):
+    """The evaluator, record and progress lines of the committed grid point."""
+    lines = []
+    evaluator = optimise.Evaluator(tmp_path_factory.mktemp("real") / "run",
+                                   samples=REAL_SAMPLES, workers=2, progress=lines.append,
+                                   corners=("tt",))
+    return evaluator, evaluator.evaluate(COMMITTED), lines
+
+
+def test_real_stages_each_run_once(real):
+    evaluator, record, lines = real
+    # Only phase_ratio_3sigma comes near its row, 0.875 % of 1 % over seeds
+    # 1 to 3; past it, the record would stop at mismatch.
+    assert (record["feasible"], record["stage"]) == (True, "done"), record["reason"]
+    assert [line.split(" stage ")[1] for line in lines if " stage " in line] == \
+           list(REAL_STAGES)
+    for stage in ("area", "screen") + REAL_STAGES:
+        for name in optimise.STAGES[stage]:
+            assert name in record["rows"], name
+            entry = record["rows"][name]
+            assert all(math.isfinite(entry[k]) for k in ("value", "margin", "constraint")), name
+            if stage in ("dc", "gain_hold", "pulse"):
+                assert entry["where"] == "tt", name
+    seeds = [f"ss_cold.mismatch.seed{seed}" for seed in range(1, REAL_SAMPLES + 1)]
+    pulses = [f"tt.pulse.{run.name}" for run in evaluator.runs]
+    assert len(pulses) == 8
+    assert sorted(record["figures"]) == sorted(["tt.dnl", "tt.idle", "tt.compliance",
+                                                "tt.gain_hold"] + seeds + pulses)
+    for run, found in record["figures"].items():
+        assert found and all(math.isfinite(value) for value in found.values()), run
+
+
+def test_real_figures_against_hand_values(real):
+    _, record, _ = real
+    rows = record["rows"]
+    # 44 uA anodic full scale, four times that cathodic
+    assert rows["anodic_full_scale"]["value"] == pytest.approx(44.0, rel=0.02)
+    assert rows["cathodic_full_scale"]["value"] == pytest.approx(176.0, rel=0.02)
+    full = {name: found for name, found in record["figures"].items()
+            if ".pulse.full_scale_" in name}
+    assert len(full) == 4
+    for name, found in full.items():
+        # 44 uA for 100 us, balanced by 176 uA for 25 us
+        assert found["q_an"] == pytest.approx(4.4, rel=0.02), name
+        assert found["q_ca"] == pytest.approx(found["q_an"], rel=0.01), name
+        assert found["i_ca"] == pytest.approx(4 * found["i_an"], rel=0.02), name
+
+
+def test_real_record_is_in_the_trials_file(real):
+    evaluator, record, _ = real
+    assert optimise.read_trials(evaluator.trials, evaluator.digest) == {record["key"]: record}
+    assert evaluator.digest != optimise.inputs_digest(REAL_SAMPLES)
 
 
 # -----------------------------------------------------------------------------

@@ -6,14 +6,14 @@ from pathlib import Path
 
 import jinja2
 
-from . import placement
+from . import placement, sizing
 
 CHANNEL_PORTS = ("VDD", "VSS", "ITH", "IOFS", "IIN", "E1", "E2", "CATH", "ANOD",
                  "SRC1", "SRC2", "RET1", "RET2", "DUM", "SHORT", "T0", "T1", "T2",
                  "G0", "G1", "G2", "G3", "O0", "O1", "O2", "HOLD")
 
 # inverted inputs that the select block reads
-SELECT_GATES = ("CATH", "ANOD", "T0", "T1", "T2", "G0", "G1", "G2", "G3", "O0", "O1", "O2")
+SELECT_GATES = sizing.SELECT_INPUTS
 
 # The gain units' gate line VG is driven by the gain hold's buffer.
 ARRAY_NETS = ("VDD", "VSS", "ITH", "IOFS", "IIN", "VG")

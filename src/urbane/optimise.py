@@ -240,6 +240,12 @@ def render_candidate(params, title, source=COMMITTED):
     if len(lines) < 3 or not lines[1].startswith("# "):
         raise OptimiseError(f"{source}: no banner")
     lines[1] = f"# {title}"
+    read_by = [k for k, line in enumerate(lines) if line.startswith("# Read by the netlist")]
+    if len(read_by) != 1:
+        raise OptimiseError(f"{source}: no single line saying what reads the sizing")
+    lines[read_by[0]:read_by[0] + 1] = [
+        "# Read by the netlist templates, not by the layout generator, which reads",
+        f"# {Path(source).name} alone. Sizes in um."]
     lines[3:3] = [f"# Written by urbane.optimise from {Path(source).name}, grid point",
                   f"# {describe(params)}."]
     return "\n".join(lines) + "\n"
@@ -1099,6 +1105,10 @@ def add_arguments(parser):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--samples", type=int, default=SAMPLES,
                         help="mismatch samples at ss_cold, seeds 1 to N")
+    parser.add_argument("--corners", default=",".join(CORNERS),
+                        help="corners of the dc, gain hold and pulse stages, comma separated")
+    parser.add_argument("--smoke", action="store_true",
+                        help="name the run a smoke search, which shows that every stage runs")
     parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once")
     parser.add_argument("--best", default=None,
                         help="sizing file of the best candidate (default FOLDER/channel_best.toml)")
@@ -1111,12 +1121,20 @@ def main_size(args):
     start = committed_params(ROOT / args.start if not Path(args.start).is_absolute()
                              else Path(args.start))
     folder = Path(args.folder)
+    corners = tuple(name.strip() for name in args.corners.split(",") if name.strip())
+    kind = "smoke search" if args.smoke else "search"
+    if corners != CORNERS and not args.smoke:
+        raise OptimiseError(f"corners {', '.join(corners)}: a search holds every row at "
+                            f"{', '.join(CORNERS)}, fewer only in a smoke search (--smoke)")
     settings = {"method": args.method, "seed": args.seed, "samples": args.samples,
-                "digest": inputs_digest(args.samples), "start": describe(start),
+                "corners": list(corners), "kind": kind,
+                "digest": inputs_digest(args.samples, corners), "start": describe(start),
                 "budget": {"trials": args.trials, "population": args.population,
                            "generations": args.generations}}
     prepare(folder, settings)
-    evaluator = Evaluator(folder, args.samples, args.workers)
+    evaluator = Evaluator(folder, args.samples, args.workers, corners=corners)
+    print(f"size: {kind}, seed {args.seed}, {args.samples} samples at {MISMATCH_CORNER}, "
+          f"stages at {', '.join(corners)}")
     if evaluator.records:
         print(f"size: {len(evaluator.records)} evaluations read from {folder / TRIALS}")
     if args.method == "front":
@@ -1136,7 +1154,7 @@ def main_size(args):
     if best is None:
         raise OptimiseError(f"{folder}: no feasible sizing in {args.trials} trials")
     targets = [args.best or folder / "channel_best.toml"] + ([args.copy] if args.copy else [])
-    title = f"Best sizing of urbane size, {args.trials} trials, seed {args.seed}"
+    title = f"Best sizing of urbane size, {kind} of {args.trials} trials, seed {args.seed}"
     written = write_best(best, folder, targets, title)
     print(f"size: best {best['key']}, area {best['area']:.0f} um2, {describe(best['params'])}")
     for line in row_lines(best, evaluator.rows):

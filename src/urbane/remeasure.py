@@ -6,16 +6,17 @@
 # rendered anew into a fresh run folder, and each bench deck runs once more
 # in ngspice, without the optimiser's trials file, netlists or run folders.
 # A ratio of 2 or more between the two figures, a swapped sign, or a figure
-# that one side lacks fails.
+# that one side lacks fails. Every row entry of both records is judged again
+# against its row, and a row met on one side and missed on the other fails,
+# as does a row entry without a row or a row without an entry.
 
 import json
 import math
 import shutil
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, netlist, optimise, pelgrom, placement, pulse, sizing, spice, stimuli
+from . import figures, kit, netlist, optimise, pelgrom, placement, pulse, sizing, spice, stimuli
 
 ROOT    = optimise.ROOT
 BENCHES = ROOT / "benches"
@@ -23,7 +24,13 @@ FACTOR  = 2.0
 
 # Figures of each bench run that the optimiser's records hold
 FIGURES = {**optimise.BENCH_FIGURES, "mismatch": optimise.MISMATCH_FIGURES}
-DC_BENCHES = ("dnl", "idle", "compliance", "gain_hold")
+
+# Stages with fresh runs, in the optimiser's order; the area needs none
+STAGES        = tuple(stage for stage in optimise.ORDER if stage != "area")
+STAGE_BENCHES = {"dc": tuple(optimise.DC_ROWS), "gain_hold": ("gain_hold",)}
+ROW_STAGE     = {name: stage for stage, names in optimise.STAGES.items() for name in names}
+
+MET, MISSED = "met", "missed"
 
 
 class RemeasureError(RuntimeError):
@@ -31,8 +38,60 @@ class RemeasureError(RuntimeError):
 
 
 # -----------------------------------------------------------------------------
+# Stages
+# -----------------------------------------------------------------------------
+
+def check_stages(stages):
+    """The stages given, in the optimiser's order; an unknown one fails."""
+    stages = tuple(stages)
+    unknown = [stage for stage in stages if stage not in STAGES]
+    if unknown or not stages:
+        raise RemeasureError(f"stages {list(stages)}: give some of {list(STAGES)}")
+    return tuple(stage for stage in STAGES if stage in stages)
+
+
+def run_stage(name):
+    """The stage of a run named CORNER.BENCH, CORNER.mismatch.seedN or
+    CORNER.pulse.RUN; None for a name of no stage."""
+    parts = name.split(".")
+    if parts[0] not in optimise.CORNERS:
+        return None
+    if len(parts) == 2 and parts[1] in optimise.DC_ROWS:
+        return "dc"
+    if len(parts) == 2 and parts[1] == "gain_hold":
+        return "gain_hold"
+    if len(parts) == 3 and parts[1] in ("mismatch", "pulse") and parts[2]:
+        return parts[1]
+    return None
+
+
+def _entries(record, key):
+    if not isinstance(record, dict) or not isinstance(record.get(key), dict):
+        raise RemeasureError(f"a record holds a table of {key}, not {record!r:.80}")
+    return record[key]
+
+
+def part(record, stages):
+    """The record without the runs and row entries of the stages not given.
+
+    Runs and row entries of no stage stay in it, so that the comparison fails
+    them."""
+    left = [stage for stage in STAGES if stage not in check_stages(stages)]
+    found = {run: value for run, value in _entries(record, "figures").items()
+             if run_stage(run) not in left}
+    rows = {name: entry for name, entry in _entries(record, "rows").items()
+            if ROW_STAGE.get(name) not in left}
+    return dict(record, figures=found, rows=rows)
+
+
+# -----------------------------------------------------------------------------
 # Comparison
 # -----------------------------------------------------------------------------
+
+def _finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) \
+        and math.isfinite(value)
+
 
 @dataclass(frozen=True)
 class Comparison:
@@ -43,15 +102,13 @@ class Comparison:
     @property
     def ratio(self):
         """Measured over reported; None where either is missing or zero."""
-        if self.reported is None or self.measured is None or self.reported == 0:
+        if not (_finite(self.reported) and _finite(self.measured)) or self.reported == 0:
             return None
         return self.measured / self.reported
 
     def passed(self, factor=FACTOR):
-        for value in (self.reported, self.measured):
-            if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value):
-                return False
+        if not (_finite(self.reported) and _finite(self.measured)):
+            return False
         if self.reported == self.measured:
             return True
         ratio = self.ratio
@@ -62,25 +119,27 @@ class Comparison:
             return "not reported"
         if self.measured is None:
             return "not measured"
+        if not (_finite(self.reported) and _finite(self.measured)):
+            return "not a number"
         return "agrees" if self.passed(factor) else "disagrees"
 
 
 def flatten(report):
     """Figures of a report as one table: run.figure, row.name and area."""
-    if not isinstance(report, dict):
-        raise RemeasureError(f"a report is a table, not {report!r}")
     flat = {}
-    for run, found in report.get("figures", {}).items():
+    for run, found in _entries(report, "figures").items():
+        if not isinstance(found, dict):
+            raise RemeasureError(f"run {run}: figures come by name, not {found!r}")
         for name, value in found.items():
             flat[f"{run}.{name}"] = value
-    for name, entry in report.get("rows", {}).items():
-        flat[f"row.{name}"] = entry["value"] if isinstance(entry, dict) else entry
+    for name, entry in _entries(report, "rows").items():
+        flat[f"row.{name}"] = entry.get("value") if isinstance(entry, dict) else entry
     if report.get("area") is not None:
         flat["area"] = report["area"]
     return flat
 
 
-def compare(reported, measured, factor=FACTOR):
+def compare(reported, measured):
     """One comparison a figure of either table, by name."""
     names = sorted(set(reported) | set(measured))
     if not names:
@@ -88,38 +147,108 @@ def compare(reported, measured, factor=FACTOR):
     return [Comparison(name, reported.get(name), measured.get(name)) for name in names]
 
 
-def check(comparisons, factor=FACTOR):
-    """Raises RemeasureError naming every comparison that fails."""
+# -----------------------------------------------------------------------------
+# Row verdicts
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Rejudged:
+    name:     str
+    reported: str
+    measured: str
+
+    @property
+    def passed(self):
+        return self.reported in (MET, MISSED) and self.reported == self.measured
+
+
+def judge(row, entries, name):
+    """Met or missed for the row entry of a record against its row."""
+    if name not in entries:
+        return "no entry"
+    if row is None:
+        return "no row"
+    entry = entries[name]
+    value = entry.get("value") if isinstance(entry, dict) else entry
+    if not _finite(value):
+        return "not a number"
+    return MET if figures.within(row, value) else MISSED
+
+
+def rejudge(reported, measured, rows, stages=STAGES):
+    """The verdict of both records on every row of the stages and on every
+    row entry of either record."""
+    left = [stage for stage in STAGES if stage not in check_stages(stages)]
+    given, fresh = _entries(reported, "rows"), _entries(measured, "rows")
+    names = [name for name in rows if ROW_STAGE.get(name) not in left]
+    names += sorted((set(given) | set(fresh)) - set(names))
+    return [Rejudged(name, judge(rows.get(name), given, name), judge(rows.get(name), fresh, name))
+            for name in names]
+
+
+# -----------------------------------------------------------------------------
+# Check and report
+# -----------------------------------------------------------------------------
+
+SHOWN = 10
+
+
+def _listed(items, text):
+    shown = "; ".join(text(item) for item in items[:SHOWN])
+    return shown + (f"; and {len(items) - SHOWN} more" if len(items) > SHOWN else "")
+
+
+def check(comparisons, rejudged, factor=FACTOR):
+    """Raises RemeasureError naming every figure beyond the factor and every
+    row whose verdict is not the same met or missed on both sides."""
     if not comparisons:
         raise RemeasureError("no figures to compare")
+    if not rejudged:
+        raise RemeasureError("no rows to judge")
     failed = [c for c in comparisons if not c.passed(factor)]
+    changed = [r for r in rejudged if not r.passed]
+    problems = []
     if failed:
-        raise RemeasureError(f"{len(failed)} of {len(comparisons)} figures fail: " + "; ".join(
-            f"{c.name} reported {c.reported!r}, measured {c.measured!r} ({c.verdict(factor)})"
-            for c in failed[:10]))
+        problems.append(f"{len(failed)} of {len(comparisons)} figures fail: " + _listed(
+            failed, lambda c: f"{c.name} reported {c.reported!r}, measured {c.measured!r} "
+                              f"({c.verdict(factor)})"))
+    if changed:
+        problems.append(f"{len(changed)} of {len(rejudged)} rows fail: " + _listed(
+            changed, lambda r: f"{r.name} {r.reported} reported, {r.measured} measured"))
+    if problems:
+        raise RemeasureError(". ".join(problems))
 
 
-def lines(comparisons, factor=FACTOR):
-    width = max(len(c.name) for c in comparisons)
-    found = []
-    for c in comparisons:
-        reported = "-" if c.reported is None else f"{c.reported:.6g}"
-        measured = "-" if c.measured is None else f"{c.measured:.6g}"
-        ratio = "-" if c.ratio is None else f"{c.ratio:.4f}"
-        found.append(f"{c.name:{width}}  {reported:>12}  {measured:>12}  {ratio:>8}  "
-                     f"{c.verdict(factor)}")
+def _shown(value):
+    if value is None:
+        return "-"
+    return f"{value:.6g}" if _finite(value) else repr(value)[:12]
+
+
+def lines(comparisons, rejudged, factor=FACTOR):
+    """One line a figure with its ratio, and for a row entry the verdict of
+    each side; a row without an entry on either side gets a line too."""
+    verdicts = {f"row.{r.name}": r for r in rejudged}
+    names = [c.name for c in comparisons]
+    width = max(len(name) for name in names + list(verdicts) + ["figure"])
+    found = [f"{'figure':{width}}  {'reported':>12}  {'measured':>12}  {'ratio':>8}  "
+             f"{'verdict':12}  {'row reported':>12}  {'row measured':>12}"]
+    pairs = [(c, verdicts.get(c.name)) for c in comparisons]
+    pairs += [(Comparison(name, None, None), r) for name, r in verdicts.items()
+              if name not in names]
+    for figure, row in pairs:
+        ratio = "-" if figure.ratio is None else f"{figure.ratio:.4f}"
+        line = (f"{figure.name:{width}}  {_shown(figure.reported):>12}  "
+                f"{_shown(figure.measured):>12}  {ratio:>8}  {figure.verdict(factor):12}")
+        if row is not None:
+            line += f"  {row.reported:>12}  {row.measured:>12}" + ("" if row.passed else "  fails")
+        found.append(line.rstrip())
     return found
 
 
 # -----------------------------------------------------------------------------
 # Fresh runs
 # -----------------------------------------------------------------------------
-
-def _run(name, deck, folder, includes, temp, vdd, expect):
-    found = spice.run(deck, folder, includes=includes, temp=temp, params={"vdd": vdd},
-                      expect=expect)
-    return name, {figure: found[figure] for figure in expect}
-
 
 def fresh_folder(folder):
     """An empty run folder, never one of the optimiser's."""
@@ -135,9 +264,72 @@ def fresh_folder(folder):
     return folder
 
 
-def measure(params, folder, samples, workers=1, progress=print):
-    """Every figure of the optimiser's record for a grid point, from fresh
-    runs, as a record."""
+def _pulse_runs(folder):
+    stimulus = folder / "stimuli"
+    stimuli.write(ROOT / optimise.SETTINGS, stimulus, source=optimise.SETTINGS)
+    runs = [r for r in stimuli.load(ROOT / optimise.SETTINGS) if r.group in optimise.PULSE_GROUPS]
+    for group in optimise.PULSE_GROUPS:
+        if not any(r.group == group for r in runs):
+            raise RemeasureError(f"{optimise.SETTINGS}: no run of group {group}")
+    for r in runs:
+        pulse.stimulus(r, stimulus, optimise.SETTINGS)
+    return runs
+
+
+def _jobs(stages, corners, folder, channel, runs, samples):
+    """The bench runs of the stages, named as the optimiser names them."""
+    jobs = []
+    benches = [bench for stage in stages for bench in STAGE_BENCHES.get(stage, ())]
+    for name, corner in corners.items():
+        header = folder / "headers" / f"{name}.spice"
+        header.parent.mkdir(parents=True, exist_ok=True)
+        header.write_text("\n".join(corner.header()) + "\n")
+        includes = (str(header.resolve()), channel)
+        for bench in benches:
+            jobs.append(optimise.Job(f"{name}.{bench}", str(BENCHES / f"{bench}.sp"),
+                                     str(folder / name / bench), includes, corner.temp,
+                                     corner.vdd, FIGURES[bench]))
+        for r in runs:
+            jobs.append(optimise.Job(f"{name}.pulse.{r.name}", str(BENCHES / "pulse.sp"),
+                                     str(folder / name / "pulse" / r.name),
+                                     includes + (str((folder / "stimuli" / f"{r.name}.pwl")
+                                                     .resolve()),),
+                                     corner.temp, corner.vdd, FIGURES["pulse"]))
+    if "mismatch" in stages:
+        corner = corners[optimise.MISMATCH_CORNER]
+        for seed in range(1, samples + 1):
+            place = folder / optimise.MISMATCH_CORNER / "mismatch" / f"seed{seed}"
+            place.mkdir(parents=True, exist_ok=True)
+            (place / "header.spice").write_text("\n".join(corner.header(seed)) + "\n")
+            jobs.append(optimise.Job(f"{optimise.MISMATCH_CORNER}.mismatch.seed{seed}",
+                                     str(BENCHES / "dnl.sp"), str(place / "run"),
+                                     (str((place / "header.spice").resolve()), channel),
+                                     corner.temp, corner.vdd, FIGURES["mismatch"]))
+    return jobs
+
+
+def _screen(design, corner, rows, folder):
+    """The hand screen of the sizing and its row entries."""
+    unit = design.groups["threshold_units"]
+    try:
+        gm_id = optimise.unit_gm_id(corner, unit.w, unit.l, folder / "unit_pair")
+    except (spice.SpiceError, optimise.StageError) as error:
+        raise RemeasureError(f"unit pair: {error}") from None
+    constant = kit.mismatch_constants()[unit.device]
+    hand = optimise.screen(design, gm_id, constant, pelgrom.mismatch_factor(corner.header()))
+    entries = {name: optimise.judged(rows[name], optimise.single(rows[name], value, "hand"))
+               for name, value in (("hand_phase_ratio", hand.ratio),
+                                   ("hand_thr_dnl", hand.thr_dnl),
+                                   ("hand_gain_dnl", hand.gain_dnl))}
+    found = {"gm_id": hand.gm_id, "unit_sigma": hand.unit_sigma, "ratio": hand.ratio,
+             "thr_dnl": hand.thr_dnl, "gain_dnl": hand.gain_dnl}
+    return found, entries
+
+
+def measure(params, folder, samples, workers=1, progress=print, stages=STAGES):
+    """A record of the optimiser's format for a grid point, every figure and
+    row entry of the stages given from fresh runs."""
+    stages = check_stages(stages)
     if samples < 2:
         raise RemeasureError(f"{samples} mismatch samples give no sigma")
     folder = fresh_folder(folder)
@@ -151,75 +343,55 @@ def measure(params, folder, samples, workers=1, progress=print):
     if missing:
         raise RemeasureError(f"{optimise.LIMITS}: no corner {', '.join(missing)}")
     corners = {name: corners[name] for name in optimise.CORNERS}
-
-    stimulus = folder / "stimuli"
-    stimuli.write(ROOT / optimise.SETTINGS, stimulus, source=optimise.SETTINGS)
-    runs = [r for r in stimuli.load(ROOT / optimise.SETTINGS) if r.group in optimise.PULSE_GROUPS]
-    for r in runs:
-        pulse.stimulus(r, stimulus, optimise.SETTINGS)
-
-    jobs = []
-    for name, corner in corners.items():
-        header = folder / "headers" / f"{name}.spice"
-        header.parent.mkdir(parents=True, exist_ok=True)
-        header.write_text("\n".join(corner.header()) + "\n")
-        includes = [str(header.resolve()), channel]
-        for bench in DC_BENCHES:
-            jobs.append((f"{name}.{bench}", str(BENCHES / f"{bench}.sp"),
-                         str(folder / name / bench), includes, corner.temp, corner.vdd,
-                         FIGURES[bench]))
-        for r in runs:
-            jobs.append((f"{name}.pulse.{r.name}", str(BENCHES / "pulse.sp"),
-                         str(folder / name / "pulse" / r.name),
-                         includes + [str((stimulus / f"{r.name}.pwl").resolve())],
-                         corner.temp, corner.vdd, FIGURES["pulse"]))
-    corner = corners[optimise.MISMATCH_CORNER]
-    for seed in range(1, samples + 1):
-        place = folder / optimise.MISMATCH_CORNER / "mismatch" / f"seed{seed}"
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "header.spice").write_text("\n".join(corner.header(seed)) + "\n")
-        jobs.append((f"{optimise.MISMATCH_CORNER}.mismatch.seed{seed}", str(BENCHES / "dnl.sp"),
-                     str(place / "run"), [str((place / "header.spice").resolve()), channel],
-                     corner.temp, corner.vdd, FIGURES["mismatch"]))
-
-    found = {}
-    progress(f"remeasure: {len(jobs)} runs in {folder}")
     try:
-        if workers <= 1:
-            for job in jobs:
-                name, value = _run(*job)
-                found[name] = value
-        else:
-            with ProcessPoolExecutor(max_workers=workers) as pool:
-                futures = [pool.submit(_run, *job) for job in jobs]
-                for future in as_completed(futures):
-                    name, value = future.result()
-                    found[name] = value
-    except spice.SpiceError as error:
+        rows = optimise.load_rows()
+    except optimise.OptimiseError as error:
         raise RemeasureError(str(error)) from None
 
-    record = {"figures": found, "rows": {}, "area": optimise.area_estimate(design)}
-    rows = optimise.load_rows()
-    record["rows"].update(_rows(rows, found, runs, samples, record["area"]))
-    unit = design.groups["threshold_units"]
-    gm_id = optimise.unit_gm_id(corners[optimise.MISMATCH_CORNER], unit.w, unit.l,
-                                folder / "unit_pair")
-    constant = kit.mismatch_constants()[unit.device]
-    factor = pelgrom.mismatch_factor(corners[optimise.MISMATCH_CORNER].header())
-    hand = optimise.screen(design, gm_id, constant, factor)
-    for name, value in (("hand_phase_ratio", hand.ratio), ("hand_thr_dnl", hand.thr_dnl),
-                        ("hand_gain_dnl", hand.gain_dnl)):
-        record["rows"][name] = {"value": value}
+    runs = _pulse_runs(folder) if "pulse" in stages else []
+    jobs = _jobs(stages, corners, folder, channel, runs, samples)
+    progress(f"remeasure: {len(jobs)} runs of stages {', '.join(stages)} in {folder}")
+    try:
+        found = optimise.run_jobs(jobs, workers)
+    except optimise.StageError as error:
+        raise RemeasureError(str(error)) from None
+
+    area = optimise.area_estimate(design)
+    record = {"key": optimise.candidate_key(params), "params": dict(params),
+              "samples": samples, "stages": list(stages), "area": area,
+              "figures": {job.name: found[job.name] for job in jobs}, "hand": {},
+              "rows": {"area": optimise.judged(rows["area"],
+                                               optimise.single(rows["area"], area, "estimate"))}}
+    if "screen" in stages:
+        record["hand"], entries = _screen(design, corners[optimise.MISMATCH_CORNER], rows, folder)
+        record["rows"].update(entries)
+    record["rows"].update(_rows(rows, found, runs, samples, stages))
     return record
 
 
-def _rows(rows, found, runs, samples, area):
-    """The optimiser's row picks of the fresh runs, by row."""
-    picked = {"area": area}
-    for stage in ("dc", "mismatch", "gain_hold", "pulse"):
-        chosen = optimise.stage_picks(stage, rows, found, optimise.CORNERS, samples, runs)
-        picked.update({name: pick.value for name, pick in chosen.items()})
-    return {name: {"value": value} for name, value in picked.items()}
+def _rows(rows, found, runs, samples, stages=STAGES, corners=optimise.CORNERS):
+    """The optimiser's row picks of the fresh runs, as its record's entries."""
+    entries = {}
+    for stage in check_stages(stages):
+        if stage == "screen":
+            continue
+        try:
+            chosen = optimise.stage_picks(stage, rows, found, corners, samples, runs)
+        except (figures.FigureError, pulse.PulseError, KeyError) as error:
+            raise RemeasureError(f"stage {stage}: {error}") from None
+        entries.update({name: optimise.judged(rows[name], pick) for name, pick in chosen.items()})
+    return entries
+
+
+def against(best, record, stages=STAGES):
+    """The comparison of the figures of a best record, less the stages not
+    run, with a fresh record's, and the verdicts of both on every row."""
+    reported = part(best, stages)
+    try:
+        rows = optimise.load_rows()
+    except optimise.OptimiseError as error:
+        raise RemeasureError(str(error)) from None
+    return compare(flatten(reported), flatten(record)), rejudge(reported, record, rows, stages)
 
 
 # -----------------------------------------------------------------------------
@@ -239,6 +411,20 @@ def read_best(path):
     for key in ("key", "params", "samples", "figures", "rows", "area", "feasible"):
         if key not in best:
             raise RemeasureError(f"{path}: no {key}")
+    if not isinstance(best["rows"], dict) or not best["rows"]:
+        raise RemeasureError(f"{path}: no rows, rows is {best['rows']!r:.40}")
+    if not isinstance(best["figures"], dict) or not best["figures"]:
+        raise RemeasureError(f"{path}: no figures, figures is {best['figures']!r:.40}")
+    for name, entry in best["rows"].items():
+        value = entry.get("value") if isinstance(entry, dict) else entry
+        if not _finite(value):
+            raise RemeasureError(f"{path}: row {name}: value {value!r} is not a number")
+    for run, found in best["figures"].items():
+        if not isinstance(found, dict):
+            raise RemeasureError(f"{path}: run {run}: figures come by name, not {found!r}")
+        for name, value in found.items():
+            if not _finite(value):
+                raise RemeasureError(f"{path}: figure {run}.{name} {value!r} is not a number")
     if not best["feasible"]:
         raise RemeasureError(f"{path}: the record is not feasible, no best sizing")
     return best
@@ -258,13 +444,16 @@ def main_remeasure(args):
     except optimise.OptimiseError as error:
         raise RemeasureError(f"{args.best}: {error}") from None
     record = measure(best["params"], args.folder, best["samples"], args.workers)
-    found = compare(flatten(best), flatten(record))
-    text = lines(found)
-    report = Path(args.folder).resolve() / "remeasure.txt"
+    found, rejudged = against(best, record)
+    text = lines(found, rejudged)
+    folder = Path(args.folder).resolve()
+    (folder / "record.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    report = folder / "remeasure.txt"
     report.write_text(f"remeasure of {best['key']} from {args.best}, {best['samples']} "
                       f"samples, factor {FACTOR:g}\n" + "\n".join(text) + "\n")
     for line in text:
         print(line)
-    check(found)
-    print(f"remeasure: {len(found)} figures agree within a factor {FACTOR:g}, see {report}")
+    check(found, rejudged)
+    print(f"remeasure: {len(found)} figures agree within a factor {FACTOR:g} and "
+          f"{len(rejudged)} rows keep their verdict, see {report}")
     return 0

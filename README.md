@@ -73,5 +73,5 @@ The targets are listed in the following table.
 | make mc500   | 500 mismatch samples of the dnl bench on the extracted channel, doc/mc500.md |
 | make crossings | the shortest benches at the corner crossings on the extracted channel, doc/crossings.md |
 | make size    | one seeded Optuna search of the sizing, designs/channel_best.toml, then urbane remeasure |
-| make size_ci | the short search of CI, three trials from the committed sizing   |
+| make size_ci | the smoke search of CI, two trials from the committed sizing at ff_hot |
 | make test    | pytest, including the short ngspice tests                          |

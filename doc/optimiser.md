@@ -96,9 +96,11 @@ The blocks agree with the drawn blocks by construction at the committed
 sizing. The estimate of the whole channel is 0.615 of the drawn channel,
 because the routing channel between the two rows of blocks and the space
 beside the shorter blocks take 2.4 times the routing budget of section 4.4.
-tests/test_optimise.py holds the estimate of the committed sizing within a
-factor of two of the drawn 56,181 um2, which it reads from doc/layout.md. The
-estimate leaves out the floorplan. A lower unit array lowers the whole lower
+tests/test_optimise.py reads the bounding boxes of build/gds/channel.gds and of
+each block's GDS with KLayout (tests/cases/optimise/boxes.py). It holds every
+block's estimate within 0.2 % of its drawn box, and the channel's estimate at
+0.615 of the drawn box within 2 %, so that a factor of two or a dropped large
+block fails. The estimate leaves out the floorplan. A lower unit array lowers the whole lower
 row of the drawn channel, which the sum of parts does not see.
 
 ## 3 Constraints
