@@ -130,7 +130,7 @@ size_ci: $(VENV)/installed
 	  --seed $(SMOKE_SEED) --samples $(SMOKE_SAMPLES) --corners $(SMOKE_CORNERS) \
 	  --workers $(JOBS) --best build/size/smoke_best.toml
 
-test: netlist stimuli
+test: netlist stimuli layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 clean:
