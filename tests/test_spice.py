@@ -72,3 +72,12 @@ def test_run_fails_on_a_figure_that_is_no_number(tmp_path):
 def test_run_fails_on_an_ngspice_error_with_exit_zero(tmp_path):
     with pytest.raises(spice.SpiceError, match="ngspice reported"):
         spice.run(deck(tmp_path, UNKNOWN_VECTOR), tmp_path, expect=["other"])
+
+
+def test_run_holds_ngspice_to_one_thread(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\n"
+                    "echo \"half = $&v(b)\"\n.endc\n.end\n")
+    found = spice.run(deck, tmp_path / "run", expect=("half",))
+    assert found["half"] == pytest.approx(0.5)
+    assert (tmp_path / "run" / ".spiceinit").read_text() == "set num_threads=1\n"

@@ -44,6 +44,9 @@ def run(deck, folder, includes=(), corner=None, temp=None, params=None,
     folder.mkdir(parents=True, exist_ok=True)
     text = compose(deck, includes, corner, temp, params)
     (folder / "run.sp").write_text(text)
+    # Hold ngspice to one thread: its OpenMP build otherwise spins a second
+    # thread that takes a core of its own.
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
