@@ -727,3 +727,19 @@ def test_stage_pick_of_a_missing_run_fails():
     del found["ff_hot.idle"]
     with pytest.raises(KeyError, match="ff_hot.idle"):
         optimise.stage_picks("dc", optimise.load_rows(), found, optimise.CORNERS, 0, [])
+
+
+def test_fewer_corners_only_in_a_smoke_search(tmp_path):
+    import argparse
+    parser = argparse.ArgumentParser()
+    optimise.add_arguments(parser)
+    args = parser.parse_args(["--folder", str(tmp_path / "run"), "--corners", "ff_hot"])
+    with pytest.raises(optimise.OptimiseError, match="fewer only in a smoke search"):
+        optimise.main_size(args)
+    assert not (tmp_path / "run").exists()
+
+
+def test_unknown_corner_of_a_smoke_search_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", no_spice)
+    with pytest.raises(optimise.OptimiseError, match="give some of"):
+        optimise.Evaluator(tmp_path / "run", samples=2, corners=("nokit_cold",))

@@ -211,15 +211,22 @@ make size runs one Optuna search of 8 trials at seed 1 with 40 mismatch
 samples in build/size/search, writes the best sizing to
 build/size/channel_best.toml and designs/channel_best.toml, and then runs
 urbane remeasure on it. A second make size resumes the same study, runs no
-new trial and remeasures the best sizing again. The short search of CI runs
-3 trials at seed 1 with 20 samples in build/size/ci, and it must end with a
-feasible sizing. Its first trial is the committed sizing, which section 7.1
-shows feasible at 20 samples and not at 8. It took 447 s on one core (run C
-of section 7) and has not been timed with two workers.
+new trial and remeasures the best sizing again.
 
-    build/venv/bin/python -m urbane size --folder build/size/ci --trials 3 --seed 1 --samples 20 --workers 2
+make size_ci runs the smoke search of CI, and .ci/run calls it after make
+signoff. It is no sizing result. It shows that every stage of the evaluator
+runs and that the committed sizing, its first trial, is feasible. Its counts
+are fixed in the Makefile as SMOKE_TRIALS, SMOKE_SEED, SMOKE_SAMPLES and
+SMOKE_CORNERS: two trials at seed 1, 20 mismatch samples at ss_cold, and the
+dc, gain hold and pulse stages at ff_hot alone, the corner of least margin of
+charge_balance, overshoot, held_change and gate_settling after extraction. The
+committed sizing is feasible at 20 samples and not at 8 (section 7.1). The
+search refuses fewer corners without --smoke, and the run folder records the
+corners and the kind of search.
 
-make size_ci runs it, and .ci/run calls make size_ci after make signoff.
+    build/venv/bin/python -m urbane size --smoke --folder build/size/smoke --trials 2 --seed 1 --samples 20 --corners ff_hot --workers 2 --best build/size/smoke_best.toml
+
+SMOKE_TIME_LINE
 make size JOBS=6 then ran once with the subcommands in place. It read the
 trials of run S back from build/size/search/trials.jsonl and ran no new
 trial, wrote trial 2 to build/size/channel_best.toml and
