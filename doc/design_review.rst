@@ -13,7 +13,7 @@ The channel's plan was reviewed twice before design work. The first review
 hunted failures in ordinary operation (O), in limits and mode changes (L) and
 in the budgets (B), and looked once more at the revised topology (R). A second
 review raised four cases (S) by reading only, and a third read the revision
-that followed (V). A random draw of schematic mutations added one probe (P).
+that followed (V). A fourth read the third revision (H). A random draw of schematic mutations added one probe (P).
 This page lists every finding in the project's terms, with its fix and the
 test, run or open item that covers it. A finding whose part is not built yet names the later part and its row in
 signoff/pending.
@@ -281,7 +281,74 @@ are given in the following table.
        ss_cold, 91 s at ff_hot, and 11 min 57 s in all. Times after
        extraction wait for the layout.
 
-5 Own probes
+5 Review of the third revision
+==============================
+
+A review of the third revision read the optimiser's objective, the phase-ratio
+guard and the filter's plan (H). Its findings are given in the following
+table. A finding whose part lands with a later issue names that part, and
+its cover is filled in when the part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - A resistor-set PTAT bias moves the filter's cutoff by 18 % to 32 %
+       over the kit's passive spread, which leaves no room for mismatch in
+       800 Hz to 1200 Hz.
+     - serious
+     - A 3-bit bias trim of about 8 % a step, set at each corner and sample
+       as a production test would.
+     - Not built. The filter's issue builds it, and signoff/pending holds
+       urbane:lpf:schematic until then.
+   * - H2
+     - Filter figures taken at 1 uA alone miss the output offset at 0 uA,
+       the noise at 2 uA and the noise above 10 kHz that the gain hold
+       samples.
+     - serious
+     - Figures at 0, 1 and 2 uA, and own rows on the noise at both ends, the
+       noise to 1 MHz and the output offset at three sigma.
+     - Not built. The filter's issue builds it, and signoff/pending holds
+       urbane:lpf:schematic until then.
+   * - H3
+     - 200 samples for every candidate cost about 2,600 s of one core, and
+       eight trials fall inside the sampler's random start-up.
+     - serious
+     - Staged judging, each cheaper stage first, more trials than the
+       start-up in make size, and a two-trial smoke search in CI.
+     - The smoke search: make size_ci, two trials from the committed sizing,
+       every stage of urbane.optimise run once (doc/optimiser.md, section 6).
+       The 40-sample stage and the 200-sample finalists land with the
+       drawn-area issue.
+   * - H4
+     - A small hold capacitor could unbalance a low-input pair at 125 C and
+       50 kHz through droop.
+     - checked, no change
+     - The held_change row already runs at 50 nA and 2 uA, 50 kHz and
+       200 kHz, at all three corners, and the optimiser holds it.
+     - Own row held_change of signoff/channel.toml, 0.011 % at ff_hot
+       against 0.25 % (sign-off run of the extracted channel at e99b09f);
+       urbane.optimise.HOLD_ROWS holds it in the gain_hold stage.
+   * - H5
+     - A mean plus three sigma from 40 samples errs by about 12.5 %, so a
+       guard of 0.80 % fails the 1 % row once in thirty redraws, and a hand
+       model within 5 % of 200 unit-pair samples misses on one seed set in
+       three.
+     - serious
+     - Guard at 0.75 % over 200 samples, and the unit-pair check runs 2,000
+       samples.
+     - urbane pelgrom against a 2,000-sample unit-pair Monte Carlo at
+       ss_cold and tt, -1.0 % at both with a standard error of 1.6 %
+       (doc/pelgrom.md, tests/fixtures/pelgrom/unit_pair.toml). The 0.75 %
+       guard over 200 samples lands with the drawn-area issue.
+
+6 Own probes
 ============
 
 A random draw of schematic mutations, with a fixed seed on the rendered

@@ -26,8 +26,9 @@ CASES = ROOT / "tests" / "cases" / "optimise"
 COMMITTED = {"unit_width": 6.0, "unit_length": 6.0, "select_width": 1.0, "cascode_ratio": 2,
              "source_width": 4.0, "return_width": 2.1, "hold_count": 3, "buffer_width": 10.0}
 
-# gm/I of the unit pair at ss_cold, urbane pelgrom on the committed sizing
-GM_ID_COMMITTED = 6.4655
+# Current response to the threshold of the unit at ss_cold, urbane pelgrom on
+# the committed sizing (doc/pelgrom.md, section 3)
+RESPONSE_COMMITTED = 6.7662
 
 
 def no_spice(*args, **kwargs):
@@ -387,34 +388,30 @@ def test_worst_corner_in_both_orders():
 
 def test_screen_of_the_committed_unit_against_hand(design):
     constant = kit.mismatch_constants()["pfet_g5v0d10v5"]
-    hand = optimise.screen(design, GM_ID_COMMITTED, constant)
-    # 3 x 0.2007 x 6.4655 /V x 2 mV, pelgrom report at ss_cold
-    assert hand.ratio == pytest.approx(0.7787, abs=1e-3)
-    assert hand.thr_dnl == pytest.approx(0.1026, abs=1e-3)
-    assert hand.gain_dnl == pytest.approx(0.1502, abs=1e-3)
+    hand = optimise.screen(design, RESPONSE_COMMITTED, constant)
+    # 3 x 0.2007 x 6.7662 /V x 2 mV; sqrt(7) and sqrt(15) units of 1.353 %
+    assert hand.ratio == pytest.approx(0.8149, abs=1e-3)
+    assert hand.thr_dnl == pytest.approx(0.1074, abs=1e-3)
+    assert hand.gain_dnl == pytest.approx(0.1572, abs=1e-3)
 
 
 @pytest.mark.parametrize("scale, inside", [(0.9999, True), (1.0001, False)])
 def test_screen_just_past_one_percent(design, scale, inside):
     constant = kit.mismatch_constants()["pfet_g5v0d10v5"]
-    unit = optimise.screen(design, GM_ID_COMMITTED, constant).ratio / GM_ID_COMMITTED
+    unit = optimise.screen(design, RESPONSE_COMMITTED, constant).ratio / RESPONSE_COMMITTED
     hand = optimise.screen(design, scale / unit, constant)
     row = optimise.load_rows()["hand_phase_ratio"]
     assert (optimise.single(row, hand.ratio, "hand").margin >= 0) == inside
 
 
-def test_unit_pair_deck_takes_the_geometry(tmp_path):
-    text = optimise.pair_deck(2.5, 4.0, tmp_path).read_text()
-    assert "Xdiode  gate  gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=4" in text
-    assert "Xmirror drain gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=4" in text
+def test_unit_response_of_a_unit_off_its_current_fails(tmp_path, monkeypatch):
+    def off(corner, folder, w, l):
+        raise pelgrom.PelgromError("the mirror unit carries 1.8 uA, not 2 uA")
 
-
-def test_unit_pair_deck_without_its_units_fails(tmp_path, monkeypatch):
-    deck = tmp_path / "unit_pair.sp"
-    deck.write_text(pelgrom.DECK.read_text().replace("Xmirror", "Ymirror"))
-    monkeypatch.setattr(pelgrom, "DECK", deck)
-    with pytest.raises(optimise.OptimiseError, match="1 unit lines"):
-        optimise.pair_deck(6, 6, tmp_path / "out")
+    monkeypatch.setattr(pelgrom, "unit_response", off)
+    corner = pelgrom.corners()["ss_cold"]
+    with pytest.raises(optimise.StageError, match="unit 1 x 1: the mirror unit carries 1.8 uA"):
+        optimise.unit_response(corner, 1.0, 1.0, tmp_path)
 
 
 # -----------------------------------------------------------------------------
@@ -440,7 +437,7 @@ def fake_stages(evaluator, calls, feasible=lambda p: True):
 
     for name in ("dc", "mismatch", "gain_hold", "pulse"):
         setattr(evaluator, f"_stage_{name}", stage(name))
-    evaluator.gm_id = lambda w, l: GM_ID_COMMITTED
+    evaluator.response = lambda w, l: RESPONSE_COMMITTED
 
 
 @pytest.fixture
@@ -471,7 +468,7 @@ def test_refused_candidate_is_infeasible_not_a_crash(evaluator, monkeypatch):
 
 
 def test_screen_rejects_a_tiny_unit_without_simulating(evaluator):
-    evaluator.gm_id = lambda w, l: 6.747 if (w, l) == (1.0, 1.0) else GM_ID_COMMITTED
+    evaluator.response = lambda w, l: 6.747 if (w, l) == (1.0, 1.0) else RESPONSE_COMMITTED
     record = evaluator.evaluate(dict(COMMITTED, unit_width=1.0, unit_length=1.0))
     assert (record["feasible"], record["stage"]) == (False, "screen")
     assert record["hand"]["ratio"] > 4

@@ -293,7 +293,7 @@ def test_every_run_of_the_record_is_run_again(tmp_path, monkeypatch, reported):
         return {job.name: reported["figures"][job.name] for job in jobs}
 
     monkeypatch.setattr(optimise, "run_jobs", run_jobs)
-    monkeypatch.setattr(optimise, "unit_gm_id",
+    monkeypatch.setattr(optimise, "unit_response",
                         lambda corner, w, l, folder: reported["hand"]["gm_id"])
     record = remeasure.measure(reported["params"], tmp_path / "fresh", reported["samples"],
                                progress=lambda line: None)

@@ -454,62 +454,36 @@ def single(row, value, where):
 # Pelgrom screen
 # -----------------------------------------------------------------------------
 
-PAIR_LINE = re.compile(r"^(X(?:diode|mirror)\s.*\bw=)\S+(\s+l=)\S+\s*$")
-
-
-def pair_deck(w, l, folder):
-    """benches/unit_pair.sp with the candidate's unit geometry."""
-    lines = pelgrom.DECK.read_text().splitlines()
-    count = 0
-    for index, line in enumerate(lines):
-        match = PAIR_LINE.match(line)
-        if match:
-            lines[index] = f"{match.group(1)}{w:g}{match.group(2)}{l:g}"
-            count += 1
-    if count != 2:
-        raise OptimiseError(f"{pelgrom.DECK}: {count} unit lines with w= and l=, "
-                            f"the pair has two")
-    path = Path(folder) / "unit_pair.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def unit_gm_id(corner, w, l, folder):
-    """gm/I of a unit of W w and L l at the corner's operating point."""
-    folder = Path(folder)
-    header = folder / "header.spice"
-    folder.mkdir(parents=True, exist_ok=True)
-    header.write_text("\n".join(corner.header()) + "\n")
-    deck = pair_deck(w, l, folder)
-    found = spice.run(deck, folder, includes=[header], temp=corner.temp,
-                      params={"vdd": corner.vdd, "vsd": pelgrom.UNIT_VSD[corner.name]},
-                      expect=("gm_id", "unit_id"))
-    if abs(found["unit_id"] / pelgrom.UNIT_CURRENT - 1) > pelgrom.CURRENT_BAND:
-        raise StageError(f"unit {w:g} x {l:g}: the mirror carries {found['unit_id']:.4g} uA")
-    if found["gm_id"] <= 0:
-        raise StageError(f"unit {w:g} x {l:g}: gm/I {found['gm_id']:.4g} /V")
-    return found["gm_id"]
+def unit_response(corner, w, l, folder):
+    """Current response to the threshold (/V) of a unit of W w and L l at the
+    corner's operating point, the hand model's multiplier of sigma VT."""
+    try:
+        found = pelgrom.unit_response(corner, folder, w, l)
+    except pelgrom.PelgromError as error:
+        raise StageError(f"unit {w:g} x {l:g}: {error}") from None
+    if found["response"] <= 0:
+        raise StageError(f"unit {w:g} x {l:g}: response {found['response']:.4g} /V")
+    return found["response"]
 
 
 @dataclass(frozen=True)
 class Screen:
-    gm_id:      float
+    response:   float
     unit_sigma: float
     ratio:      float
     thr_dnl:    float
     gain_dnl:   float
 
 
-def screen(design, gm_id, constant, factor=1.0):
+def screen(design, response, constant, factor=1.0):
     """Hand three-sigma phase ratio (%) and worst DAC steps (LSB) of a sizing."""
     unit = pelgrom.unit_group(design)
-    sigma = pelgrom.unit_sigma(constant, unit.w, unit.l, gm_id, factor)
+    sigma = pelgrom.unit_sigma(constant, unit.w, unit.l, response, factor)
     found = pelgrom.steps(design)
     worst = {dac: 3 * pelgrom.worst([s for s in found if s.dac == dac]).sigma(sigma)
              for dac in ("threshold", "gain")}
     ratio = 3 * pelgrom.phase_units(design).factor * sigma * 100
-    return Screen(gm_id, sigma, ratio, worst["threshold"], worst["gain"])
+    return Screen(response, sigma, ratio, worst["threshold"], worst["gain"])
 
 
 # -----------------------------------------------------------------------------
@@ -732,7 +706,7 @@ class Evaluator:
         self.factor   = pelgrom.mismatch_factor(self.corners[MISMATCH_CORNER].header())
         self.trials   = self.folder / TRIALS
         self.records  = read_trials(self.trials, self.digest)
-        self.gm_ids   = self._read_gm_ids()
+        self.responses = self._read_responses()
         self.runs     = self._pulse_runs()
 
     # inputs
@@ -761,8 +735,8 @@ class Evaluator:
             raise OptimiseError(str(error)) from None
         return runs
 
-    def _read_gm_ids(self):
-        path = self.folder / "gm_id.json"
+    def _read_responses(self):
+        path = self.folder / "response.json"
         if not path.is_file():
             return {}
         try:
@@ -771,14 +745,14 @@ class Evaluator:
             raise OptimiseError(f"{path}: not JSON ({error})") from None
         return found.get(self.digest, {})
 
-    def gm_id(self, w, l):
+    def response(self, w, l):
         name = f"{w:g}x{l:g}"
-        if name not in self.gm_ids:
+        if name not in self.responses:
             corner = self.corners[MISMATCH_CORNER]
-            self.gm_ids[name] = unit_gm_id(corner, w, l, self.folder / "gm_id" / name)
-            path = self.folder / "gm_id.json"
-            path.write_text(json.dumps({self.digest: self.gm_ids}, indent=1, sort_keys=True))
-        return self.gm_ids[name]
+            self.responses[name] = unit_response(corner, w, l, self.folder / "response" / name)
+            path = self.folder / "response.json"
+            path.write_text(json.dumps({self.digest: self.responses}, indent=1, sort_keys=True))
+        return self.responses[name]
 
     def headers(self, folder):
         found = {}
@@ -897,11 +871,11 @@ class Evaluator:
         record["stage"] = "screen"
         unit = design.groups["threshold_units"]
         try:
-            hand = screen(design, self.gm_id(unit.w, unit.l), self.constant, self.factor)
+            hand = screen(design, self.response(unit.w, unit.l), self.constant, self.factor)
         except (spice.SpiceError, StageError) as error:
             record["reason"] = f"unit pair: {error}"
             return self._finish(record)
-        record["hand"] = {"gm_id": hand.gm_id, "unit_sigma": hand.unit_sigma,
+        record["hand"] = {"response": hand.response, "unit_sigma": hand.unit_sigma,
                           "ratio": hand.ratio, "thr_dnl": hand.thr_dnl, "gain_dnl": hand.gain_dnl}
         for name, value in (("hand_phase_ratio", hand.ratio), ("hand_thr_dnl", hand.thr_dnl),
                             ("hand_gain_dnl", hand.gain_dnl)):

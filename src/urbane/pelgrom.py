@@ -201,7 +201,10 @@ def unit_response(corner, folder, w=None, l=None):
     w = unit_w if w is None else w
     l = unit_l if l is None else l
     folder = Path(folder)
-    deck = DECK if (w, l) == (unit_w, unit_l) else unit_deck(w, l, folder)
+    if (w, l) == (unit_w, unit_l):
+        deck = DECK
+    else:
+        deck = unit_deck(w, l, folder / f"op_{corner.name}")
     found = operating_point(corner, folder, deck)
     return {"response":       found["response"],
             "gm_id":          found["gm_id"],
@@ -402,7 +405,14 @@ def _largest_dnl(branches, current):
     level = [sum(current[b.name] for b in conducting(branches, code).values())
              for code in range(full + 1)]
     lsb = (level[full] - level[0]) / full
-    return max(abs((level[code + 1] - level[code]) / lsb - 1) for code in range(full))
+    errors = {code: (level[code + 1] - level[code]) / lsb - 1 for code in range(full)}
+    return figures.largest_magnitude(None, errors).value
+
+
+def _largest_of_phases(dac_branches, current):
+    by_phase = {phase: _largest_dnl(branches, current)
+                for phase, branches in zip(sizing.PHASES, dac_branches)}
+    return figures.greatest(None, by_phase).value
 
 
 def drawn_rows(design, unit, draws=DRAWS, seed=DRAW_SEED):
@@ -417,8 +427,8 @@ def drawn_rows(design, unit, draws=DRAWS, seed=DRAW_SEED):
     for _ in range(draws):
         current = {b.name: b.weight + unit * math.sqrt(b.weight) * generator.gauss(0.0, 1.0)
                    for b in every}
-        found["thr_dnl"].append(max(_largest_dnl(b, current) for b in dacs["threshold"]))
-        found["gain_dnl"].append(max(_largest_dnl(b, current) for b in dacs["gain"]))
+        found["thr_dnl"].append(_largest_of_phases(dacs["threshold"], current))
+        found["gain_dnl"].append(_largest_of_phases(dacs["gain"], current))
         full = {phase: sum(current[b.name] for dac in dacs for b in dacs[dac][index])
                 for index, phase in enumerate(sizing.PHASES)}
         found["ratio_error"].append((1 - full["CATH"] / full["ANOD"] / nominal) * 100)
@@ -665,8 +675,8 @@ def pair_comparisons(model, found, tolerance=PAIR_TOLERANCE):
         if name not in model.sigmas:
             raise PelgromError(f"unit pair at {name}, a corner without a unit sigma")
         run = table.get("run", f"{DECK.name}, {name}, {table['samples']} samples")
-        comparisons.append(Comparison(f"unit sigma, {name}", model.sigmas[name],
-                                      table["unit_sigma"], run, table["standard_error"],
+        comparisons.append(Comparison(f"unit sigma %, {name}", model.sigmas[name] * 100,
+                                      table["unit_sigma"] * 100, run, table["standard_error"],
                                       tolerance))
     return comparisons
 
@@ -742,7 +752,9 @@ def read_rows(path=VALUES, names=tuple(ROWS)):
             raise PelgromError(f"{path}: row {name} has {len(values)} values, "
                                f"not mean less and plus three sigma")
         run = f"{path}, {corner}, {samples} samples, {netlist or 'netlist not named'}"
-        table[name] = _row(corner, int(samples), netlist, run, *sorted(values))
+        ends = dict(enumerate(values))
+        table[name] = _row(corner, int(samples), netlist, run, figures.least(None, ends).value,
+                           figures.greatest(None, ends).value)
     return table
 
 
@@ -855,8 +867,10 @@ def row_comparisons(design, table, unit_sigmas, specs=None):
     prints for the row, of the samples and of the hand model's draws."""
     specs = spec_rows() if specs is None else specs
     found, drawn = [], {}
-    for name, figure in ROWS.items():
-        row = table[name]
+    for name, row in table.items():
+        if name not in ROWS:
+            raise PelgromError(f"row {name} is no row of the dnl bench's mismatch samples")
+        figure = ROWS[name]
         if row["corner"] not in unit_sigmas:
             raise PelgromError(f"row {name} at {row['corner']}, a corner without a unit sigma")
         if row["corner"] not in drawn:
@@ -873,11 +887,13 @@ def row_lines(design, table, unit_sigmas, title):
     """The rows beside the hand model's draws and its worst steps."""
     found = steps(design)
     units = phase_units(design)
-    rows = []
-    for name, figure in ROWS.items():
-        row = table[name]
+    rows, drawn = [], {}
+    for name, row in table.items():
+        figure = ROWS[name]
         unit = unit_sigmas[row["corner"]]
-        hand = drawn_rows(design, unit)[figure]
+        if row["corner"] not in drawn:
+            drawn[row["corner"]] = drawn_rows(design, unit)
+        hand = drawn[row["corner"]][figure]
         if figure == "ratio_error":
             step = f"{3 * units.factor * unit * 100:.4f}"
         else:

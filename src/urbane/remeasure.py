@@ -312,16 +312,16 @@ def _screen(design, corner, rows, folder):
     """The hand screen of the sizing and its row entries."""
     unit = design.groups["threshold_units"]
     try:
-        gm_id = optimise.unit_gm_id(corner, unit.w, unit.l, folder / "unit_pair")
+        response = optimise.unit_response(corner, unit.w, unit.l, folder / "unit_pair")
     except (spice.SpiceError, optimise.StageError) as error:
         raise RemeasureError(f"unit pair: {error}") from None
     constant = kit.mismatch_constants()[unit.device]
-    hand = optimise.screen(design, gm_id, constant, pelgrom.mismatch_factor(corner.header()))
+    hand = optimise.screen(design, response, constant, pelgrom.mismatch_factor(corner.header()))
     entries = {name: optimise.judged(rows[name], optimise.single(rows[name], value, "hand"))
                for name, value in (("hand_phase_ratio", hand.ratio),
                                    ("hand_thr_dnl", hand.thr_dnl),
                                    ("hand_gain_dnl", hand.gain_dnl))}
-    found = {"gm_id": hand.gm_id, "unit_sigma": hand.unit_sigma, "ratio": hand.ratio,
+    found = {"response": hand.response, "unit_sigma": hand.unit_sigma, "ratio": hand.ratio,
              "thr_dnl": hand.thr_dnl, "gain_dnl": hand.gain_dnl}
     return found, entries
 
