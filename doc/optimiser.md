@@ -131,10 +131,12 @@ the netlist, as spice.compose builds them. A bench that prints no figure, or
 an ngspice error, makes the candidate infeasible at that stage.
 
 The screen applies the hand model of architecture section 4.2 through
-urbane.pelgrom before any bench runs. The unit sigma is gm/I times the kit's
-threshold sigma of the unit geometry, with gm/I from benches/unit_pair.sp at
-ss_cold with the candidate's W and L on its two units. One operating point a
-unit geometry runs, kept in the run folder's gm_id.json. A candidate whose
+urbane.pelgrom before any bench runs. The unit sigma is the unit current's
+response to its threshold times the kit's threshold sigma of the unit
+geometry. The response comes from benches/unit_pair.sp at ss_cold with the
+candidate's W and L on its two units and the mirror's threshold stepped by
+plus and minus 1 mV (doc/pelgrom.md). One set of operating points a unit
+geometry runs, kept in the run folder's response.json. A candidate whose
 hand three-sigma phase ratio passes 1 %, or whose worst hand step passes
 0.5 LSB, is infeasible without a bench run.
 
@@ -176,7 +178,7 @@ Each run folder holds the files of the following table.
 | run.json           | method, seed, sample count, start and the inputs' SHA-256; a run of other settings refuses the folder |
 | trials.jsonl       | one record an evaluation: grid point, area, stage, reason, every row and every bench figure |
 | study.db           | the Optuna study (method optuna)                                 |
-| gm_id.json         | gm/I of each unit geometry at ss_cold                            |
+| response.json      | threshold response of each unit geometry at ss_cold              |
 | candidates/KEY/    | the candidate's sizing file, netlists and one folder a bench run |
 | stimuli/           | the PWL files of the pulse runs, written from benches/pulse.toml |
 | best.json          | the best feasible record (method optuna)                         |
@@ -226,7 +228,11 @@ corners and the kind of search.
 
     build/venv/bin/python -m urbane size --smoke --folder build/size/smoke --trials 2 --seed 1 --samples 20 --corners ff_hot --workers 2 --best build/size/smoke_best.toml
 
-SMOKE_TIME_LINE
+On a clean clone of de0b5e7 held to two cores (.ci/run, JOBS 2) the smoke
+search took about 125 s, from the sign-off's report to its best sizing, and
+found the committed sizing feasible. The second trial fell at the mismatch
+stage.
+
 make size JOBS=6 then ran once with the subcommands in place. It read the
 trials of run S back from build/size/search/trials.jsonl and ran no new
 trial, wrote trial 2 to build/size/channel_best.toml and
@@ -266,8 +272,9 @@ search takes 20 samples and make size 40.
 | 1 to 30 | 0.063    | 0.277     | 0.894              | -0.769             |
 | 1 to 40 | 0.040    | 0.252     | 0.797              | -0.716             |
 
-The hand screen gives 0.779 % for the committed unit (gm/I 6.465 /V at
-ss_cold), against 0.797 % from 40 samples.
+The hand screen of these runs gave 0.779 % for the committed unit, from gm/I
+of 6.465 /V at ss_cold, against 0.797 % from 40 samples. It now takes the
+threshold response of 6.766 /V and gives 0.815 % (tests/test_optimise.py).
 
 ### 7.2 Search
 

@@ -256,6 +256,15 @@ The bench ran 21 runs a corner. In .ci/run on a clean clone, held to two
 cores by taskset, it took 106 s at tt, 106 s at ss_cold and 91 s at ff_hot,
 tt and ss_cold side by side (from the times of the run's files), and the
 whole of .ci/run 11 min 57 s.
+
+The runs now fall into three benches of 10, 5 and 6 runs a corner, and every
+ngspice run keeps to one thread. On the extracted channel, in .ci/run on a
+clean clone of de0b5e7 held to two cores, the three corners of each bench
+together took 180 s (pulse), 149 s (pulse_change) and 105 s (pulse_input),
+from the times of the run's files. The planted faults on charge_balance and
+overshoot run the pulse bench alone and took 217 s and 265 s, against 473 s
+and 642 s when one bench held all 20 runs (clean clone of dc60c81).
+
 ## 7 Tests
 
 The tests are listed in the following table.
