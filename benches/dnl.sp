@@ -9,6 +9,8 @@
 *   ratio_error         cathodic full scale against four times anodic (%)
 *   unit_vsd_min        least source-drain voltage of a conducting unit (V)
 *   unit_vsd_spread     spread of unit source-drain voltages, worse phase (V)
+*   hbridge_drop        drop of the source and return switches, cathodic full
+*                       scale (V)
 * DNL of a step is (I(k+1) - I(k)) / LSB - 1, with LSB the endpoint slope of
 * the code range in that phase. The spread of a phase is the greatest less the
 * least source-drain voltage over its conducting threshold and gain units at
@@ -112,6 +114,7 @@ let vsd[3] = v(VDD) - v(xdut.dg4)
 let vsd[4] = v(VDD) - v(xdut.dg8)
 let vsd[5] = v(VDD) - v(xdut.dg16)
 let vsd[6] = v(VDD) - v(xdut.dg32)
+let bridge = v(xdut.src) - v(E2) + v(E1) - v(VSS)
 set full_ca = $curplot
 alter vphase dc = 0
 alter vthcode dc = 0
@@ -180,6 +183,9 @@ let spread[0] = vecmax({$full_an}.vsd) - vecmin({$full_an}.vsd)
 let spread[1] = vecmax({$full_ca}.vsd) - vecmin({$full_ca}.vsd)
 let unit_vsd_spread = vecmax(spread)
 
+* source and return switch together, cathodic full scale
+let hbridge_drop = {$full_ca}.bridge
+
 echo "thr_dnl = $&thr_dnl"
 echo "gain_dnl = $&gain_dnl"
 echo "ian_fs = $&ian_fs"
@@ -188,6 +194,7 @@ echo "offset_lsb = $&offset_lsb"
 echo "ratio_error = $&ratio_error"
 echo "unit_vsd_min = $&unit_vsd_min"
 echo "unit_vsd_spread = $&unit_vsd_spread"
+echo "hbridge_drop = $&hbridge_drop"
 .endc
 
 .end

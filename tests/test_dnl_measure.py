@@ -15,7 +15,7 @@ ROOT    = Path(__file__).resolve().parents[1]
 DECK    = ROOT / "benches" / "dnl.sp"
 STANDIN = ROOT / "tests" / "cases" / "dnl_standin.sp"
 FIGURES = ("thr_dnl", "gain_dnl", "ian_fs", "ica_fs", "offset_lsb", "ratio_error",
-           "unit_vsd_min", "unit_vsd_spread")
+           "unit_vsd_min", "unit_vsd_spread", "hbridge_drop")
 
 SUPPLY      = 4.5
 LSB         = 2.0
@@ -24,6 +24,8 @@ CODES       = {"threshold": 7, "gain": 15}
 DNL_FIGURE  = {"threshold": "thr_dnl", "gain": "gain_dnl"}
 OFFSET_STEP = 20.0
 VSD         = 1.0
+SOURCE_DROP = 0.15
+RETURN_DROP = 0.12
 
 # unit nodes in probe order
 NODES = ("dt1", "dt2", "dt4", "dg1", "dg2", "dg4", "dg8", "dt8", "dt16", "dg16",
@@ -64,6 +66,7 @@ def ideal():
         for code in CODES:
             params.update(currents(phase, code))
     params.update({f"vsd_{node}": VSD for node in NODES})
+    params.update({"source_drop": SOURCE_DROP, "return_drop": RETURN_DROP})
     return params
 
 
@@ -88,6 +91,7 @@ def test_ideal_channel_reads_its_hand_values(tmp_path):
     assert figures["ratio_error"]     == pytest.approx(0.0, abs=1e-4)
     assert figures["unit_vsd_min"]    == pytest.approx(VSD, rel=1e-5)
     assert figures["unit_vsd_spread"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["hbridge_drop"]    == pytest.approx(SOURCE_DROP + RETURN_DROP, rel=1e-5)
 
 
 # -----------------------------------------------------------------------------
@@ -259,6 +263,43 @@ def test_missing_figure_fails(tmp_path):
 def test_missing_unit_node_fails(tmp_path, node):
     lines = STANDIN.read_text().splitlines(keepends=True)
     kept = [line for line in lines if not line.startswith(f"V{node} ")]
+    assert len(kept) == len(lines) - 1
+    standin = tmp_path / "standin.sp"
+    standin.write_text("".join(kept))
+    with pytest.raises(spice.SpiceError, match="ngspice reported"):
+        spice.run(DECK, tmp_path / "run", includes=[standin], params=ideal(),
+                  expect=FIGURES)
+
+
+# -----------------------------------------------------------------------------
+# H-bridge drop
+# -----------------------------------------------------------------------------
+
+def hbridge_limit():
+    config = tomllib.loads((ROOT / "signoff" / "channel.toml").read_text())
+    rows = [row for row in config.get("spec", []) if row["name"] == "hbridge_drop"]
+    assert len(rows) == 1, "signoff/channel.toml needs one hbridge_drop row"
+    return rows[0]["max"]
+
+
+@pytest.mark.parametrize("share", [1.01, 0.99])
+def test_hbridge_drop_either_side_of_the_limit(tmp_path, share):
+    drop = hbridge_limit() * share
+    figures = measure(tmp_path, {"source_drop": drop / 2, "return_drop": drop / 2})
+    assert figures["hbridge_drop"] == pytest.approx(drop, rel=1e-5)
+    assert (figures["hbridge_drop"] > hbridge_limit()) == (share > 1)
+
+
+# unequal drops either way round give the same sum
+@pytest.mark.parametrize("source, ret", [(0.3, 0.05), (0.05, 0.3)])
+def test_hbridge_drop_adds_both_switches(tmp_path, source, ret):
+    figures = measure(tmp_path, {"source_drop": source, "return_drop": ret})
+    assert figures["hbridge_drop"] == pytest.approx(source + ret, rel=1e-5)
+
+
+def test_hbridge_drop_without_src_fails(tmp_path):
+    lines = STANDIN.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith("Bsource ")]
     assert len(kept) == len(lines) - 1
     standin = tmp_path / "standin.sp"
     standin.write_text("".join(kept))

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import (crossings, kit, mc500, netlist, optimise, pelgrom, placement, pulse, remeasure,
-               sizing, spice, stimuli, vdd_feed)
+               saturation, sizing, spice, stimuli, vdd_feed)
 
 
 def _place(args):
@@ -62,6 +62,13 @@ def _vdd_feed(args):
                                vdd=args.vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def _saturation(args):
+    if not args.folder:
+        raise saturation.SaturationError("no run folder: give --folder or run under signoff")
+    margins = saturation.measure(args.folder)
+    print(f"cascode_margin = {saturation.least(margins).value:.6g}")
 
 
 CROSSING_OPTIONS = ("netlist", "limits", "config", "settings", "stimuli", "benches",
@@ -193,6 +200,11 @@ def main(argv=None):
     feed.add_argument("--temp", type=float, default=37.0)
     feed.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "4.5")))
     feed.set_defaults(run=_vdd_feed)
+    margin = commands.add_parser("saturation",
+                                 help="least cascode and VCP stack margin of a dnl run")
+    margin.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
+                        help="the dnl run's folder, with its run.sp")
+    margin.set_defaults(run=_saturation)
     cross = commands.add_parser("crossings", help="the corner crossings on the extracted channel")
     cross.add_argument("--netlist", default="build/signoff/channel/netlists/channel.spice")
     cross.add_argument("--limits", default="signoff/channel.limits.toml")
@@ -242,7 +254,7 @@ def main(argv=None):
             pulse.PulseError, spice.SpiceError, kit.KitError,
             vdd_feed.FeedError, crossings.CrossingError, mc500.MonteCarloError,
             pelgrom.PelgromError, optimise.OptimiseError,
-            remeasure.RemeasureError) as error:
+            remeasure.RemeasureError, saturation.SaturationError) as error:
         print(f"urbane: {error}", file=sys.stderr)
         return 1
     return 0

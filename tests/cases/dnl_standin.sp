@@ -8,6 +8,7 @@
 *   anodic_gain_k, cathodic_gain_k             current at gain code k, full input (uA)
 *   offset_step                                offset LSB (nA)
 *   vsd_dt1 ... vsd_do4                        source-drain voltage of the unit node (V)
+*   source_drop, return_drop                   H-bridge switch drops (V)
 * The gain current falls with the offset code as I_IN - M_O * I_O against the
 * input current that the bench draws from IIN.
 
@@ -62,8 +63,14 @@ Bdiode diode 0 V = 1 - v(offset_code) * {offset_step} * 1e-9 / i(Vinput)
 * Drive E1 positive in the anodic phase and E2 in the cathodic one.
 Boutput E2 E1 I = 1e-6 * (v(anodic) * (v(anodic_threshold) + v(anodic_gain) * v(diode))
 +                       - v(cathodic) * (v(cathodic_threshold) + v(cathodic_gain) * v(diode)))
-* Ground the load loop at one node, so that no current leaves it.
-Rground E1 VSS 1G
+* Hold E1 above VSS by the return switch's drop; the source carries no current
+* while the load loop closes on itself.
+Vreturn E1 VSS {return_drop}
+
+* -----------------------------------------------------------------------------
+* Source switch, SRC above the driven electrode by its drop
+* -----------------------------------------------------------------------------
+Bsource src 0 V = v(E1) * v(anodic) + v(E2) * v(cathodic) + {source_drop}
 
 * -----------------------------------------------------------------------------
 * Unit nodes, below VDD by their source-drain voltage
