@@ -5,8 +5,8 @@
 # runs the same circuit again at full scale of both phases, and reads every
 # device's vdsat from its operating point. The figure is
 #   cascode_margin   least |Vds| - vdsat over every branch cascode that
-#                    carries stimulation current and every device of the
-#                    VCP stack, both phases (V)
+#                    carries stimulation current and every current source
+#                    of the VCP stack, both phases (V)
 # A deck can't name the devices of an extracted netlist, whose instances are
 # numbered by the extractor, so the names come from the netlist itself.
 
@@ -143,15 +143,18 @@ def flatten(cells, top, nets, path):
 
 
 def targets(devices, vcp, supplies):
-    """The branch cascodes, gate on VCP, and the VCP stack: every device on a
-    source-drain path from VCP to a supply."""
-    cascodes = [d for d in devices if d.gate == vcp and MODELS[d.model] == "p"]
+    """The branch cascodes, gate on VCP and neither end on it, and the VCP
+    stack: every device on a source-drain path from VCP to a supply. A
+    diode of the stack is passed through but not held, since its gate on its
+    drain keeps it in saturation whatever its bias."""
+    cascodes = [d for d in devices if d.gate == vcp and vcp not in (d.drain, d.source)
+                and MODELS[d.model] == "p"]
     stack, reach, seen = [], {vcp}, set()
     while reach:
         net = reach.pop()
         seen.add(net)
         for d in devices:
-            if d in stack or d.gate == vcp or net not in (d.drain, d.source):
+            if d in stack or net not in (d.drain, d.source):
                 continue
             stack.append(d)
             other = d.source if d.drain == net else d.drain
@@ -161,8 +164,11 @@ def targets(devices, vcp, supplies):
         raise SaturationError(f"no device has its gate on {vcp}")
     if not stack:
         raise SaturationError(f"no device has a source or drain on {vcp}")
+    sources = [d for d in stack if d.gate not in (d.drain, d.source)]
+    if not sources:
+        raise SaturationError(f"the stack on {vcp} is diodes alone")
     return ([Device(d.path, d.model, d.drain, d.gate, d.source, "cascode") for d in cascodes]
-            + [Device(d.path, d.model, d.drain, d.gate, d.source, "stack") for d in stack])
+            + [Device(d.path, d.model, d.drain, d.gate, d.source, "stack") for d in sources])
 
 
 # -----------------------------------------------------------------------------
