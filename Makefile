@@ -86,11 +86,12 @@ guard_ring: build/gds/channel.gds
 signoff: netlist stimuli layout
 	signoff run signoff/channel.toml
 
-# 500 mismatch samples of the dnl bench on the extracted channel
+# 500 mismatch samples of the dnl bench on the extracted channel, and the first
+# 40 again on three copies of it with the devices listed in other orders
 mc500: netlist stimuli layout
 	signoff run signoff/channel.toml --only drc,lvs,pex
 	$(PYTHON) -m urbane mc500 --netlist build/signoff/channel/netlists/channel.spice \
-	  --samples 500 --jobs $(JOBS) --report doc/mc500.md \
+	  --samples 500 --redraws 3 --redraw-samples 40 --jobs $(JOBS) --report doc/mc500.md \
 	  --origin "signoff run signoff/channel.toml --only drc,lvs,pex on commit $$(git rev-parse --short HEAD)"
 
 # The corners that CI does not run, on the sign-off's extracted channel

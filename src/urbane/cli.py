@@ -147,18 +147,6 @@ def _pelgrom(args):
         print(f"pelgrom: {len(comparisons)} figures within their limits of Monte Carlo")
 
 
-def _mc500(args):
-    limits = mc500.rows(args.limits)
-    results = mc500.run(args.netlist, args.folder, args.samples, args.jobs)
-    lines = mc500.figures(results, limits)
-    Path(args.report).write_text(mc500.report(lines, args.samples, args.netlist, args.origin))
-    for line in lines:
-        for name, value, met in line["checks"]:
-            print(f"{name} = {value:.6g}   {'met' if met else 'missed'}, "
-                  f"yield {100 * line['yield']:.1f} %")
-    print(args.report)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="urbane")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -232,15 +220,8 @@ def main(argv=None):
                       help="compare with the runs stored in tests/fixtures/pelgrom")
     hand.set_defaults(run=_pelgrom)
     carlo = commands.add_parser("mc500", help="mismatch Monte Carlo of the dnl bench")
-    carlo.add_argument("--netlist", default="build/signoff/channel/netlists/channel.spice")
-    carlo.add_argument("--folder", default="build/mc500")
-    carlo.add_argument("--samples", type=int, default=500)
-    carlo.add_argument("--jobs", type=int, default=2)
-    carlo.add_argument("--limits", nargs="+",
-                       default=["signoff/channel.limits.toml", "signoff/channel.toml"])
-    carlo.add_argument("--report", default="doc/mc500.md")
-    carlo.add_argument("--origin", default="not given")
-    carlo.set_defaults(run=_mc500)
+    mc500.add_arguments(carlo)
+    carlo.set_defaults(run=mc500.main)
     size = commands.add_parser("size", help="search the sizing, least area or the front")
     optimise.add_arguments(size)
     size.set_defaults(run=optimise.main_size)

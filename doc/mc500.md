@@ -12,13 +12,14 @@ device mismatch on. The run is given in the following table.
 | Item      | Value |
 |-----------|-------|
 | Netlist   | build/signoff/channel/netlists/channel.spice |
-| Origin    | signoff run signoff/channel.toml --only drc,lvs,pex on commit 50ae831 |
+| Origin    | signoff run signoff/channel.toml, all checks, on the layout of commit eaf1b2d |
 | Samples   | 500 |
 | Seeds     | 1 to 500, ngspice's .option seed, one a sample |
 
-The seeds are the sample numbers, so the draw is the same on every
-rerun of the same netlist. They are not the sign-off command's draw of
-its 40 samples, which it chooses itself.
+The seeds are the sample numbers, so the draw is the same on every rerun
+of the same netlist. The sign-off command's own 40 samples at ss_cold
+have seeds 1 to 40 too, yet this run gave other figures at 40 of those
+seeds, as section 5 shows. They are not the sign-off's draw.
 
 ## 2 Figures
 
@@ -45,3 +46,58 @@ samples whose own figure lies within the row's limit.
 | gain_dnl_3sigma        | mean + 3 sigma  | 0.1227    | met     | 100.0 % |
 | phase_ratio_3sigma     | mean + 3 sigma  | 0.8741    | met     | 100.0 % |
 | phase_ratio_low_3sigma | mean - 3 sigma  | -0.8164   | met     | 100.0 % |
+
+## 4 Redraws
+
+ngspice draws each device's mismatch in netlist order, so a figure of 40
+samples moves when the same instances are listed in another order. The
+first 40 seeds ran again on copies of the netlist whose device and
+instance lines were shuffled within each subcircuit by Python's
+random.Random(order). Order 0 is the netlist as it is, whose samples are
+those of section 1. The section was made by the following command, on
+build/signoff/channel/netlists/channel.spice and its copies
+build/mc500/redraw/order_N/channel.spice.
+
+    urbane mc500 --netlist build/signoff/channel/netlists/channel.spice --samples 500 --redraws 3 --redraw-samples 40 --signoff-folder build/signoff/channel
+
+The three-sigma rows at each order are given in the following table. The
+largest move is the change from order 0 of largest magnitude, at the
+order given. The verdict is met where the row holds at every order, and
+names the orders that miss otherwise.
+
+| Row                    | Limit       | Order 0   | Order 1   | Order 2   | Order 3   | Largest move | At order | Verdict |
+|------------------------|-------------|-----------|-----------|-----------|-----------|--------------|----------|---------|
+| thr_dnl_3sigma         | at most 0.5 | 0.1087    | 0.09784   | 0.1038    | 0.07593   | -0.0328      | 3        | met     |
+| gain_dnl_3sigma        | at most 0.5 | 0.1494    | 0.1436    | 0.1213    | 0.1267    | -0.02813     | 2        | met     |
+| phase_ratio_3sigma     | at most 1   | 1.058     | 0.9119    | 0.7938    | 0.7191    | -0.3388      | 3        | missed at 0 |
+| phase_ratio_low_3sigma | at least -1 | -1.007    | -0.9415   | -0.8502   | -0.7091   | +0.2979      | 3        | missed at 0 |
+
+## 5 Sign-off samples
+
+The sign-off command's own samples at ss_cold were read from
+build/signoff/channel/spec/dnl/ss_cold_sample_N, the seed from the
+.option seed line of each run.sp and the figures from each run.log. Each
+sample was compared with this run's sample of the same seed on the
+netlist as it is. Two figures count as equal when they agree within a
+part in 100,000. The comparison is given in the following table.
+
+| Figure      | Samples | Equal   | Largest difference | Seed |
+|-------------|---------|---------|--------------------|------|
+| thr_dnl     | 40      | 0       | 0.05513            | 35   |
+| gain_dnl    | 40      | 0       | 0.1299             | 29   |
+| ratio_error | 40      | 0       | 1.504              | 22   |
+
+Every sign-off sample included the same netlist lines as this run,
+comments aside.
+
+The ngspice start-up files of the two runs, the sign-off's
+build/signoff/channel/spice/.spiceinit and this run's
+build/mc500/seed_1/run/.spiceinit, differ in the following lines.
+
+| Start-up line                                        | Sign-off | This run |
+|------------------------------------------------------|----------|----------|
+| `set ng_nomodcheck`                                  | yes      | no       |
+| `set norefvalue`                                     | yes      | no       |
+| `set numdgt=10`                                      | yes      | no       |
+| `set ngbehavior=hsa`                                 | yes      | no       |
+| `setcs sourcepath = ( $sourcepath '/work/main' )`    | yes      | no       |
