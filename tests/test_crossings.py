@@ -112,10 +112,12 @@ def test_rows_of_the_signoff_files():
     run = {r.name for r in rows if crossings.left_out(r) is None}
     assert run == {"thr_dnl", "gain_dnl", "anodic_full_scale", "cathodic_full_scale",
                    "offset_lsb", "charge_balance", "overshoot", "compliance",
-                   "idle_current", "unit_vsd_spread", "unit_vsd_min"}
+                   "idle_current", "unit_vsd_spread", "unit_vsd_min", "cascode_margin"}
     for r in rows:
         if "samples" in r.table:
             assert "mismatch" in crossings.left_out(r)
+    by_name = {r.name: r for r in rows}
+    assert crossings.left_out(by_name["hbridge_drop"]) == "held only at ss_cold"
 
 
 @pytest.mark.parametrize("name, reason", [

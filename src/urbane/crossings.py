@@ -15,7 +15,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import figures, kit, limits, pulse, spice, stimuli
+from . import figures, kit, limits, pulse, saturation, spice, stimuli
 
 # the project's core budget
 MOST_WORKERS = 3
@@ -184,8 +184,8 @@ class Job:
 def _execute(job):
     params = {"vdd": job.corner.vdd}
     if job.run is None:
-        return spice.run(job.deck, job.folder, includes=[job.header, job.netlist],
-                         temp=job.corner.temp, params=params, expect=job.expect)
+        return saturation.run_bench(job.deck, job.folder, includes=[job.header, job.netlist],
+                                    temp=job.corner.temp, params=params, expect=job.expect)
     results = pulse.measure([job.run], job.deck, job.stimuli, job.settings, job.netlist,
                             job.folder, header=[job.header], temp=job.corner.temp,
                             params=params)

@@ -20,7 +20,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import figures, kit, limits, netlist, pelgrom, placement, pulse, sizing, spice, stimuli
+from . import (figures, kit, limits, netlist, pelgrom, placement, pulse, saturation, sizing,
+               spice, stimuli)
 
 ROOT      = Path(__file__).resolve().parents[2]
 COMMITTED = ROOT / "designs" / "channel.toml"
@@ -382,7 +383,8 @@ def area_estimate(design):
 
 DC_ROWS = {
     "dnl":        ("thr_dnl", "gain_dnl", "anodic_full_scale", "cathodic_full_scale",
-                   "offset_lsb", "unit_vsd_min", "unit_vsd_spread"),
+                   "offset_lsb", "unit_vsd_min", "unit_vsd_spread", "cascode_margin",
+                   "hbridge_drop"),
     "idle":       ("idle_current",),
     "compliance": ("compliance",),
 }
@@ -492,7 +494,7 @@ def screen(design, response, constant, factor=1.0):
 
 BENCH_FIGURES = {
     "dnl":        ("thr_dnl", "gain_dnl", "ian_fs", "ica_fs", "offset_lsb", "ratio_error",
-                   "unit_vsd_min", "unit_vsd_spread"),
+                   "unit_vsd_min", "unit_vsd_spread", "hbridge_drop", "cascode_margin"),
     "idle":       ("idd",),
     "compliance": ("fs_shift",),
     "gain_hold":  ("held_change", "gate_settling", "sampling_error"),
@@ -512,8 +514,9 @@ class Job:
 
 
 def _execute(job):
-    return job.name, spice.run(job.deck, job.folder, includes=list(job.includes),
-                               temp=job.temp, params={"vdd": job.vdd}, expect=job.expect)
+    return job.name, saturation.run_bench(job.deck, job.folder, includes=list(job.includes),
+                                          temp=job.temp, params={"vdd": job.vdd},
+                                          expect=job.expect)
 
 
 def run_jobs(jobs, workers):
@@ -557,13 +560,22 @@ def _by_corner(found, key, measure, corners):
     return {corner: found[f"{corner}.{key}"][measure] for corner in corners}
 
 
+def dc_corners(rows, corners):
+    """The corners given, then any corner that a dc row holds alone, so that
+    a row held at one corner is judged there when fewer corners are held."""
+    extra = [c for bench in DC_ROWS.values() for name in bench
+             for c in rows[name].get("corners", ()) if c not in corners]
+    return list(corners) + list(dict.fromkeys(extra))
+
+
 def stage_picks(stage, rows, found, corners, samples, runs):
     """The pick of every row of a stage from its runs' figures, by row."""
     picked = {}
     if stage == "dc":
+        held = dc_corners(rows, corners)
         for bench, names in DC_ROWS.items():
             for name in names:
-                values = _by_corner(found, bench, rows[name]["figure"].split(".", 1)[1], corners)
+                values = _by_corner(found, bench, rows[name]["figure"].split(".", 1)[1], held)
                 picked[name] = figures.worst(rows[name], values, corners)
     elif stage == "gain_hold":
         for name in HOLD_ROWS:
@@ -790,7 +802,7 @@ class Evaluator:
         jobs = [Job(f"{corner}.{bench}", str(BENCHES / f"{bench}.sp"),
                     str(folder / "runs" / corner / bench), (str(heads[corner]), channel),
                     self.corners[corner].temp, self.corners[corner].vdd, BENCH_FIGURES[bench])
-                for corner in self.held for bench in DC_ROWS]
+                for corner in dc_corners(self.rows, self.held) for bench in DC_ROWS]
         self._keep(record, "dc", run_jobs(jobs, self.workers))
 
     def _stage_mismatch(self, record, folder, heads, channel):

@@ -305,6 +305,27 @@ def measure(folder, top=TOP, timeout=600):
     return margins
 
 
+# -----------------------------------------------------------------------------
+# Bench runs with the post script
+# -----------------------------------------------------------------------------
+
+POST_FIGURES = ("cascode_margin",)
+
+
+def run_bench(deck, folder, expect=(), **options):
+    """spice.run of a bench deck, and the post script's figures where the
+    caller expects them, as the sign-off runs the dnl bench."""
+    wanted = [name for name in expect if name in POST_FIGURES]
+    found = spice.run(deck, folder, expect=[n for n in expect if n not in POST_FIGURES],
+                      **options)
+    if wanted:
+        try:
+            found["cascode_margin"] = least(measure(folder)).value
+        except SaturationError as error:
+            raise spice.SpiceError(f"{deck}: {error}") from None
+    return found
+
+
 def write(margins, path):
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
