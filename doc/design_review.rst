@@ -13,7 +13,8 @@ The channel's plan was reviewed twice before design work. The first review
 hunted failures in ordinary operation (O), in limits and mode changes (L) and
 in the budgets (B), and looked once more at the revised topology (R). A second
 review raised four cases (S) by reading only, and a third read the revision
-that followed (V). A fourth read the third revision (H). A random draw of schematic mutations added one probe (P).
+that followed (V). A fourth read the third revision (H). A random draw of schematic mutations added one probe (P),
+and a random draw of design mistakes at a later review added six more (D).
 This page lists every finding in the project's terms, with its fix and the
 test, run or open item that covers it. A finding whose part is not built yet names the later part and its row in
 signoff/pending.
@@ -372,3 +373,70 @@ channel netlist at tt, left the survivor given in the following table.
      - tests/cases/branch_cascode_shorted.patch and
        tests/test_branch_cascode_shorted.py: 1.094 V at tt, 1.017 V at ss,
        1.161 V at ff against 0.036 V, 0.034 V and 0.038 V clean.
+
+7 Random draw of design mistakes
+================================
+
+A later review drew six design mistakes from a catalogue of twenty with
+Python's random.Random(20261223), each a change of the sizing, the netlist
+template or the layout Tcl applied to the landed design. The record of the
+draw names the three layout changes only as layout changes, so
+this page does not name them either. The six and what caught each are given
+in the following table, with the cover that the project added for the two
+that reached sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1 to D3
+     - Three changes of the layout Tcl.
+     - serious
+     - None needed. lvs caught each.
+     - The lvs check of the sign-off.
+   * - D4
+     - Select switches of 0.6 um.
+     - serious
+     - None needed. The code-select generator refuses them.
+     - The generator's own check of the select width.
+   * - D5
+     - The VCP stack's lower diode drawn with L 1.3 um in place of 1.0 um
+       passed every row. unit_vsd_min rose by 33 mV to 48 mV and no row
+       bounded how close the cascodes sit to leaving saturation.
+     - moderate
+     - The dnl bench's post script prints cascode_margin, the least
+       Vds - vdsat of the conducting cascodes and the stack's current
+       source, held at 0.44 V or more from the headroom budget
+       (doc/cascode_margin.md). The change stays within it, 0.850 V at ss
+       against 0.886 V clean, and so does its counterpart at L 0.7 um.
+     - tests/cases/bias_diode_long.patch, bias_diode_short.patch and
+       tests/test_bias_cases.py, listed as urbane:case:bias_diode_long and
+       urbane:case:bias_diode_short.
+   * - D6
+     - Return switches of W 1.5 um in place of 2.1 um met every row.
+     - minor
+     - benches/dnl.sp prints hbridge_drop, held at 0.39 V or less at ss_cold
+       from the headroom budget (doc/cascode_margin.md). The change gives
+       0.317 V at ss_cold against 0.254 V clean, and the least cascode
+       margin falls from 0.886 V to 0.823 V. The budget leaves room for
+       1.5 um, so the change is benign. A switch narrower than about 1.05 um
+       would fail the row.
+     - tests/cases/return_switch_narrow.patch and tests/test_bias_cases.py,
+       which hold the drop's rise to the width ratio and the case within
+       every dnl row.
+
+On the return-switch copy the draw's 40 samples moved
+phase_ratio_low_3sigma to -1.021 %, and the sign-off left
+phase_ratio_3sigma not measured, because a negative ratio_error meets an
+upper bound by its sign alone. ratio_error is signed by design (finding S4),
+and the dnl bench of signoff/channel.toml now takes it as printed.
+tests/test_phase_ratio_tails.py runs the sign-off's dnl bench on a schematic
+copy with one cathodic unit added, whose ratio error lies near -1.1 %, and
+holds that both rows are measured, the upper one met and the lower one missed.
+doc/mc500.md gives how far three reorders of the netlist move the four
+40-sample rows.

@@ -24,9 +24,11 @@ def _fmt(value):
     return f"{value:.6g}"
 
 
-def _environment():
+def _environment(templates=None):
+    loader = (jinja2.PackageLoader("urbane", "templates") if templates is None
+              else jinja2.FileSystemLoader(str(templates)))
     env = jinja2.Environment(
-        loader=jinja2.PackageLoader("urbane", "templates"),
+        loader=loader,
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
@@ -79,11 +81,12 @@ def context(sizing, grid):
     }
 
 
-def render(sizing, grid, out):
-    """Writes channel.spice and dac_array.spice into the folder out."""
+def render(sizing, grid, out, templates=None):
+    """Writes channel.spice and dac_array.spice into the folder out, from the
+    package's templates or those of the folder given."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    env = _environment()
+    env = _environment(templates)
     values = context(sizing, grid)
     written = []
     for name in ("channel", "dac_array"):
