@@ -1,17 +1,18 @@
 # -----------------------------------------------------------------------------
 # test_bias_cases.py   Bias diode and return switch cases on the dnl rows
 # -----------------------------------------------------------------------------
-# Each patch in tests/cases changes one size in a copy of designs/channel.toml.
-# The copy and the committed sizing are rendered, and the dnl bench with its
-# saturation post script runs at the three corners of the limits. Every row
-# of the dnl bench without samples is judged at the corners it holds.
+# Each patch in tests/cases changes one size in a copy of the netlist
+# templates. The copy and the package's templates are rendered from the
+# committed sizing, and the dnl bench with its saturation post script runs at
+# the three corners of the limits. Every row of the dnl bench without samples
+# is judged at the corners it holds.
 # doc/cascode_margin.md gives the figures.
 
-import shutil
-import subprocess
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import patched
 import pytest
 
 from urbane import figures, limits, netlist, pelgrom, placement, saturation, sizing, spice
@@ -30,17 +31,6 @@ PATCHES = {"bias_diode_long":      CASES / "bias_diode_long.patch",
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-
-def patched(name, folder):
-    copy = folder / "channel.toml"
-    shutil.copyfile(SIZING, copy)
-    done = subprocess.run(["patch", "--batch", "--forward", "--fuzz=0", "--reject-file=-",
-                           copy.name, str(PATCHES[name])],
-                          cwd=folder, capture_output=True, text=True)
-    if done.returncode != 0:
-        pytest.fail(f"{PATCHES[name].name} does not apply:\n{done.stdout}{done.stderr}")
-    return copy
-
 
 def run_corner(corner, channel, folder):
     folder.mkdir(parents=True)
@@ -62,10 +52,12 @@ def runs(tmp_path_factory):
     for name in ["clean", *PATCHES]:
         folder = top / name
         folder.mkdir()
-        path = SIZING if name == "clean" else patched(name, folder)
-        design = sizing.load(path)
-        netlist.render(design, placement.build(design), folder / "netlist")
-        channels[name] = folder / "netlist" / "channel.spice"
+        if name == "clean":
+            design = sizing.load(SIZING)
+            netlist.render(design, placement.build(design), folder / "netlist")
+            channels[name] = folder / "netlist" / "channel.spice"
+        else:
+            channels[name] = patched.render(PATCHES[name], folder)
     jobs = {(name, corner): (corners[corner], channels[name], top / name / corner)
             for name in channels for corner in corners}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -128,17 +120,23 @@ def test_short_diode_moves_headroom_to_the_cascodes(runs):
 
 
 # A return switch in triode drops I R, with R as 1 / W, so the drop grows by
-# the return switch's share of it times the width ratio less one. That share
-# lies between 0.3 and 1 of the bridge's drop.
-def test_narrow_return_switch_raises_the_drop_as_its_width(runs, tmp_path):
-    clean = sizing.load(SIZING).groups["return_switches"].w
-    narrow = sizing.load(patched("return_switch_narrow", tmp_path)).groups["return_switches"].w
-    factor = clean / narrow - 1
-    assert factor > 0
+# the return switch's share of it times the width ratio less one, the patch
+# drawing 1.5 / 2.1 of the width. That share lies between 0.3 and 1 of the
+# bridge's drop.
+def test_narrow_return_switch_raises_the_drop_as_its_width(runs):
+    factor = 2.1 / 1.5 - 1
     for corner, found in runs["return_switch_narrow"].items():
         drop = runs["clean"][corner]["hbridge_drop"]
         rise = found["hbridge_drop"] - drop
         assert 0.3 * drop * factor < rise < drop * factor, corner
+
+
+def test_narrow_return_switch_patch_scales_the_width(tmp_path):
+    text = patched.render(PATCHES["return_switch_narrow"], tmp_path).read_text()
+    width = sizing.load(SIZING).groups["return_switches"].w
+    found = re.findall(r"^Xreturn[12] .* w=(\S+) ", text, re.M)
+    assert len(found) == 2
+    assert all(float(w) == pytest.approx(width * 1.5 / 2.1, rel=1e-3) for w in found)
 
 
 def test_narrow_return_switch_is_within_the_budget(runs):

@@ -2,17 +2,16 @@
 # test_branch_cascode_shorted.py   Shorted branch cascode caught by unit spread
 # -----------------------------------------------------------------------------
 # tests/cases/branch_cascode_shorted.patch shorts source and drain of the
-# weight-8 threshold cascode in a copy of the rendered channel. The dnl bench
+# weight-8 threshold cascode in a copy of the netlist templates. The dnl bench
 # runs on the copy and on the clean channel at tt, 37 C and 4.5 V. The case's
 # DNL and full scale stay well inside their rows, and unit_vsd_spread must
 # exceed its row in signoff/channel.toml.
 
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
+import patched
 import pytest
 
 from urbane import spice
@@ -34,16 +33,8 @@ def limit(name):
 
 
 @pytest.fixture(scope="module")
-def shorted_netlist(rendered_folder, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("branch_cascode_shorted")
-    netlist = folder / "channel.spice"
-    shutil.copyfile(rendered_folder / "channel.spice", netlist)
-    done = subprocess.run(["patch", "--batch", "--forward", "--fuzz=0",
-                           "--reject-file=-", netlist.name, str(PATCH)],
-                          cwd=folder, capture_output=True, text=True)
-    if done.returncode != 0:
-        pytest.fail(f"{PATCH.name} does not apply:\n{done.stdout}{done.stderr}")
-    return netlist
+def shorted_netlist(tmp_path_factory):
+    return patched.render(PATCH, tmp_path_factory.mktemp("branch_cascode_shorted"))
 
 
 @pytest.fixture(scope="module")

@@ -2,16 +2,17 @@
 # test_phase_ratio_tails.py   Both phase-ratio tails measured on a low copy
 # -----------------------------------------------------------------------------
 # ratio_error is signed by design (design review finding S4), and the dnl
-# bench of signoff/channel.toml takes it as printed. On a copy of the channel
-# schematic with one cathodic unit added, whose ratio error lies near -1.1 %,
-# both tails are negative: the sign-off must still measure the upper row and
-# find the lower one below -1 %.
+# bench of signoff/channel.toml takes it as printed. On a channel schematic
+# rendered from patched templates with one cathodic unit added, whose ratio
+# error lies near -1.1 %, both tails are negative: the sign-off must still
+# measure the upper row and find the lower one below -1 %.
 
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import patched
 import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -21,21 +22,15 @@ ROW     = re.compile(r"^row (\w+), (met|missed) on the schematic: (\S+) %")
 
 
 @pytest.fixture(scope="module")
-def printed(rendered_folder, tmp_path_factory):
+def printed(tmp_path_factory):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     copy = tmp_path_factory.mktemp("tails")
     for folder in ("signoff", "benches"):
         shutil.copytree(ROOT / folder, copy / folder)
-    (copy / "build" / "netlist").mkdir(parents=True)
+    (copy / "build").mkdir()
     (copy / "build" / "venv").symlink_to(ROOT / "build" / "venv")
-    channel = copy / "build" / "netlist" / "channel.spice"
-    shutil.copyfile(rendered_folder / "channel.spice", channel)
-    done = subprocess.run(["patch", "--batch", "--forward", "--fuzz=0", "--reject-file=-",
-                           channel.name, str(PATCH)],
-                          cwd=channel.parent, capture_output=True, text=True)
-    if done.returncode != 0:
-        pytest.fail(f"{PATCH.name} does not apply:\n{done.stdout}{done.stderr}")
+    patched.render(PATCH, copy / "build")
     done = subprocess.run(["signoff", "sim", "signoff/channel.toml", "dnl", "--corner",
                            "ss_cold", "--schematic", "--samples", str(SAMPLES)],
                           cwd=copy, capture_output=True, text=True, timeout=1800)
