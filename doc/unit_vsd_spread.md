@@ -113,9 +113,9 @@ table of this section by less than 1 mV.
 ## 4 Case branch_cascode_shorted
 
 tests/cases/branch_cascode_shorted.patch merges node t8_c into src in a copy of
-the rendered channel.spice. The source and drain of Xt8_cascode are then one
-node, and the weight-8 threshold units see SRC through their select pair
-alone. The branch conducts in the cathodic phase only. At cathodic full scale
+the netlist templates, rendered from the committed sizing. The source and
+drain of Xt8_cascode are then one node, and the weight-8 threshold units see
+SRC through their select pair alone. The branch conducts in the cathodic phase only. At cathodic full scale
 dt8 sits 2.34 V below VDD, against 1.247 V to 1.255 V for the other units
 (dnl.sp with its full-scale vectors printed, tt).
 
