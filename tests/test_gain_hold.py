@@ -75,9 +75,24 @@ def device_sizes(design):
     switch = design.groups["hold_switch"]
     compensation = design.groups["hold_compensation"]
     cap = design.groups["hold_capacitor"]
-    assert cap.count == 3, "tests/cases/hold_*.sp draw three hold capacitors"
     return dict(switch_w=switch.w, switch_l=switch.l, compensation_w=compensation.w,
                 compensation_l=compensation.l, cap_w=cap.w, cap_l=cap.l)
+
+
+def with_capacitors(design, name, folder):
+    """A copy of the case deck name with as many capacitors in each row as
+    the sizing holds; the deck draws each row alike as Xrow_0 to Xrow_2."""
+    count = design.groups["hold_capacitor"].count
+    text = (CASES / name).read_text()
+    row = re.compile(r"^(X\w+)_0(\s.*\bsky130_fd_pr__cap_mim_m3_1\b.*\n)\1_1\2\1_2\2", re.M)
+    made, rows = row.subn(
+        lambda m: "".join(f"{m.group(1)}_{k}{m.group(2)}" for k in range(count)), text)
+    assert rows and text.count("sky130_fd_pr__cap_mim_m3_1") == 3 * rows, \
+        f"{name}: capacitors outside rows of three alike"
+    path = Path(folder) / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(made)
+    return path
 
 
 # -----------------------------------------------------------------------------
@@ -94,7 +109,8 @@ def hand_droop(design, reverse, time):
 def test_droop_against_hand(design, tmp_path, temp):
     time = HOLD_CLOCKS / SLOW_CLOCK
     params = dict(vdd=VDD, held=HELD, well=VDD, hold_time=time, **device_sizes(design))
-    figures = spice.run(CASES / "hold_droop.sp", tmp_path, corner="tt", temp=temp,
+    deck = with_capacitors(design, "hold_droop.sp", tmp_path / "deck")
+    figures = spice.run(deck, tmp_path, corner="tt", temp=temp,
                         params=params, expect=("droop",))
     assert figures["droop"] == pytest.approx(hand_droop(design, VDD - HELD, time), rel=0.05)
 
@@ -118,7 +134,8 @@ def hand_step(design):
 
 def test_sampling_charge_against_hand(design, tmp_path):
     params = dict(vdd=VDD, held=HELD, edge=5e-9, **device_sizes(design))
-    figures = spice.run(CASES / "hold_sampling.sp", tmp_path, **RUN, params=params,
+    deck = with_capacitors(design, "hold_sampling.sp", tmp_path / "deck")
+    figures = spice.run(deck, tmp_path, **RUN, params=params,
                         expect=("step", "mismatch"))
     assert abs(figures["mismatch"]) <= 0.01 * figures["step"]
     assert figures["step"] == pytest.approx(hand_step(design), rel=0.2)

@@ -5,6 +5,8 @@
 # set here, and on the channel schematic at tt, 37 C and 4.5 V against the
 # hand sum of architecture section 4.3.
 
+import copy
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -97,10 +99,25 @@ def hand_terms(design):
     }
 
 
-def test_hand_terms_of_the_nominal_sizing(design):
-    terms = hand_terms(design)
-    assert terms["bias"]   == pytest.approx(2.0, rel=1e-9)
-    assert terms["buffer"] == pytest.approx(2.0, rel=1e-9)
+def sized(design, **sizes):
+    """A copy of the sizing with the groups given set to (w, l, count)."""
+    found = copy.deepcopy(design)
+    for name, (w, l, count) in sizes.items():
+        found.groups[name] = dataclasses.replace(found.groups[name], w=w, l=l, count=count)
+    return found
+
+
+# Section 4.3: the bias copy at half the reference's aspect gives 1 uA into
+# the NMOS diode, a leg of each bias NMOS and buffer tail of the diode's
+# aspect carries it, and a tail twice as long carries half.
+@pytest.mark.parametrize("tail_length, bias, buffer", [(4.0, 2.0, 2.0), (8.0, 2.0, 1.0)])
+def test_hand_terms_against_hand(design, tail_length, bias, buffer):
+    made = sized(design, reference_diodes=(6.0, 6.0, 2), bias_copy=(3.0, 6.0, 1),
+                 bias_nmos=(2.0, 4.0, 2), buffer_tail=(2.0, tail_length, 2))
+    terms = hand_terms(made)
+    assert terms["bias"]   == pytest.approx(bias, rel=1e-9)
+    assert terms["buffer"] == pytest.approx(buffer, rel=1e-9)
+    assert (terms["threshold"], terms["offset"], terms["input"]) == (I_T, I_O, I_IN)
 
 
 # Hold idd from the hand sum to 10 % above it, because every mirror copy sits

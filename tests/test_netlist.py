@@ -56,11 +56,12 @@ def test_no_multiplier_on_any_instance(rendered):
 
 def test_units_are_repeated_instances(rendered):
     _, body = subckt(rendered["dac_array"], "dac_array")
+    unit = DESIGN.groups["threshold_units"]
     drains = {}
     for line in body:
         fields = line.split()
-        assert fields[5] == "sky130_fd_pr__pfet_g5v0d10v5"
-        assert fields[6:] == ["w=6", "l=6"]
+        assert fields[5] == f"sky130_fd_pr__{unit.device}"
+        assert fields[6:] == [f"w={unit.w:g}", f"l={unit.l:g}"]
         drains[fields[1]] = drains.get(fields[1], 0) + 1
     for branch in DESIGN.branches:
         assert drains[f"D{branch.name.upper()}"] == branch.weight
@@ -83,13 +84,13 @@ def test_every_group_count_is_drawn(rendered):
 
 def test_cascode_and_select_scale_with_weight(rendered):
     body = blocks(rendered["channel"])
-    for branch in DESIGN.branches:
-        if branch.dac == "offset":
-            continue
-        cascode = next(l for l in body if l.startswith(f"X{branch.name}_cascode "))
-        assert f"w={2.0 * branch.weight:g}" in cascode
-        select = next(l for l in body if l.startswith(f"X{branch.name}_sel0_phase "))
-        assert f"w={1.0 * branch.weight:g}" in select
+    for name, prefix in (("cascodes", "cascode"), ("select_switches", "sel0_phase")):
+        group = DESIGN.groups[name]
+        for branch in DESIGN.branches:
+            if branch.dac == "offset":
+                continue
+            line = next(l for l in body if l.startswith(f"X{branch.name}_{prefix} "))
+            assert line.split()[-2:] == [f"w={group.w * branch.weight:g}", f"l={group.l:g}"], line
 
 
 def test_code_shift_wiring(rendered):

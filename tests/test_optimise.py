@@ -7,13 +7,15 @@
 # searches run in seconds. The footprints are held to the kit's Magic
 # generators, which tests/cases/optimise/footprints.tcl draws, and the area
 # estimate to the boxes of build/gds, which tests/cases/optimise/boxes.py
-# reads in KLayout.
+# reads in KLayout, and to those of the sizing that its overheads come from
+# (tests/cases/optimise/recorded_layout.toml).
 
 import json
 import math
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -23,12 +25,14 @@ from urbane import figures, kit, optimise, pelgrom, sizing, spice
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "optimise"
 
-COMMITTED = {"unit_width": 6.0, "unit_length": 6.0, "select_width": 1.0, "cascode_ratio": 2,
-             "source_width": 4.0, "return_width": 2.1, "hold_count": 3, "buffer_width": 10.0}
+# A grid point of every variable, that of the optimiser's record
+# tests/cases/optimise/committed_record.json
+POINT = {"unit_width": 6.0, "unit_length": 6.0, "select_width": 1.0, "cascode_ratio": 2,
+         "source_width": 4.0, "return_width": 2.1, "hold_count": 3, "buffer_width": 10.0}
 
-# Current response to the threshold of the unit at ss_cold, urbane pelgrom on
-# the committed sizing (doc/pelgrom.md, section 3)
-RESPONSE_COMMITTED = 6.7662
+# Current response to the threshold of a 6 um by 6 um unit at ss_cold, urbane
+# pelgrom (doc/pelgrom.md, section 3)
+UNIT_RESPONSE = 6.7662
 
 
 def no_spice(*args, **kwargs):
@@ -44,7 +48,7 @@ def test_grid_stays_within_the_kit_and_the_generators(design):
     for v in optimise.VARIABLES:
         assert list(v.choices) == sorted(v.choices)
         for value in v.choices:
-            params = dict(COMMITTED, **{v.name: value})
+            params = dict(POINT, **{v.name: value})
             for group, keys in optimise.groups_of(params).items():
                 least = sizing.DEVICES[design.groups[group].device]
                 for key in ("w", "l"):
@@ -67,16 +71,29 @@ def test_grid_just_past_a_limit_is_found(variable, value, message):
     assert any(message in p for p in problems), problems
 
 
-def test_committed_sizing_is_a_grid_point():
-    assert optimise.committed_params() == COMMITTED
-    assert optimise.params_of(optimise.indices_of(COMMITTED)) == COMMITTED
+# Each variable against the group that the sizing gives it in
+def test_committed_sizing_is_a_grid_point(design):
+    g = design.groups
+    params = optimise.committed_params()
+    assert params == {
+        "unit_width":    g["threshold_units"].w,
+        "unit_length":   g["threshold_units"].l,
+        "select_width":  g["select_switches"].w,
+        "cascode_ratio": g["cascodes"].w / g["select_switches"].w,
+        "source_width":  g["source_switches"].w,
+        "return_width":  g["return_switches"].w,
+        "hold_count":    g["hold_capacitor"].count,
+        "buffer_width":  g["buffer_input"].w,
+    }
+    assert optimise.params_of(optimise.indices_of(params)) == params
+    assert optimise.params_of(optimise.indices_of(POINT)) == POINT
 
 
 @pytest.mark.parametrize("params, message", [
-    ({**COMMITTED, "unit_width": 5.5},         "not one of"),
-    ({k: v for k, v in COMMITTED.items() if k != "hold_count"}, "missing ['hold_count']"),
-    ({**COMMITTED, "unit_depth": 1.0},         "unknown ['unit_depth']"),
-    ("unit 6 x 6",                             "not 'unit 6 x 6'"),
+    ({**POINT, "unit_width": 5.5},                          "not one of"),
+    ({k: v for k, v in POINT.items() if k != "hold_count"}, "missing ['hold_count']"),
+    ({**POINT, "unit_depth": 1.0},                          "unknown ['unit_depth']"),
+    ("unit 6 x 6",                                          "not 'unit 6 x 6'"),
 ])
 def test_garbled_grid_point_fails(params, message):
     with pytest.raises(optimise.OptimiseError, match=re.escape(message)):
@@ -92,13 +109,15 @@ def test_index_off_the_grid_fails():
 # Candidate sizing
 # -----------------------------------------------------------------------------
 
-def test_committed_point_renders_the_committed_groups(tmp_path, design):
-    path = optimise.write_candidate(COMMITTED, tmp_path / "channel.toml")
+def test_candidate_takes_the_groups_that_its_point_leaves(tmp_path, design):
+    path = optimise.write_candidate(POINT, tmp_path / "channel.toml")
     again = sizing.load(path)
+    set_by_point = optimise.groups_of(POINT)
     for name, group in design.groups.items():
         other = again.groups[name]
+        want = {"w": group.w, "l": group.l, "count": group.count, **set_by_point.get(name, {})}
         assert (other.device, other.w, other.l, other.count, other.per_weight) == \
-               (group.device, group.w, group.l, group.count, group.per_weight), name
+               (group.device, want["w"], want["l"], want["count"], group.per_weight), name
     assert path.read_text().splitlines()[1].startswith("# channel.toml   Candidate sizing")
 
 
@@ -118,14 +137,14 @@ def test_every_candidate_keeps_the_topology(tmp_path, design, indices):
 
 def test_committed_sizing_is_never_written(tmp_path):
     with pytest.raises(optimise.OptimiseError, match="never written"):
-        optimise.write_candidate(COMMITTED, optimise.COMMITTED)
-    record = {"params": COMMITTED}
+        optimise.write_candidate(POINT, optimise.COMMITTED)
+    record = {"params": POINT}
     with pytest.raises(optimise.OptimiseError, match="never written"):
         optimise.write_best(record, tmp_path, [optimise.COMMITTED], "title")
 
 
 def test_best_sizing_is_written_and_loads(tmp_path):
-    params = dict(COMMITTED, unit_width=3.0, hold_count=1)
+    params = dict(POINT, unit_width=3.0, hold_count=1)
     record = {"key": "k", "params": params, "area": 1.0, "feasible": True}
     written = optimise.write_best(record, tmp_path, [tmp_path / "a" / "channel_best.toml"],
                                   "Best sizing of a test")
@@ -137,31 +156,36 @@ def test_best_sizing_is_written_and_loads(tmp_path):
 def test_sizing_without_a_line_fails(tmp_path):
     source = tmp_path / "short.toml"
     text = optimise.COMMITTED.read_text()
-    hold = "w      = 30.0\nl      = 30.0\ncount  = 3\n"
-    assert text.count(hold) == 1
-    source.write_text(text.replace(hold, "w      = 30.0\nl      = 30.0\n"))
+    block = re.search(r"^\[group\.hold_capacitor\]\n(.*?)(?=^\[)", text, re.M | re.S)
+    assert block
+    lines = re.findall(r"^count\s*=.*\n", block.group(1), re.M)
+    assert len(lines) == 1
+    body = block.group(1).replace(lines[0], "")
+    source.write_text(text[:block.start(1)] + body + text[block.end(1):])
     with pytest.raises(optimise.OptimiseError, match="no line for hold_capacitor.count"):
-        optimise.render_candidate(COMMITTED, "title", source)
+        optimise.render_candidate(POINT, "title", source)
 
 
 # -----------------------------------------------------------------------------
 # Area estimate
 # -----------------------------------------------------------------------------
 
-GDS    = ROOT / "build" / "gds"
-BOXES  = CASES / "boxes.py"
-BLOCKS = ("dac_array", "code_select", "select_drivers", "cascode_bias", "gain_hold",
-          "output_stage")
+GDS      = ROOT / "build" / "gds"
+BOXES    = CASES / "boxes.py"
+RECORDED = CASES / "recorded_layout.toml"
+BLOCKS   = ("dac_array", "code_select", "select_drivers", "cascode_bias", "gain_hold",
+            "output_stage")
 
-# Each block's overhead is its drawn box less its footprints on the committed
+# Each block's overhead is its drawn box less its footprints on the recorded
 # sizing, rounded to 0.1 um2, which is 0.03 % of the least block
 BLOCK_TOLERANCE = 0.002
 
-# Estimate over the drawn channel box on the committed sizing, 34,542 over
-# 56,181 um2 (doc/layout.md, build/gds/channel.gds). The blocks fill 19,541
-# um2 of the box, the fixed 15,000 um2 routing budget stands for the rest,
-# so the estimate stays below the box until the model follows the floorplan.
-# Dropping a block of under 2 % of the estimate fails the block check only.
+# Estimate over the drawn channel box on the recorded sizing, 34,542 over
+# 56,181 um2 (doc/layout.md, tests/cases/optimise/recorded_layout.toml). The
+# blocks fill 19,541 um2 of the box, the fixed 15,000 um2 routing budget
+# stands for the rest, so the estimate stays below the box until the model
+# follows the floorplan. Dropping a block of under 2 % of the estimate fails
+# the block check only.
 DRAWN_RATIO     = 0.615
 RATIO_TOLERANCE = 0.02
 
@@ -197,39 +221,73 @@ def drawn():
             for name, (width, height) in drawn_boxes(GDS, ("channel",) + BLOCKS).items()}
 
 
-def area_problems(parts, blocks, channel):
-    """How an estimate by block misses the drawn blocks and channel box."""
+@pytest.fixture(scope="module")
+def recorded():
+    """The recorded sizing, and the drawn area in um2 of its channel and blocks."""
+    boxes = tomllib.loads(RECORDED.read_text()).get("drawn")
+    assert isinstance(boxes, dict), f"{RECORDED.name} has no [drawn] table"
+    assert sorted(boxes) == sorted(("channel",) + BLOCKS), sorted(boxes)
+    return sizing.load(RECORDED), boxes
+
+
+def moved(design, recorded):
+    """How far each block's estimate moved from the recorded sizing, um2."""
+    now, then = optimise.area_parts(design), optimise.area_parts(recorded[0])
+    return {name: abs(now[name] - then[name]) for name in BLOCKS}
+
+
+def area_problems(parts, blocks, channel, shift=None):
+    """How an estimate by block misses the drawn blocks and channel box. The
+    overheads hold at the recorded sizing alone, so a block may also miss by
+    what its estimate moved from there, shift[name] in um2, and the channel
+    by the sum of them."""
+    shift = shift or {}
     problems = []
     estimated = [name for name in parts if name != optimise.ROUTING]
     if sorted(estimated) != sorted(blocks):
         problems.append(f"estimate of blocks {sorted(estimated)}, drawn {sorted(blocks)}")
     for name in estimated:
-        if name in blocks and abs(parts[name] / blocks[name] - 1) > BLOCK_TOLERANCE:
+        if name not in blocks:
+            continue
+        slack = BLOCK_TOLERANCE * blocks[name] + shift.get(name, 0.0)
+        if abs(parts[name] - blocks[name]) > slack:
             problems.append(f"{name}: estimate {parts[name]:.1f} um2, drawn "
-                            f"{blocks[name]:.1f} um2")
-    ratio = sum(parts.values()) / channel
-    if abs(ratio / DRAWN_RATIO - 1) > RATIO_TOLERANCE:
-        problems.append(f"estimate over the drawn channel {ratio:.4f}, not "
-                        f"{DRAWN_RATIO} within {RATIO_TOLERANCE:.0%}")
+                            f"{blocks[name]:.1f} um2, {slack:.1f} um2 apart at most")
+    total = sum(parts.values())
+    if abs(total - DRAWN_RATIO * channel) > (RATIO_TOLERANCE * DRAWN_RATIO * channel
+                                             + sum(shift.values())):
+        problems.append(f"estimate over the drawn channel {total / channel:.4f}, not "
+                        f"{DRAWN_RATIO} within {RATIO_TOLERANCE:.0%} and "
+                        f"{sum(shift.values()):.1f} um2 moved")
     return problems
 
 
-def test_area_estimate_against_the_drawn_layout(design, drawn):
+def test_recorded_sizing_meets_its_own_boxes(recorded):
+    design, boxes = recorded
+    parts = optimise.area_parts(design)
+    blocks = {name: boxes[name] for name in BLOCKS}
+    assert area_problems(parts, blocks, boxes["channel"]) == []
+    assert sum(parts.values()) / boxes["channel"] == pytest.approx(DRAWN_RATIO, abs=5e-4)
+
+
+def test_area_estimate_against_the_drawn_layout(design, drawn, recorded):
     parts = optimise.area_parts(design)
     assert list(parts)[-1] == optimise.ROUTING
     assert parts[optimise.ROUTING] == optimise.ROUTING_AREA
     blocks = {name: drawn[name] for name in BLOCKS}
-    assert area_problems(parts, blocks, drawn["channel"]) == []
+    assert area_problems(parts, blocks, drawn["channel"], moved(design, recorded)) == []
     assert optimise.area_estimate(design) == pytest.approx(sum(parts.values()))
 
 
-def test_drawn_area_is_the_channel_box(drawn):
+def test_drawn_area_is_the_recorded_channel_box(design, drawn, recorded):
     # rounded to whole um2, as doc/layout.md gives it
-    assert optimise.DRAWN_AREA == pytest.approx(drawn["channel"], abs=0.5)
+    assert optimise.DRAWN_AREA == pytest.approx(recorded[1]["channel"], abs=0.5)
     text = re.search(r"The channel measures .*?, ([\d,]+) um2",
                      (ROOT / "doc" / "layout.md").read_text(), re.S)
     assert text, "doc/layout.md gives no drawn channel area"
     assert float(text.group(1).replace(",", "")) == optimise.DRAWN_AREA
+    shift = sum(moved(design, recorded).values())
+    assert abs(drawn["channel"] - recorded[1]["channel"]) <= 0.5 + shift
 
 
 def made_parts(blocks, channel, ratio):
@@ -252,6 +310,17 @@ def test_block_just_past_its_tolerance(drawn, block, scale, inside):
 
 @pytest.mark.parametrize("scale, inside", [(-1.01, False), (-0.99, True), (0.99, True),
                                            (1.01, False)])
+def test_block_just_past_what_its_estimate_moved(drawn, scale, inside):
+    blocks = {name: drawn[name] for name in BLOCKS}
+    parts = made_parts(blocks, drawn["channel"], DRAWN_RATIO)
+    shift = {"output_stage": 10.0}
+    parts["output_stage"] += scale * (BLOCK_TOLERANCE * blocks["output_stage"] + 10.0)
+    problems = area_problems(parts, blocks, drawn["channel"], shift)
+    assert (problems == []) == inside, problems
+
+
+@pytest.mark.parametrize("scale, inside", [(-1.01, False), (-0.99, True), (0.99, True),
+                                           (1.01, False)])
 def test_channel_just_past_its_tolerance(drawn, scale, inside):
     blocks = {name: drawn[name] for name in BLOCKS}
     ratio = DRAWN_RATIO * (1 + scale * RATIO_TOLERANCE)
@@ -260,20 +329,24 @@ def test_channel_just_past_its_tolerance(drawn, scale, inside):
     assert (problems == []) == inside, problems
 
 
-@pytest.mark.parametrize("change, message", [
-    ("twice",           "estimate over the drawn channel 1.2"),
-    ("half",            "estimate over the drawn channel 0.30"),
-    ("no gain_hold",    "estimate over the drawn channel 0.54"),
-    ("no cascode_bias", "estimate of blocks"),
+@pytest.mark.parametrize("change, factor", [
+    ("twice",           2.0),
+    ("half",            0.5),
+    ("no gain_hold",    None),
+    ("no cascode_bias", None),
 ])
-def test_estimate_off_the_drawn_layout_fails(design, drawn, change, message):
+def test_estimate_off_the_drawn_layout_fails(design, drawn, recorded, change, factor):
     blocks = {name: drawn[name] for name in BLOCKS}
     parts = optimise.area_parts(design)
-    if change in ("twice", "half"):
-        parts = {name: area * (2 if change == "twice" else 0.5) for name, area in parts.items()}
+    if factor is not None:
+        parts = {name: area * factor for name, area in parts.items()}
     else:
         del parts[change.split()[1]]
-    problems = area_problems(parts, blocks, drawn["channel"])
+    problems = area_problems(parts, blocks, drawn["channel"], moved(design, recorded))
+    if change == "no cascode_bias":
+        message = "estimate of blocks"
+    else:
+        message = f"estimate over the drawn channel {sum(parts.values()) / drawn['channel']:.4f}"
     assert any(message in p for p in problems), problems
 
 
@@ -313,7 +386,7 @@ def test_garbled_layout_fails(tmp_path, garble, message):
 def test_area_estimate_follows_the_sizing_in_both_orders(tmp_path, variable, smaller, larger):
     areas = {}
     for value in (larger, smaller):
-        path = optimise.write_candidate(dict(COMMITTED, **{variable: value}),
+        path = optimise.write_candidate(dict(POINT, **{variable: value}),
                                         tmp_path / f"{value}.toml")
         areas[value] = optimise.area_estimate(sizing.load(path))
     assert areas[smaller] < areas[larger]
@@ -388,17 +461,20 @@ def test_worst_corner_in_both_orders():
 
 def test_screen_of_the_committed_unit_against_hand(design):
     constant = kit.mismatch_constants()["pfet_g5v0d10v5"]
-    hand = optimise.screen(design, RESPONSE_COMMITTED, constant)
-    # 3 x 0.2007 x 6.7662 /V x 2 mV; sqrt(7) and sqrt(15) units of 1.353 %
-    assert hand.ratio == pytest.approx(0.8149, abs=1e-3)
-    assert hand.thr_dnl == pytest.approx(0.1074, abs=1e-3)
-    assert hand.gain_dnl == pytest.approx(0.1572, abs=1e-3)
+    unit = design.groups["threshold_units"]
+    hand = optimise.screen(design, UNIT_RESPONSE, constant)
+    # 12 mV um over the root of the unit's area, 2 mV at 6 um by 6 um; three
+    # sigma of the phase factor 0.2007 and of 7 and 15 units, 1.353 % each
+    sigma = UNIT_RESPONSE * 12e-3 / math.sqrt(unit.w * unit.l)
+    assert hand.ratio == pytest.approx(3 * 0.20072 * sigma * 100, rel=1e-3)
+    assert hand.thr_dnl == pytest.approx(3 * math.sqrt(7) * sigma, rel=1e-3)
+    assert hand.gain_dnl == pytest.approx(3 * math.sqrt(15) * sigma, rel=1e-3)
 
 
 @pytest.mark.parametrize("scale, inside", [(0.9999, True), (1.0001, False)])
 def test_screen_just_past_one_percent(design, scale, inside):
     constant = kit.mismatch_constants()["pfet_g5v0d10v5"]
-    unit = optimise.screen(design, RESPONSE_COMMITTED, constant).ratio / RESPONSE_COMMITTED
+    unit = optimise.screen(design, UNIT_RESPONSE, constant).ratio / UNIT_RESPONSE
     hand = optimise.screen(design, scale / unit, constant)
     row = optimise.load_rows()["hand_phase_ratio"]
     assert (optimise.single(row, hand.ratio, "hand").margin >= 0) == inside
@@ -437,7 +513,7 @@ def fake_stages(evaluator, calls, feasible=lambda p: True):
 
     for name in ("dc", "mismatch", "gain_hold", "pulse"):
         setattr(evaluator, f"_stage_{name}", stage(name))
-    evaluator.response = lambda w, l: RESPONSE_COMMITTED
+    evaluator.response = lambda w, l: UNIT_RESPONSE
 
 
 @pytest.fixture
@@ -458,7 +534,7 @@ def test_refused_candidate_is_infeasible_not_a_crash(evaluator, monkeypatch):
         return found
 
     monkeypatch.setattr(optimise, "groups_of", broken)
-    record = evaluator.evaluate(COMMITTED)
+    record = evaluator.evaluate(POINT)
     assert (record["feasible"], record["stage"], record["area"]) == (False, "sizing", None)
     assert "the topology needs 31" in record["reason"]
     assert evaluator.constraints(record) == [optimise.NOT_RUN] * len(optimise.CONSTRAINTS)
@@ -468,8 +544,8 @@ def test_refused_candidate_is_infeasible_not_a_crash(evaluator, monkeypatch):
 
 
 def test_screen_rejects_a_tiny_unit_without_simulating(evaluator):
-    evaluator.response = lambda w, l: 6.747 if (w, l) == (1.0, 1.0) else RESPONSE_COMMITTED
-    record = evaluator.evaluate(dict(COMMITTED, unit_width=1.0, unit_length=1.0))
+    evaluator.response = lambda w, l: 6.747 if (w, l) == (1.0, 1.0) else UNIT_RESPONSE
+    record = evaluator.evaluate(dict(POINT, unit_width=1.0, unit_length=1.0))
     assert (record["feasible"], record["stage"]) == (False, "screen")
     assert record["hand"]["ratio"] > 4
     assert "hand_phase_ratio" in record["reason"]
@@ -478,17 +554,17 @@ def test_screen_rejects_a_tiny_unit_without_simulating(evaluator):
 
 
 def test_feasible_candidate_runs_every_stage_once(evaluator):
-    record = evaluator.evaluate(COMMITTED)
+    record = evaluator.evaluate(POINT)
     assert record["feasible"] and record["stage"] == "done"
     assert [name for _, name in evaluator.calls] == ["dc", "mismatch", "gain_hold", "pulse"]
     assert all(c <= 0 for c in evaluator.constraints(record))
-    assert evaluator.evaluate(COMMITTED) is record
+    assert evaluator.evaluate(POINT) is record
     assert len(evaluator.calls) == 4
 
 
 def test_failed_stage_stops_the_candidate(evaluator):
     fake_stages(evaluator, evaluator.calls, feasible=lambda p: False)
-    record = evaluator.evaluate(COMMITTED)
+    record = evaluator.evaluate(POINT)
     assert (record["feasible"], record["stage"]) == (False, "dc")
     assert [name for _, name in evaluator.calls] == ["dc"]
     vector = dict(zip(optimise.CONSTRAINTS, evaluator.constraints(record)))
@@ -501,13 +577,13 @@ def test_stage_error_is_infeasible(evaluator):
         raise optimise.StageError("tt.dnl: no figure thr_dnl")
 
     evaluator._stage_dc = failing
-    record = evaluator.evaluate(COMMITTED)
+    record = evaluator.evaluate(POINT)
     assert (record["feasible"], record["stage"], record["reason"]) == \
            (False, "dc", "tt.dnl: no figure thr_dnl")
 
 
 def test_area_bound_is_not_simulated_and_not_kept(evaluator):
-    record = evaluator.evaluate(COMMITTED, bound=30000)
+    record = evaluator.evaluate(POINT, bound=30000)
     assert record["stage"] == "bound" and evaluator.calls == []
     assert record["key"] not in evaluator.records
 
@@ -515,7 +591,7 @@ def test_area_bound_is_not_simulated_and_not_kept(evaluator):
 # -----------------------------------------------------------------------------
 # Real stages
 # -----------------------------------------------------------------------------
-# The committed grid point through the benches of every stage once: dc,
+# The grid point POINT through the benches of every stage once: dc,
 # gain_hold and pulse at tt, mismatch at ss_cold over seeds 1 to 3.
 
 REAL_STAGES  = ("dc", "mismatch", "gain_hold", "pulse")
@@ -524,12 +600,12 @@ REAL_SAMPLES = 3
 
 @pytest.fixture(scope="module")
 def real(tmp_path_factory):
-    """The evaluator, record and progress lines of the committed grid point."""
+    """The evaluator, record and progress lines of the grid point POINT."""
     lines = []
     evaluator = optimise.Evaluator(tmp_path_factory.mktemp("real") / "run",
                                    samples=REAL_SAMPLES, workers=2, progress=lines.append,
                                    corners=("tt",))
-    return evaluator, evaluator.evaluate(COMMITTED), lines
+    return evaluator, evaluator.evaluate(POINT), lines
 
 
 def test_real_stages_each_run_once(real):
@@ -545,12 +621,14 @@ def test_real_stages_each_run_once(real):
             entry = record["rows"][name]
             assert all(math.isfinite(entry[k]) for k in ("value", "margin", "constraint")), name
             if stage in ("dc", "gain_hold", "pulse"):
-                assert entry["where"] == "tt", name
+                assert entry["where"] == evaluator.rows[name].get("corners", ["tt"])[0], name
     seeds = [f"ss_cold.mismatch.seed{seed}" for seed in range(1, REAL_SAMPLES + 1)]
     pulses = [f"tt.pulse.{run.name}" for run in evaluator.runs]
     assert len(pulses) == 8
-    assert sorted(record["figures"]) == sorted(["tt.dnl", "tt.idle", "tt.compliance",
-                                                "tt.gain_hold"] + seeds + pulses)
+    # hbridge_drop is held at ss_cold alone, so the dc benches run there too
+    dc = [f"{corner}.{bench}" for corner in ("tt", "ss_cold")
+          for bench in ("dnl", "idle", "compliance")]
+    assert sorted(record["figures"]) == sorted(dc + ["tt.gain_hold"] + seeds + pulses)
     for run, found in record["figures"].items():
         assert found and all(math.isfinite(value) for value in found.values()), run
 
@@ -592,7 +670,7 @@ def test_garbled_trials_file_fails(tmp_path):
 
 
 def test_record_of_other_inputs_is_not_reused(evaluator):
-    record = evaluator.evaluate(COMMITTED)
+    record = evaluator.evaluate(POINT)
     assert optimise.read_trials(evaluator.trials, evaluator.digest) == {record["key"]: record}
     assert optimise.read_trials(evaluator.trials, "another digest") == {}
 
@@ -616,14 +694,14 @@ def test_optuna_resume_skips_finished_trials(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", no_spice)
     first = resumed(tmp_path, "optuna")
-    best = optimise.search(first, 4, seed=3, start=COMMITTED, progress=lambda line: None)
+    best = optimise.search(first, 4, seed=3, start=POINT, progress=lambda line: None)
     assert best["feasible"]
     done = {key for key, _ in first.calls}
-    assert optimise.candidate_key(COMMITTED) in done
+    assert optimise.candidate_key(POINT) in done
 
     second = resumed(tmp_path, "optuna")
     assert done <= set(second.records)
-    optimise.search(second, 7, seed=3, start=COMMITTED, progress=lambda line: None)
+    optimise.search(second, 7, seed=3, start=POINT, progress=lambda line: None)
     again = {key for key, _ in second.calls}
     assert not again & done
     study = optuna.load_study(study_name="size",
@@ -631,17 +709,17 @@ def test_optuna_resume_skips_finished_trials(tmp_path, monkeypatch):
     assert len(study.trials) == 7
     assert set(study.trials[0].constraints) == set(optimise.CONSTRAINTS)
     assert max(study.trials[0].constraints.values()) <= 0
-    assert study.trials[0].params == {v.name: v.choices.index(COMMITTED[v.name])
+    assert study.trials[0].params == {v.name: v.choices.index(POINT[v.name])
                                       for v in optimise.VARIABLES}
 
 
 def test_front_resume_evaluates_nothing_again(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", no_spice)
     first = resumed(tmp_path, "front")
-    found = optimise.front(first, population=4, generations=2, seed=5, start=COMMITTED)
+    found = optimise.front(first, population=4, generations=2, seed=5, start=POINT)
     assert found and all(r["feasible"] for r in found)
     second = resumed(tmp_path, "front")
-    again = optimise.front(second, population=4, generations=2, seed=5, start=COMMITTED)
+    again = optimise.front(second, population=4, generations=2, seed=5, start=POINT)
     assert second.calls == []
     assert [r["key"] for r in again] == [r["key"] for r in found]
 
@@ -676,10 +754,11 @@ def dc_found(order):
     """Made-up dc figures whose worst corner is ss_cold or ff_hot by row."""
     quiet = {"thr_dnl": 0.01, "gain_dnl": 0.01, "ian_fs": 44.0, "ica_fs": 176.0,
              "offset_lsb": 20.0, "ratio_error": 0.1, "unit_vsd_min": 1.2,
-             "unit_vsd_spread": 0.05}
+             "unit_vsd_spread": 0.05, "cascode_margin": 0.9, "hbridge_drop": 0.3}
     found = {f"{c}.dnl": dict(quiet) for c in optimise.CORNERS[::order]}
-    found["ss_cold.dnl"].update(thr_dnl=0.3, ian_fs=42.0)
-    found["ff_hot.dnl"].update(thr_dnl=0.2, ian_fs=46.1, unit_vsd_min=0.9)
+    found["ss_cold.dnl"].update(thr_dnl=0.3, ian_fs=42.0, hbridge_drop=0.25)
+    found["ff_hot.dnl"].update(thr_dnl=0.2, ian_fs=46.1, unit_vsd_min=0.9,
+                               cascode_margin=0.8, hbridge_drop=0.38)
     for c in optimise.CORNERS[::order]:
         found[f"{c}.idle"] = {"idd": {"tt": 8.0, "ss_cold": 8.5, "ff_hot": 9.0}[c]}
         found[f"{c}.compliance"] = {"fs_shift": {"tt": 0.02, "ss_cold": 0.03, "ff_hot": 0.01}[c]}
@@ -698,6 +777,15 @@ def test_dc_picks_in_both_orders(order):
     assert (picked["unit_vsd_min"].corner, picked["unit_vsd_min"].value) == ("ff_hot", 0.9)
     assert picked["idle_current"].corner == "ff_hot"
     assert picked["compliance"].corner == "ss_cold"
+    assert (picked["cascode_margin"].corner, picked["cascode_margin"].value) == ("ff_hot", 0.8)
+    # held at ss_cold alone, though ff_hot is higher
+    assert (picked["hbridge_drop"].corner, picked["hbridge_drop"].value) == ("ss_cold", 0.25)
+
+
+def test_dc_corners_add_a_row_corner_not_held():
+    rows = optimise.load_rows()
+    assert optimise.dc_corners(rows, ["ff_hot"]) == ["ff_hot", "ss_cold"]
+    assert optimise.dc_corners(rows, ["ss_cold", "tt"]) == ["ss_cold", "tt"]
 
 
 @pytest.mark.picks
@@ -730,7 +818,9 @@ def test_fewer_corners_only_in_a_smoke_search(tmp_path):
     import argparse
     parser = argparse.ArgumentParser()
     optimise.add_arguments(parser)
-    args = parser.parse_args(["--folder", str(tmp_path / "run"), "--corners", "ff_hot"])
+    start = optimise.write_candidate(POINT, tmp_path / "start.toml")
+    args = parser.parse_args(["--folder", str(tmp_path / "run"), "--corners", "ff_hot",
+                              "--start", str(start)])
     with pytest.raises(optimise.OptimiseError, match="fewer only in a smoke search"):
         optimise.main_size(args)
     assert not (tmp_path / "run").exists()

@@ -448,7 +448,7 @@ def test_missing_or_garbled_channel_fixture_fails(tmp_path, change, message):
 
 def test_deck_unit_is_the_sizing_unit(design):
     unit = pelgrom.unit_group(design)
-    assert pelgrom.deck_unit() == (unit.w, unit.l) == (6.0, 6.0)
+    assert pelgrom.deck_unit() == (unit.w, unit.l)
 
 
 def test_unit_deck_takes_the_geometry(tmp_path):
@@ -487,30 +487,36 @@ def model(design, tmp_path_factory):
     return pelgrom.build(design, tmp_path_factory.mktemp("pelgrom"))
 
 
-def test_operating_point_at_every_corner(model):
+def test_operating_point_at_every_corner(model, pair):
     assert set(model.points) == {"tt", "ss_cold", "ff_hot"}
     for name, point in model.points.items():
         assert point["unit_id"] == pytest.approx(2.0, rel=0.01)
         assert point["unit_vsd"] == pytest.approx(pelgrom.UNIT_VSD[name], abs=1e-3)
-    # architecture section 4.2: about 6.5 /V and 1.3 % at ss -40 C
-    assert model.points["ss_cold"]["gm_id"] == pytest.approx(6.5, rel=0.05)
+    # the same deck's operating points in the pair fixture; architecture
+    # section 4.2 gives about 6.5 /V at ss -40 C for the 6 um by 6 um unit
+    for name in pelgrom.PAIR_CORNERS:
+        for key in ("gm_id", "response"):
+            assert model.points[name][key] == pytest.approx(pair[name][key], rel=1e-3), \
+                (name, key)
 
 
-def test_response_above_gm_id_at_every_corner(model):
+def test_response_above_gm_id_at_every_corner(design, model):
     # 4.7 % at ss_cold to 5.7 % at ff_hot (doc/pelgrom.md section 3)
-    constant = model.constants["pfet_g5v0d10v5"]
+    unit = pelgrom.unit_group(design)
+    constant = model.constants[unit.device]
     for name, point in model.points.items():
         assert point["response"] / point["gm_id"] - 1 == pytest.approx(0.05, abs=0.01)
-        assert model.sigmas[name] == pytest.approx(point["response"] * constant.sigma_vt(**UNIT),
-                                                   rel=1e-12)
+        assert model.sigmas[name] == pytest.approx(
+            point["response"] * constant.sigma_vt(w=unit.w, l=unit.l), rel=1e-12)
 
 
-def test_unit_response_of_the_deck(model, tmp_path):
+def test_unit_response_of_the_deck(design, model, tmp_path):
     found = pelgrom.unit_response(model.corners["ss_cold"], tmp_path)
     point = model.points["ss_cold"]
     assert (found["response"], found["gm_id"], found["unit_id"]) == \
         (point["response"], point["gm_id"], point["unit_id"])
-    assert (found["w"], found["l"]) == (6.0, 6.0)
+    unit = pelgrom.unit_group(design)
+    assert (found["w"], found["l"]) == pelgrom.deck_unit() == (unit.w, unit.l)
     assert not (tmp_path / "op_ss_cold" / "unit_pair.sp").exists()
 
 

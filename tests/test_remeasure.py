@@ -154,7 +154,8 @@ def test_missing_row_or_area_fails(reported):
     other["area"] = None
     assert [c.name for c in failures(reported, other)] == ["area", "row.overshoot"]
     with pytest.raises(remeasure.RemeasureError,
-                       match="1 of 24 rows fail: overshoot met reported, no entry measured"):
+                       match=f"1 of {len(reported['rows'])} rows fail: overshoot met reported, "
+                             "no entry measured"):
         held(reported, other)
 
 
@@ -187,7 +188,7 @@ def test_verdict_change_just_past_a_limit_fails(reported, rows, name, met, misse
     verdicts = ("met", "missed") if order == "met then missed" else ("missed", "met")
     assert changed(before, after, rows) == [(name, *verdicts)]
     with pytest.raises(remeasure.RemeasureError,
-                       match=f"^1 of 24 rows fail: {name} {verdicts[0]} reported, "
+                       match=f"^1 of {len(reported['rows'])} rows fail: {name} {verdicts[0]} reported, "
                              f"{verdicts[1]} measured$"):
         held(before, after)
 
@@ -294,7 +295,7 @@ def test_every_run_of_the_record_is_run_again(tmp_path, monkeypatch, reported):
 
     monkeypatch.setattr(optimise, "run_jobs", run_jobs)
     monkeypatch.setattr(optimise, "unit_response",
-                        lambda corner, w, l, folder: reported["hand"]["gm_id"])
+                        lambda corner, w, l, folder: reported["hand"]["response"])
     record = remeasure.measure(reported["params"], tmp_path / "fresh", reported["samples"],
                                progress=lambda line: None)
     assert sorted(asked) == sorted(reported["figures"])
@@ -327,7 +328,8 @@ QUIET_MIDDLE_WORST = {
     "dnl":        {"thr_dnl": (0.01, 0.2, 0.3), "gain_dnl": (0.01, 0.2, 0.3),
                    "ian_fs": (44.0, 45.0, 46.1), "ica_fs": (176.0, 170.0, 168.0),
                    "offset_lsb": (20.0, 21.0, 23.0), "ratio_error": (0.1, 0.1, 0.1),
-                   "unit_vsd_min": (1.2, 1.0, 0.9), "unit_vsd_spread": (0.03, 0.08, 0.12)},
+                   "unit_vsd_min": (1.2, 1.0, 0.9), "unit_vsd_spread": (0.03, 0.08, 0.12),
+                   "cascode_margin": (0.9, 0.8, 0.7), "hbridge_drop": (0.3, 0.3, 0.3)},
     "idle":       {"idd": (8.0, 9.0, 10.0)},
     "compliance": {"fs_shift": (0.02, 0.5, 1.0)},
     "gain_hold":  {"held_change": (0.01, 0.1, 0.2), "gate_settling": (0.001, 0.02, 0.05),
@@ -335,7 +337,8 @@ QUIET_MIDDLE_WORST = {
 }
 PICKED = {"thr_dnl": 0.3, "gain_dnl": 0.3, "anodic_full_scale": 46.1,
           "cathodic_full_scale": 168.0, "offset_lsb": 23.0, "unit_vsd_min": 0.9,
-          "unit_vsd_spread": 0.12, "idle_current": 10.0, "compliance": 1.0,
+          "unit_vsd_spread": 0.12, "cascode_margin": 0.7, "idle_current": 10.0,
+          "compliance": 1.0,
           "held_change": 0.2, "gate_settling": 0.05, "sampling_error": 0.8}
 
 

@@ -21,6 +21,21 @@ def edited(tmp_path, old, new, count=1):
     return path
 
 
+def set_key(tmp_path, table, key, value):
+    """The committed sizing with one key of one table set to the TOML text
+    value, or taken out where value is None."""
+    text = SIZING.read_text()
+    block = re.search(rf"^\[{re.escape(table)}\]\n(.*?)(?=^\[|\Z)", text, re.M | re.S)
+    assert block, table
+    line = re.compile(rf"^{key}(\s*=\s*).*\n", re.M)
+    assert len(line.findall(block.group(1))) == 1, f"{table}.{key}"
+    body = line.sub(lambda match: "" if value is None else f"{key}{match.group(1)}{value}\n",
+                    block.group(1))
+    path = tmp_path / "channel.toml"
+    path.write_text(text[:block.start(1)] + body + text[block.end(1):])
+    return path
+
+
 # -----------------------------------------------------------------------------
 # Committed sizing
 # -----------------------------------------------------------------------------
@@ -65,47 +80,47 @@ def test_missing_group_is_named(tmp_path):
 
 
 def test_missing_width_is_named(tmp_path):
-    path = edited(tmp_path, 'device     = "pfet_g5v0d10v5"\nw          = 2.0\n',
-                  'device     = "pfet_g5v0d10v5"\n')
+    path = set_key(tmp_path, "group.cascodes", "w", None)
     with pytest.raises(sizing.SizingError, match=r"group\.cascodes\.w: missing"):
         sizing.load(path)
 
 
 def test_text_for_a_number_is_named(tmp_path):
-    path = edited(tmp_path, "w      = 2.1", 'w      = "wide"')
+    path = set_key(tmp_path, "group.return_switches", "w", '"wide"')
     with pytest.raises(sizing.SizingError, match=r"group\.return_switches\.w: not a number"):
         sizing.load(path)
 
 
-def test_negative_length_is_named(tmp_path):
-    path = edited(tmp_path, "w      = 4.0\nl      = 0.5", "w      = 4.0\nl      = -0.5")
+def test_negative_length_is_named(tmp_path, design):
+    length = design.groups["source_switches"].l
+    path = set_key(tmp_path, "group.source_switches", "l", f"{-length!r}")
     with pytest.raises(sizing.SizingError, match=r"group\.source_switches\.l: must be positive"):
         sizing.load(path)
 
 
 def test_length_below_the_kit_fails(tmp_path):
-    path = edited(tmp_path, "w      = 4.0\nl      = 0.5", "w      = 4.0\nl      = 0.15")
+    path = set_key(tmp_path, "group.source_switches", "l", "0.15")
     with pytest.raises(sizing.SizingError, match=r"group\.source_switches\.l: 0\.15"):
         sizing.load(path)
 
 
 def test_unknown_device_is_named(tmp_path):
-    path = edited(tmp_path, 'device = "res_high_po"', 'device = "res_nokit_po"')
+    path = set_key(tmp_path, "group.dummy_resistor", "device", '"res_nokit_po"')
     with pytest.raises(sizing.SizingError, match=r"group\.dummy_resistor\.device: unknown"):
         sizing.load(path)
 
 
-def test_wrong_unit_count_is_named(tmp_path):
-    path = edited(tmp_path, "count  = 31", "count  = 30")
-    with pytest.raises(sizing.SizingError, match=r"threshold_units\.count: 30, the topology needs 31"):
+def test_wrong_unit_count_is_named(tmp_path, design):
+    count = design.groups["threshold_units"].count
+    path = set_key(tmp_path, "group.threshold_units", "count", count - 1)
+    with pytest.raises(sizing.SizingError,
+                       match=rf"threshold_units\.count: {count - 1}, the topology needs {count}"):
         sizing.load(path)
 
 
-def test_unit_of_another_geometry_fails(tmp_path):
-    text = SIZING.read_text()
-    block = text.split("[group.offset_units]")[1].split("[group.")[0]
-    path = tmp_path / "channel.toml"
-    path.write_text(text.replace(block, block.replace("w      = 6.0", "w      = 5.0")))
+def test_unit_of_another_geometry_fails(tmp_path, design):
+    width = design.groups["offset_units"].w
+    path = set_key(tmp_path, "group.offset_units", "w", f"{width + 1.0!r}")
     with pytest.raises(sizing.SizingError, match=r"group\.offset_units: differs from the unit"):
         sizing.load(path)
 
@@ -129,7 +144,9 @@ def test_weight_not_a_power_of_two_fails(tmp_path):
         sizing.load(path)
 
 
-def test_array_too_small_fails(tmp_path):
-    path = edited(tmp_path, "columns = 13", "columns = 12")
-    with pytest.raises(sizing.SizingError, match="dummy_units.count|holds 96 units"):
+def test_array_too_small_fails(tmp_path, design):
+    columns = design.columns - 1
+    path = set_key(tmp_path, "array", "columns", columns)
+    with pytest.raises(sizing.SizingError,
+                       match=rf"dummy_units\.count|holds {design.rows * columns} units"):
         sizing.load(path)
