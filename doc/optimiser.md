@@ -114,7 +114,7 @@ given in the following table, in their order.
 | sizing    | sizing.load and placement.build of the candidate file     | none, a refused file is infeasible                      |
 | area      | none                                                      | area                                                    |
 | screen    | one operating point of the unit pair at ss_cold a unit geometry | hand_phase_ratio, hand_thr_dnl, hand_gain_dnl      |
-| dc        | dnl, idle and compliance at tt, ss_cold and ff_hot        | thr_dnl, gain_dnl, anodic_full_scale, cathodic_full_scale, offset_lsb, unit_vsd_min, unit_vsd_spread, idle_current, compliance |
+| dc        | dnl with its saturation post script, idle and compliance at tt, ss_cold and ff_hot | thr_dnl, gain_dnl, anodic_full_scale, cathodic_full_scale, offset_lsb, unit_vsd_min, unit_vsd_spread, cascode_margin, hbridge_drop, idle_current, compliance |
 | mismatch  | dnl at ss_cold, one run a seed, seeds 1 to the sample count | thr_dnl_mc, gain_dnl_mc, thr_dnl_3sigma, gain_dnl_3sigma, phase_ratio_3sigma, phase_ratio_low_3sigma |
 | gain_hold | gain_hold at the three corners                            | held_change, gate_settling, sampling_error              |
 | pulse     | the 8 runs of groups full_scale and threshold_code_1 of benches/pulse.toml at the three corners | charge_balance, overshoot |
@@ -122,7 +122,9 @@ given in the following table, in their order.
 Every row takes its limits from signoff/channel.limits.toml or
 signoff/channel.toml, and urbane.figures makes every pick. A row takes the
 worst of the three corners, a row of every sample the worst sample, and a
-statistic row mean plus or less three sigma. charge_balance takes the
+statistic row mean plus or less three sigma. hbridge_drop is held at ss_cold
+alone, and a search held to fewer corners runs the dc stage at ss_cold as
+well, so that the row is judged where it holds. charge_balance takes the
 largest magnitude over the full-scale runs of a corner and overshoot the
 largest edge over the 8 runs, as urbane crossings does. The netlist is the
 candidate's sizing rendered by placement.build and netlist.render, and each
