@@ -243,3 +243,16 @@ def test_command_without_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert cli.main(["saturation", "--folder", ""]) == 1
     assert "no run folder" in capsys.readouterr().err
+
+
+# the small channel's devices have no models, so ngspice stops
+def test_margin_run_that_fails_fails(tmp_path):
+    shutil.copyfile(CASES / "cells.spice", tmp_path / "cells.spice")
+    (tmp_path / "run.sp").write_text("\n".join([
+        "* small channel without models", ".include cells.spice",
+        "Vsupply vdd 0 4.5", "Vground vss 0 0", "Vphase phase 0 0", "Vthcode thcode 0 0",
+        "Vgacode gacode 0 0", "Vofcode ofcode 0 0",
+        "Xdut vdd vss ith da db code channel", ".control", "op", ".endc", ".end", ""]))
+    with pytest.raises(saturation.SaturationError, match="ngspice"):
+        saturation.measure(tmp_path)
+    assert (tmp_path / "margin.out").is_file()

@@ -11,9 +11,7 @@
 # numbered by the extractor, so the names come from the netlist itself.
 
 import csv
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -285,22 +283,13 @@ def measure(folder, top=TOP, timeout=600):
     devices = targets(flatten(cells, top, nodes, name), f"{name}.{VCP}", supplies)
     deck = folder / "margin.sp"
     deck.write_text(circuit.rstrip() + "\n" + "\n".join(control(devices)) + "\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    # Run beside the dnl run, so that the sign-off's start-up file and seed
+    # give the same mismatch draw.
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SaturationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SaturationError(f"{deck}: ngspice ran past {timeout} s") from None
-    output = done.stdout + done.stderr
-    (folder / "margin.out").write_text(output)
-    if done.returncode != 0:
-        raise SaturationError(f"{deck}: ngspice exited {done.returncode}, see margin.out")
-    error = spice.ERROR.search(output)
-    if error:
-        raise SaturationError(f"{deck}: ngspice reported '{error.group(0).strip()}'")
-    margins = judged(parse(done.stdout, devices))
+        printed = spice.execute(folder, deck.name, "margin.out", timeout, str(deck))
+    except spice.SpiceError as error:
+        raise SaturationError(str(error)) from None
+    margins = judged(parse(printed, devices))
     write(margins, folder / "margins.csv")
     return margins
 

@@ -47,27 +47,34 @@ def run(deck, folder, includes=(), corner=None, temp=None, params=None,
     # Hold ngspice to one thread: its OpenMP build otherwise spins a second
     # thread that takes a core of its own.
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{deck}: ngspice ran past {timeout} s") from None
-    output = done.stdout + done.stderr
-    (folder / "run.out").write_text(output)
-    if done.returncode != 0:
-        raise SpiceError(f"{deck}: ngspice exited {done.returncode}, see {folder}/run.out")
-    error = ERROR.search(output)
-    if error:
-        raise SpiceError(f"{deck}: ngspice reported '{error.group(0).strip()}', "
-                         f"see {folder}/run.out")
-    figures = parse(done.stdout)
+    figures = parse(execute(folder, "run.sp", "run.out", timeout, deck))
     missing = [name for name in expect if name not in figures]
     if missing:
         raise SpiceError(f"{deck}: no figure {', '.join(missing)}, see {folder}/run.out")
     return figures
+
+
+def execute(folder, name, log, timeout=600, label=None):
+    """Runs the deck name in folder, writes its output to log, and returns
+    its standard output; an exit, an error line or a time-out fails."""
+    label = label or name
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{label}: ngspice ran past {timeout} s") from None
+    output = done.stdout + done.stderr
+    (Path(folder) / log).write_text(output)
+    if done.returncode != 0:
+        raise SpiceError(f"{label}: ngspice exited {done.returncode}, see {folder}/{log}")
+    error = ERROR.search(output)
+    if error:
+        raise SpiceError(f"{label}: ngspice reported '{error.group(0).strip()}', "
+                         f"see {folder}/{log}")
+    return done.stdout
 
 
 def parse(text):
