@@ -256,3 +256,13 @@ def test_margin_run_that_fails_fails(tmp_path):
     with pytest.raises(saturation.SaturationError, match="ngspice"):
         saturation.measure(tmp_path)
     assert (tmp_path / "margin.out").is_file()
+
+
+# ngspice folds names to lower case, but not the paths of included files
+def test_netlist_in_a_folder_with_capitals_is_found(tmp_path):
+    folder = tmp_path / "Run.Folder"
+    folder.mkdir()
+    shutil.copyfile(CASES / "cells.spice", folder / "Cells.spice")
+    (folder / "run.sp").write_text(f".include {folder / 'Cells.spice'}\n" + DECK.read_text())
+    circuit, (name, nodes), cells = saturation.read_run(folder)
+    assert name == "xdut" and "channel" in cells

@@ -64,9 +64,9 @@ class Margin:
 # Netlist
 # -----------------------------------------------------------------------------
 
-def logical_lines(text):
-    """Lines with continuations joined and comments dropped, in lower case,
-    as ngspice reads names."""
+def logical_lines(text, lower=True):
+    """Lines with continuations joined and comments dropped, in lower case as
+    ngspice reads names unless lower is false, as for file paths."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -78,7 +78,7 @@ def logical_lines(text):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    return [line.lower() for line in lines]
+    return [line.lower() for line in lines] if lower else lines
 
 
 def subcircuits(text):
@@ -174,9 +174,9 @@ def targets(devices, vcp, supplies):
 # -----------------------------------------------------------------------------
 
 def _includes(deck, folder):
-    for line in logical_lines(deck):
+    for line in logical_lines(deck, lower=False):
         words = line.split()
-        if words[0] == ".include" and len(words) == 2:
+        if words[0].lower() == ".include" and len(words) == 2:
             path = Path(words[1].strip("'\""))
             yield path if path.is_absolute() else folder / path
 
