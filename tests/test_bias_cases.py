@@ -15,7 +15,7 @@ from pathlib import Path
 import patched
 import pytest
 
-from urbane import figures, limits, netlist, pelgrom, placement, saturation, sizing, spice
+from urbane import figures, limits, pelgrom, saturation, sizing
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
@@ -36,28 +36,19 @@ def run_corner(corner, channel, folder):
     folder.mkdir(parents=True)
     header = folder / "header.spice"
     header.write_text("\n".join(corner.header()) + "\n")
-    found = spice.run(DECK, folder / "dnl", includes=[header, channel], temp=corner.temp,
-                      params={"vdd": corner.vdd})
-    margins = saturation.measure(folder / "dnl")
-    found["cascode_margin"] = saturation.least(margins).value
-    return found
+    return saturation.run_bench(DECK, folder / "dnl", includes=[header, channel],
+                                temp=corner.temp, params={"vdd": corner.vdd},
+                                expect=saturation.POST_FIGURES)
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(rendered_folder, tmp_path_factory):
     """dnl figures of the committed sizing and of every case, by corner."""
     top = tmp_path_factory.mktemp("bias_cases")
     corners = pelgrom.corners(limits.LIMITS)
-    channels = {}
-    for name in ["clean", *PATCHES]:
-        folder = top / name
-        folder.mkdir()
-        if name == "clean":
-            design = sizing.load(SIZING)
-            netlist.render(design, placement.build(design), folder / "netlist")
-            channels[name] = folder / "netlist" / "channel.spice"
-        else:
-            channels[name] = patched.render(PATCHES[name], folder)
+    channels = {"clean": rendered_folder / "channel.spice"}
+    for name, patch in PATCHES.items():
+        channels[name] = patched.render(patch, top / name)
     jobs = {(name, corner): (corners[corner], channels[name], top / name / corner)
             for name in channels for corner in corners}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
