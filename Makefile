@@ -12,7 +12,8 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 JOBS     ?= 2
 
-.PHONY: all place netlist stimuli layout guard_ring signoff mc500 crossings size size_ci test clean
+.PHONY: all place netlist stimuli layout guard_ring grid_layout signoff mc500 crossings size size_ci \
+        test clean
 
 all: netlist stimuli layout
 
@@ -51,28 +52,57 @@ $(STIMULI): benches/pulse.toml src/urbane/stimuli.py $(VENV)/installed
 # Layout
 # -----------------------------------------------------------------------------
 
-BLOCKS := dac_array select_drivers code_select cascode_bias gain_hold output_stage
+BLOCKS    := dac_array select_drivers code_select cascode_bias gain_hold output_stage
+GRID_ENDS := smallest largest
 
 layout: build/gds/channel.gds $(BLOCKS:%=build/gds/%.gds)
 
-# The channel's generator draws every block again in its own session. Magic
-# leaves no GDS behind when a generator stops on an error.
+# $(call draw,GENERATOR,FOLDER,OUTPUTS) runs one generator on the map and
+# sizing of a build folder. Magic leaves no GDS behind when a generator stops
+# on an error.
+define draw
+	mkdir -p $(2)/gds $(2)/mag/$(1)
+	rm -f $(2)/gds/$(1).gds $(2)/gds/$(1).pins $(2)/gds/$(1).plan
+	cd $(2)/mag/$(1) && MAP=$(CURDIR)/$(2)/place/dac_array.map \
+	  SIZING_TCL=$(CURDIR)/$(2)/place/sizing.tcl $(3) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(1).tcl < /dev/null
+	test -f $(2)/gds/$(1).gds
+endef
+
+# The channel's generator draws every block again in its own session and
+# writes its floorplan record beside the GDS.
+CHANNEL_OUT = OUT=$(CURDIR)/$(1)/gds/channel.gds PLAN=$(CURDIR)/$(1)/gds/channel.plan
+BLOCK_OUT   = OUT=$(CURDIR)/$(2)/gds/$(1).gds PINS=$(CURDIR)/$(2)/gds/$(1).pins
+
 build/gds/channel.gds: layout/channel.tcl layout/common.tcl $(BLOCKS:%=layout/%.tcl) \
                        $(MAP) build/place/sizing.tcl
-	mkdir -p build/gds build/mag/channel
-	rm -f $@
-	cd build/mag/channel && MAP=$(CURDIR)/$(MAP) SIZING_TCL=$(CURDIR)/build/place/sizing.tcl \
-	  OUT=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/channel.tcl < /dev/null
-	test -f $@
+	$(call draw,channel,build,$(call CHANNEL_OUT,build))
 
 # Each block's generator writes its GDS and a pins file of its port boxes.
 build/gds/%.gds: layout/%.tcl layout/common.tcl $(MAP) build/place/sizing.tcl
-	mkdir -p build/gds build/mag/$*
-	rm -f $@ build/gds/$*.pins
-	cd build/mag/$* && MAP=$(CURDIR)/$(MAP) SIZING_TCL=$(CURDIR)/build/place/sizing.tcl \
-	  OUT=$(CURDIR)/build/gds/$*.gds PINS=$(CURDIR)/build/gds/$*.pins \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
-	test -f $@ && test -f build/gds/$*.pins
+	$(call draw,$*,build,$(call BLOCK_OUT,$*,build))
+	test -f build/gds/$*.pins
+
+# The committed sizing with the unit at the grid's least and greatest W and
+# L, drawn in build/grid/END and checked in DRC and LVS as one channel cell,
+# which holds every block
+grid_layout: $(GRID_ENDS:%=build/grid/%/gds/channel.gds)
+	for end in $(GRID_ENDS); do \
+	  signoff run signoff/grid.toml --only drc,lvs -D unit=$$end || exit 1; \
+	done
+
+# Keep each end's sizing file, which the floorplan tests read.
+.PRECIOUS: build/grid/%/channel.toml
+build/grid/%/channel.toml: $(SIZING) src/urbane/optimise.py $(VENV)/installed
+	$(PYTHON) -m urbane grid-sizing --end $* --out $@
+
+build/grid/%/gds/channel.gds: build/grid/%/channel.toml layout/channel.tcl layout/common.tcl \
+                              $(BLOCKS:%=layout/%.tcl)
+	$(PYTHON) -m urbane place --sizing $< --map build/grid/$*/place/dac_array.map \
+	  --tcl build/grid/$*/place/sizing.tcl
+	$(PYTHON) -m urbane netlist --sizing $< --map build/grid/$*/place/dac_array.map \
+	  --out build/grid/$*/netlist
+	$(call draw,channel,build/grid/$*,$(call CHANNEL_OUT,build/grid/$*))
 
 # The output stage's guard rings, checked in KLayout on the kit's layer map
 guard_ring: build/gds/channel.gds
@@ -104,34 +134,39 @@ crossings: netlist stimuli layout
 # Sizing search
 # -----------------------------------------------------------------------------
 
-# One Optuna search of fixed trial count and seed, resumed from its folder,
-# then every figure of its best sizing measured again in fresh runs.
-SIZE_TRIALS  := 8
+# One Optuna search of fixed trial count and seed, more trials than the
+# sampler's 10 random ones, resumed from its folder, then every figure of its
+# best sizing measured again in fresh runs. A finalist is judged at
+# phase_ratio_guard over SIZE_FINAL samples (doc/optimiser.md).
+SIZE_TRIALS  := 40
 SIZE_SEED    := 1
 SIZE_SAMPLES := 40
+SIZE_FINAL   := 200
 
 size: $(VENV)/installed
 	$(PYTHON) -m urbane size --folder build/size/search --trials $(SIZE_TRIALS) \
-	  --seed $(SIZE_SEED) --samples $(SIZE_SAMPLES) --workers $(JOBS) \
-	  --best build/size/channel_best.toml --copy designs/channel_best.toml
+	  --seed $(SIZE_SEED) --samples $(SIZE_SAMPLES) --final-samples $(SIZE_FINAL) \
+	  --workers $(JOBS) --best build/size/channel_best.toml --copy designs/channel_best.toml
 	$(PYTHON) -m urbane remeasure --best build/size/search/best.json \
 	  --folder build/size/remeasure --workers $(JOBS)
 
-# The smoke search of CI: every stage runs once on the committed sizing, which
-# it must find feasible, at ff_hot, the worst corner of the pulse and gain hold
-# rows after extraction. 20 samples is the least count at which the committed
-# sizing's phase ratio meets its row (doc/optimiser.md).
+# The smoke search of CI, no sizing result: two trials, the committed sizing
+# first, through every stage once. The smoke's final stage takes SMOKE_FINAL
+# samples in place of 200 to keep CI short. It passes when the committed
+# sizing is feasible or misses phase_ratio_guard alone at the final stage,
+# and fails naming the stage where it stops on any other row
+# (doc/optimiser.md).
 SMOKE_TRIALS  := 2
 SMOKE_SEED    := 1
 SMOKE_SAMPLES := 20
-SMOKE_CORNERS := ff_hot
+SMOKE_FINAL   := 40
 
 size_ci: $(VENV)/installed
 	$(PYTHON) -m urbane size --smoke --folder build/size/smoke --trials $(SMOKE_TRIALS) \
-	  --seed $(SMOKE_SEED) --samples $(SMOKE_SAMPLES) --corners $(SMOKE_CORNERS) \
+	  --seed $(SMOKE_SEED) --samples $(SMOKE_SAMPLES) --final-samples $(SMOKE_FINAL) \
 	  --workers $(JOBS) --best build/size/smoke_best.toml
 
-test: netlist stimuli layout
+test: netlist stimuli layout $(GRID_ENDS:%=build/grid/%/gds/channel.gds)
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 clean:

@@ -170,6 +170,9 @@ set copy_centre  [expr {$copy_left + [extent copy] / 2}]
 if {abs($ith_x - $copy_centre) > [dict get $copy l] / 2.0 - $pad_half} {
     error "the ITH pin misses the copy's gate"
 }
+if {$diode_left < $edge_margin || $mirror_left + [extent pair] > $width - $edge_margin} {
+    error "the NMOS pair runs past the block's edges"
+}
 
 # -----------------------------------------------------------------------------
 # Drawing helpers

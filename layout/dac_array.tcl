@@ -6,7 +6,8 @@
 # unit cell holds the kit-generated device and all wiring shared by the units:
 # met2 tracks for the branch drains and VSS, the met2 VDD strap, met1 lines
 # over the channel, an n-tap strip and met3 straps of the VDD mesh. Only the
-# vias that pick a unit's nets differ from unit to unit.
+# vias that pick a unit's nets differ from unit to unit. The pitch follows the
+# unit, its L in x and its W in y, and the tracks' height where that is more.
 
 drc off
 source $::env(SIZING_TCL)
@@ -74,27 +75,28 @@ foreach line $map_rows {
 # Geometry, in um
 # -----------------------------------------------------------------------------
 
-# Unit, centred on the device
-set pitch_x        7.0
-set pitch_y        8.4
+# Unit wiring, centred on the device
 set contact_x      [expr {[dict get $unit l] / 2.0 + 0.145}]
 set gate_contact_y [expr {[dict get $unit w] / 2.0 + 0.32}]
 set contact_half   0.085
 set strip_half     0.13
-set strip_end      [expr {$pitch_y / 2 - 0.07}]
+set strip_space    0.14
 set track_pitch    0.4
 set track_half     0.13
 set track_first    0.77
 set strap_half     0.5
 set mesh_half      0.6
-set column_strap   {-3.1 3.1}
 set well_tap_half  0.205
 
-# Put the offset gate line between VSS and VDD: its diode carries only 20 nA.
-set lines          {VSS -2.5 IOFS -1.5 VDD -0.5 ITH 0.5 IIN 1.5 VG 2.5}
+# Unit pitch around the device
+set device_x       1.0
+set device_y       2.4
 
-# Stop the via2 arrays 0.4 um either side of the VDD line, clear of its via1.
-set via2_spans     {{-2.6 -0.9} {-0.1 2.6}}
+# Gate lines in x order. Put the offset gate line between VSS and VDD: its
+# diode carries only 20 nA.
+set line_order     {VSS IOFS VDD ITH IIN VG}
+set line_most      1.0
+set line_step      0.1
 
 # Rings and pins
 set tap_width      0.53
@@ -126,9 +128,37 @@ for {set index 0} {$index < [llength $tracks]} {incr index} {
     }
     dict set track_y [lindex $tracks $index] $y
 }
-if {[dict get $track_y VSS] + $track_half > $strip_end - 0.03} {
-    error "the tracks overrun the unit pitch"
+
+# Space the gate lines as widely as the gate allows up to line_most, each
+# line a strip space clear of the drain and source strips.
+set line_room   [expr {$contact_x - 2 * $strip_half - $strip_space}]
+set line_middle [expr {([llength $line_order] - 1) / 2.0}]
+set line_pitch  [expr {min($line_most,
+                           $line_step * floor($line_room / $line_middle / $line_step))}]
+if {$line_pitch < $track_pitch} {
+    error "unit length [dict get $unit l] um leaves no room for six gate lines"
 }
+set lines {}
+foreach net $line_order {
+    dict set lines $net [expr {([lsearch $line_order $net] - $line_middle) * $line_pitch}]
+}
+
+# Grow the pitch in y where the tracks need more than the device: the
+# strips stop half a strip space short of the unit's edge and reach 0.03 um
+# past the last via.
+set wiring_y [expr {2 * ([dict get $track_y VSS] + $track_half + 0.03 + $strip_space / 2)}]
+set pitch_x  [expr {[dict get $unit l] + $device_x}]
+set pitch_y  [expr {max([dict get $unit w] + $device_y, $wiring_y)}]
+set half_x   [expr {$pitch_x / 2}]
+set half_y   [expr {$pitch_y / 2}]
+
+set strip_end    [expr {$half_y - $strip_space / 2}]
+set column_strap [list [expr {0.4 - $half_x}] [expr {$half_x - 0.4}]]
+
+# Stop the via2 arrays 0.4 um either side of the VDD line, clear of its via1.
+set vdd_x        [dict get $lines VDD]
+set via2_spans   [list [list [expr {0.9 - $half_x}] [expr {$vdd_x - 0.4}]] \
+                       [list [expr {$vdd_x + 0.4}] [expr {$half_x - 0.9}]]]
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -152,8 +182,6 @@ load dac_unit
 box values 0 0 0 0
 getcell $device child 0 0 parent 0 0
 
-set half_x [expr {$pitch_x / 2}]
-set half_y [expr {$pitch_y / 2}]
 rectangle nwell -$half_x -$half_y $half_x $half_y
 
 # Drain and source strips
@@ -188,7 +216,6 @@ foreach span $via2_spans {
 
 # Tap the well on every row edge, as a ring alone leaves the middle units
 # beyond the 15 um latch-up distance.
-set vdd_x [dict get $lines VDD]
 rectangle mvnsd -$half_x [expr {$half_y - $well_tap_half}] \
     $half_x [expr {$half_y + $well_tap_half}]
 rectangle mvnsc [expr {0.3 - $half_x}] [expr {$half_y - $tap_contact / 2}] \

@@ -2,13 +2,15 @@
 # gain_hold.tcl   Magic generator of the gain hold and its buffer
 # -----------------------------------------------------------------------------
 # Run by make in build/mag/gain_hold with SIZING_TCL, OUT and PINS set. The
-# hold capacitors lie in one row along the bottom with their top plates' free
-# edge up. One row of devices runs above them, left to right: the tails and
-# added tails, the added tail's switch, the vg well with the sample switch and
-# its compensation, the input pair and the load mirror in the VDD well. Met1
-# tracks above the row join the devices, and met2 stubs reach the pins on the
-# top edge. The held node runs on a met1 track under the row, from one via
-# stack on the top plates to the switch and the gates of the pair.
+# hold capacitors lie in two columns at the bottom, the left one turned over,
+# so that the free sides of both face each other across a gap where met3 and
+# met4 bridges join the plates. Two rows of devices run above them. The lower
+# row holds the vg well with the sample switch and its compensation, the input
+# pair and the load mirror in the VDD well; the upper row the tails, the added
+# tails and the added tail's switch. Met1 tracks between the rows join the
+# devices of both, and met2 stubs reach the pins on the top edge. The held
+# node runs on a met1 track under the lower row, from one via stack on the top
+# plates to the switch and the gates of the pair.
 
 drc off
 source $::env(SIZING_TCL)
@@ -40,6 +42,12 @@ foreach {name size count} [list hold_switch $switch 1 hold_compensation $compens
     }
 }
 
+# Fill the left column first and align the right one with its top, so that
+# both meet the device rows.
+set capacitors    [dict get $capacitor count]
+set left_count    [expr {($capacitors + 1) / 2}]
+set right_count   [expr {$capacitors - $left_count}]
+
 # Split each input device in halves, placed B A A B along the row with the
 # held halves in the middle, and draw the wide devices with two fingers to
 # keep the row low.
@@ -56,6 +64,7 @@ set boost_switch_fingers 2
 # Wiring
 set stripe_half      0.115
 set via_half         0.13
+set metal_space      0.14
 set pad_long         0.16
 set track_half       0.15
 set track_pitch      0.7
@@ -70,8 +79,14 @@ set tap_inset        0.18
 set well_margin      0.4
 set well_tap_height  1.0
 
-# Top plate via stack, clear of capm by rule capm.11
+# Capacitor columns, joined across their gap by bridges reaching
+# bridge_inset into the plates
 set plate_margin     0.2
+set plate_spacing    1.2
+set column_gap       1.2
+set bridge_inset     0.4
+
+# Top plate via stack, clear of capm by rule capm.11
 set capm_clearance   1.36
 set island_height    0.55
 set via2_half        0.14
@@ -88,7 +103,7 @@ set via2_clearance   0.2
 set supply_pad       0.3
 set plate_overlap    0.4
 
-# Heights above the capacitor row
+# Heights above the capacitor array
 set rail_rise        0.8
 set device_rise      0.8
 set track_rise       0.62
@@ -97,13 +112,14 @@ set pin_length       1.0
 set pin_width        0.6
 set supply_width     2.0
 set pin_space        1.4
+set rail_gap         0.7
+set rail_row_gap     0.8
 
-# Gaps along the row
+# Gaps along the rows
 set supply_x         0.8
 set tail_gap         1.6
 set pin_gap          1.6
 set switch_gap       1.55
-set well_gap         2.4
 set hold_gap         1.42
 set well_tap_gap     0.9
 set pair_well_gap    1.2
@@ -147,9 +163,12 @@ device held         $input        $half_width                $input_fingers     
 device line         $input        $half_width                $input_fingers                 top
 device load         $load         $load_width                $load_fingers                  top
 
-set capacitor_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w [dict get $capacitor w] l [dict get $capacitor l] nx 1 \
-    ny [dict get $capacitor count]]
+set columns [list [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+    w [dict get $capacitor w] l [dict get $capacitor l] nx 1 ny $left_count]]
+if {$right_count > 0} {
+    lappend columns [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w [dict get $capacitor w] l [dict get $capacitor l] nx 1 ny $right_count]
+}
 
 units microns
 
@@ -172,10 +191,18 @@ set shapes [dict create]
 dict for {name cell} $cells {
     dict set shapes $name [measure $cell]
 }
-load $capacitor_cell
-select top cell
-set capacitor_box [box values]
-select clear
+
+# Column bounds and met3 boxes
+set column_boxes {}
+foreach cell $columns {
+    load $cell
+    select top cell
+    set bounds [box values]
+    select clear
+    select area metal3
+    lappend column_boxes [list $bounds [select bbox]]
+    select clear
+}
 load gain_hold
 
 # Place a device with its diffusion's lower left corner at x, y. Return its
@@ -265,11 +292,27 @@ proc via_row {layer x1 x2 y half} {
     }
 }
 
-# Stripe or bar point up to a track
+# Via1 on a track, joined into one with a via of the same track that it
+# would crowd, as both rows land on the shared tracks
+set landings {}
+proc landing {x y} {
+    global landings via_half pad_long metal_space
+    via1_at $x $y
+    foreach {other other_y} $landings {
+        if {abs($other_y - $y) < 1e-6 && abs($other - $x) < 2 * $via_half + $metal_space} {
+            foreach {layer half} [list metal1 $pad_long metal2 $pad_long via1 $via_half] {
+                rectangle $layer $other [expr {$y - $half}] $x [expr {$y + $half}]
+            }
+        }
+    }
+    lappend landings $x $y
+}
+
+# Stripe or bar point up or down to a track
 proc riser {x y y_track} {
     via1_at $x $y
     stub $x $y $y_track
-    via1_at $x $y_track
+    landing $x $y_track
 }
 
 # Gate bar of a device with a via pad above it
@@ -301,16 +344,41 @@ proc tap {diffusion contact x1 y1 x2 y2} {
 }
 
 # -----------------------------------------------------------------------------
-# Capacitor row
+# Capacitor array
 # -----------------------------------------------------------------------------
 
-# Turn the kit's column of capacitors clockwise, which puts the bottom plate
-# contacts along the bottom edge, with the row's lower left corner at 0, 0.
-lassign $capacitor_box k1 k2 k3 k4
+# Turn the left column over, which puts its bottom plate contacts on the
+# block's left edge, with its lower left corner at 0, 0.
+lassign [lindex $column_boxes 0] left_bounds left_plate
+lassign $left_bounds k1 k2 k3 k4
+set column_width [expr {$k3 - $k1}]
+set plate_top    [expr {[lindex $left_plate 3] - $k2}]
 box values 0 0 0 0
-getcell $capacitor_cell 90 child 0 0 parent [um [expr {-$k2}]] [um $k3]
+getcell [lindex $columns 0] h child 0 0 parent [um $k3] [um [expr {-$k2}]]
+set array_right $column_width
 
-set plate_top [expr {$k3 - $k1}]
+# The right column as the kit draws it, its top plate met3 level with the left
+set cap_height [expr {[dict get $capacitor l] + 2 * $plate_margin}]
+if {$right_count > 0} {
+    lassign [lindex $column_boxes 1] right_bounds right_plate
+    set right_x [expr {$column_width + $column_gap}]
+    box values 0 0 0 0
+    getcell [lindex $columns 1] child 0 0 parent [um [expr {$right_x - [lindex $right_bounds 0]}]] \
+        [um [expr {$plate_top - [lindex $right_plate 3]}]]
+    set array_right [expr {$right_x + [lindex $right_bounds 2] - [lindex $right_bounds 0]}]
+
+    # Bottom plates in met3 and top plates in met4 across the gap, a pair each
+    for {set index 0} {$index < $right_count} {incr index} {
+        set y2 [expr {$plate_top - $index * ($cap_height + $plate_spacing)}]
+        set y1 [expr {$y2 - $cap_height}]
+        rectangle metal3 $column_width $y1 $right_x $y2
+        rectangle metal4 [expr {$column_width - $plate_margin - $bridge_inset}] \
+            [expr {$y1 + $plate_margin + $bridge_inset}] \
+            [expr {$right_x + $plate_margin + $bridge_inset}] \
+            [expr {$y2 - $plate_margin - $bridge_inset}]
+    }
+}
+
 set capm_top  [expr {$plate_top - $plate_margin}]
 set rail_y    [expr {$plate_top + $rail_rise}]
 set island_y1 [expr {$capm_top + $capm_clearance}]
@@ -319,14 +387,12 @@ set held_y    [expr {($island_y1 + $island_y2) / 2}]
 set row_y     [expr {$held_y + $device_rise}]
 
 # -----------------------------------------------------------------------------
-# Device row
+# Device rows
 # -----------------------------------------------------------------------------
 
+# Lower row, left to right: the vg well, the input pair, the load mirror
 set vss_x2 [expr {$supply_x + $supply_width}]
-set tails       [place tail [expr {$vss_x2 + $tail_gap}] $row_y]
-set boosts      [place boost [expr {[dict get $tails right] + $pin_gap}] $row_y]
-set tail_switch [place boost_switch [expr {[dict get $boosts right] + $switch_gap}] $row_y]
-set sample      [place switch [expr {[dict get $tail_switch right] + $well_gap}] $row_y]
+set sample      [place switch [expr {$vss_x2 + $pin_gap}] $row_y]
 set compensator [place compensation [expr {[dict get $sample right] + $hold_gap}] $row_y]
 set well_tap_x  [expr {[dict get $compensator right] + $well_tap_gap + $tap_width / 2}]
 set well_right  [expr {$well_tap_x + $tap_width / 2 + $well_margin}]
@@ -339,33 +405,61 @@ foreach side $pair_order {
     set x [expr {[dict get $placed right] + $pair_gap}]
 }
 set pair_right [expr {$x - $pair_gap}]
+set vg_pin_x   [lindex [dict get [lindex $pair 0] gates] 0]
 
 set load_m [place load [expr {$pair_right + $load_pair_gap}] $row_y]
 set load_o [place load [expr {[dict get $load_m right] + $load_gap}] $row_y]
 set vdd_x1 [expr {[dict get $load_o right] + $vdd_gap}]
 set vdd_x2 [expr {$vdd_x1 + $supply_width}]
 
+# Tracks over the lower row: those of its own nets lowest and the upper row's
+# own net highest, so that no riser from one row crosses one from the other.
 set row_top 0
-set row [concat [list $tails $boosts $tail_switch $sample $compensator $load_m $load_o] $pair]
-foreach placed $row {
+foreach placed [concat [list $sample $compensator $load_m $load_o] $pair] {
     set row_top [expr {max($row_top, [lindex [dict get $placed bar] 1])}]
 }
-set track_buffer_t [expr {$row_top + $track_rise}]
-set track_middle   [expr {$track_buffer_t + $track_pitch}]
-set track_upper    [expr {$track_middle + $track_pitch}]
-set cell_top       [expr {$track_upper + $pin_rise + $pin_length}]
+set track_y [dict create held $held_y]
+set y       [expr {$row_top + $track_rise}]
+foreach net {buffer_m vg buffer_t HOLD buffer_s} {
+    dict set track_y $net $y
+    set y [expr {$y + $track_pitch}]
+}
+set upper_rail_y [expr {[dict get $track_y buffer_s] + $rail_gap}]
+set upper_row_y  [expr {$upper_rail_y + $rail_row_gap}]
+
+# Upper row, clear of the lower row's pin stubs
+set tails       [place tail [expr {$vg_pin_x + $pin_gap}] $upper_row_y]
+set boosts      [place boost [expr {[dict get $tails right] + $pin_gap}] $upper_row_y]
+set tail_switch [place boost_switch [expr {[dict get $boosts right] + $switch_gap}] $upper_row_y]
+set upper_rail_x2 [expr {[dict get $tail_switch right] + $tail_gap / 2}]
+if {$upper_rail_x2 + $pin_gap > $vdd_x1} {
+    error "the upper row runs into the VDD strap"
+}
+
+set upper_top 0
+foreach placed [list $tails $boosts $tail_switch] {
+    set upper_top [expr {max($upper_top, [lindex [dict get $placed bar] 1])}]
+}
+set cell_top [expr {$upper_top + $pin_rise + $pin_length}]
 
 # Track ends, one list a net
 set ends [dict create buffer_t {} buffer_s {} buffer_m {} HOLD {} vg {} held {}]
+set track_buffer_t [dict get $track_y buffer_t]
+set track_buffer_s [dict get $track_y buffer_s]
+set track_buffer_m [dict get $track_y buffer_m]
+set track_hold     [dict get $track_y HOLD]
+set track_vg       [dict get $track_y vg]
 
 # -----------------------------------------------------------------------------
 # Wells and taps
 # -----------------------------------------------------------------------------
 
-# Substrate rail under every NMOS device
+# Substrate rails under the input pair and under the upper row
 set rail_x2 [expr {$pair_right + $load_pair_gap / 2}]
 tap mvpsd mvpsc $supply_x [expr {$rail_y - $tap_width / 2}] \
     $rail_x2 [expr {$rail_y + $tap_width / 2}]
+tap mvpsd mvpsc $supply_x [expr {$upper_rail_y - $tap_width / 2}] \
+    $upper_rail_x2 [expr {$upper_rail_y + $tap_width / 2}]
 
 # Well of the hold devices on vg, tapped on its right side
 set well_tap_y2 [expr {$row_y + max([dict get $sample top] - $row_y, $well_tap_height)}]
@@ -373,7 +467,7 @@ tap mvnsd mvnsc [expr {$well_tap_x - $tap_width / 2}] $row_y \
     [expr {$well_tap_x + $tap_width / 2}] $well_tap_y2
 rectangle nwell [expr {[dict get $sample left] - $well_margin}] [expr {$row_y - $well_margin}] \
     $well_right [expr {max($well_tap_y2, [lindex [dict get $sample bar] 1]) + $well_margin}]
-riser $well_tap_x [expr {$well_tap_y2 - 2 * $pad_long}] $track_upper
+riser $well_tap_x [expr {$well_tap_y2 - 2 * $pad_long}] $track_vg
 dict lappend ends vg $well_tap_x
 
 # VDD well of the load mirror, tapped along its bottom
@@ -398,14 +492,14 @@ set bias_x [expr {([dict get $tails right] + [dict get $boosts left]) / 2}]
 set bias_y [bar_via $tails $bias_x]
 
 foreach x [sources $tails] {
-    drop $x $rail_y $row_y
+    drop $x $upper_rail_y $upper_row_y
 }
 foreach x [drains $tails] {
     riser $x [dict get $tails middle] $track_buffer_t
     dict lappend ends buffer_t $x
 }
 foreach x [sources $boosts] {
-    riser $x [dict get $boosts middle] $track_middle
+    riser $x [dict get $boosts middle] $track_buffer_s
     dict lappend ends buffer_s $x
 }
 foreach x [drains $boosts] {
@@ -417,20 +511,21 @@ foreach x [drains $boosts] {
 # Added tail switch
 # -----------------------------------------------------------------------------
 
-# Reach the gate from above its first source
+# Reach the gate from above its first source, where the HOLD stub runs from
+# its track to the pin.
 set hold_pin_x [lindex [dict get $tail_switch stripes] 0]
 lassign [dict get $tail_switch bar] bar_y1 bar_y2
 rectangle metal1 [expr {$hold_pin_x - $via_half}] $bar_y1 \
     [lindex [dict get $tail_switch bar_x] 1] $bar_y2
-set hold_pin_y [bar_via $tail_switch $hold_pin_x]
-via1_at $hold_pin_x $track_upper
+bar_via $tail_switch $hold_pin_x
+landing $hold_pin_x $track_hold
 dict lappend ends HOLD $hold_pin_x
 
 foreach x [sources $tail_switch] {
-    drop $x $rail_y $row_y
+    drop $x $upper_rail_y $upper_row_y
 }
 foreach x [drains $tail_switch] {
-    riser $x [dict get $tail_switch middle] $track_middle
+    riser $x [dict get $tail_switch middle] $track_buffer_s
     dict lappend ends buffer_s $x
 }
 
@@ -443,7 +538,7 @@ lassign [dict get $sample stripes] iin_x switch_drain
 lassign [dict get $sample bar] bar_y1 bar_y2
 rectangle metal1 [lindex [dict get $sample bar_x] 0] $bar_y1 \
     [expr {$switch_drain + $via_half}] $bar_y2
-riser $switch_drain [bar_via $sample $switch_drain] $track_upper
+riser $switch_drain [bar_via $sample $switch_drain] $track_hold
 dict lappend ends HOLD $switch_drain
 set iin_y [dict get $sample middle]
 via1_at $iin_x $iin_y
@@ -472,7 +567,7 @@ foreach placed $pair {
     set gate [lindex [dict get $placed gates] 0]
     if {[dict get $placed side] eq "held"} {
         foreach x [drains $placed] {
-            riser $x [dict get $placed middle] $track_middle
+            riser $x [dict get $placed middle] $track_buffer_m
             dict lappend ends buffer_m $x
         }
         rectangle metal1 [expr {$gate - $via_half}] $held_y [expr {$gate + $via_half}] $bar_y2
@@ -482,11 +577,10 @@ foreach placed $pair {
         foreach x [drains $placed] {
             drop $x [dict get $placed top] $bar_y2
         }
-        riser $gate [bar_via $placed $gate] $track_upper
+        riser $gate [bar_via $placed $gate] $track_vg
         dict lappend ends vg $gate
     }
 }
-set vg_pin_x [lindex [dict get [lindex $pair 0] gates] 0]
 
 # -----------------------------------------------------------------------------
 # Load mirror
@@ -504,10 +598,10 @@ foreach x [drains $load_m] {
     drop $x [dict get $load_m top] $bar_y2
 }
 set load_tap_x [expr {([dict get $load_m right] + [dict get $load_o left]) / 2}]
-riser $load_tap_x [bar_via $load_m $load_tap_x] $track_middle
+riser $load_tap_x [bar_via $load_m $load_tap_x] $track_buffer_m
 dict lappend ends buffer_m $load_tap_x
 foreach x [drains $load_o] {
-    riser $x [dict get $load_o middle] $track_upper
+    riser $x [dict get $load_o middle] $track_vg
     dict lappend ends vg $x
 }
 
@@ -535,15 +629,20 @@ dict lappend ends held $via1_x
 # Tracks
 # -----------------------------------------------------------------------------
 
-set track_y [dict create buffer_t $track_buffer_t buffer_s $track_middle \
-    buffer_m $track_middle HOLD $track_upper vg $track_upper held $held_y]
 dict for {net y} $track_y {
     track $y [dict get $ends $net]
 }
 
-# Name the inner nets between their first two ends
+# Name the inner nets in the widest gap between their ends, clear of vias
 foreach net {held buffer_t buffer_s buffer_m} {
-    set x [expr {([lindex [dict get $ends $net] 0] + [lindex [dict get $ends $net] 1]) / 2}]
+    set sorted [lsort -real [dict get $ends $net]]
+    set widest 0
+    foreach left [lrange $sorted 0 end-1] right [lrange $sorted 1 end] {
+        if {$right - $left > $widest} {
+            set widest [expr {$right - $left}]
+            set x      [expr {($left + $right) / 2}]
+        }
+    }
     set y [dict get $track_y $net]
     box values [um $x] [um $y] [um $x] [um $y]
     label $net center metal1
@@ -553,15 +652,17 @@ foreach net {held buffer_t buffer_s buffer_m} {
 # Supplies
 # -----------------------------------------------------------------------------
 
-# VSS from its pin down to the rail
+# VSS from its pin down to both rails
 rectangle metal2 $supply_x [expr {$rail_y - $tap_metal / 2}] $vss_x2 $cell_top
 via_row via1 $supply_x $vss_x2 $rail_y $via_half
+via_row via1 $supply_x $vss_x2 $upper_rail_y $via_half
 
-# VDD from its pin to the well tap and on down to the bottom plates
+# VDD from its pin to the well tap and on down to the bottom plates, in met3
+# along the array's top edge where the strap passes beyond it
 set vdd_via [expr {$capm_top + $via2_clearance + $via2_half}]
 rectangle metal2 $vdd_x1 [expr {$vdd_via - $supply_pad}] $vdd_x2 $cell_top
-rectangle metal3 $vdd_x1 [expr {$plate_top - $plate_overlap}] \
-    $vdd_x2 [expr {$vdd_via + $supply_pad}]
+rectangle metal3 [expr {min($vdd_x1, $array_right - $supply_width)}] \
+    [expr {$plate_top - $plate_overlap}] $vdd_x2 [expr {$vdd_via + $supply_pad}]
 via_row via2 $vdd_x1 $vdd_x2 $vdd_via $via2_half
 via_row via1 $vdd_x1 $vdd_x2 $held_y  $via_half
 
@@ -570,10 +671,10 @@ via_row via1 $vdd_x1 $vdd_x2 $held_y  $via_half
 # -----------------------------------------------------------------------------
 
 stub $bias_x     $bias_y      $cell_top
-stub $hold_pin_x $hold_pin_y  $cell_top
+stub $hold_pin_x $track_hold  $cell_top
 stub $iin_x      $iin_y       $cell_top
 stub $hold_b_x   $hold_b_y    $cell_top
-stub $vg_pin_x   $track_upper $cell_top
+stub $vg_pin_x   $track_vg    $cell_top
 
 set half [expr {$pin_width / 2}]
 set pins [list \
@@ -587,7 +688,7 @@ set pins [list \
 
 set pin_y1   [expr {$cell_top - $pin_length}]
 set previous ""
-foreach {net x1 x2} $pins {
+foreach {net x1 x2} [concat {*}[lsort -real -index 1 [lmap {net x1 x2} $pins {list $net $x1 $x2}]]] {
     if {$previous ne "" && $x1 - $previous < $pin_space} {
         error "pin $net lies [format %.3f [expr {$x1 - $previous}]] um from its neighbour"
     }

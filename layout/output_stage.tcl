@@ -6,9 +6,11 @@
 # dummy switch and its compensation devices in the middle and the E2 path at
 # the right, mirrored. Each electrode's return and short switches are stacked
 # beside its source switch, so that one short metal1 plate joins the three
-# drains on the electrode. The dummy resistor lies along the bottom. A p+ ring
-# on VSS inside an n-well ring on VDD encloses everything, and every route
-# crosses both rings in metal2, which leaves them closed in all layers.
+# drains on the electrode. The row hangs from the taller of the source switch
+# standing on the source bar and that stack standing clear of the dummy
+# resistor, which lies along the bottom. A p+ ring on VSS inside an n-well
+# ring on VDD encloses everything, and every route crosses both rings in
+# metal2, which leaves them closed in all layers.
 
 drc off
 source $::env(SIZING_TCL)
@@ -111,6 +113,7 @@ set supply_width   2.0
 set res_margin     1.42
 set res_clear      0.9
 set res_gap        0.8
+set short_clear    0.7
 set stack_x        2.4
 set middle_pitch   1.5
 set top_clear      2.1
@@ -120,7 +123,10 @@ set res_x          [expr {$inner_width / 2}]
 set res_y          [expr {$res_clear + $res_width / 2}]
 set bar_bottom     [expr {$res_y + $res_width / 2 + $res_gap}]
 set bar_top        [expr {$bar_bottom + $bar_height}]
-set row_top        [expr {$bar_top - $bar_overlap + [dict get $source w]}]
+set source_top     [expr {$bar_top - $bar_overlap + [dict get $source w]}]
+set stack_top      [expr {$res_y + $res_width / 2 + $short_clear + [dict get $short w] \
+    + $stack_gap + [dict get $return w]}]
+set row_top        [expr {max($source_top, $stack_top)}]
 set inner_height   [expr {$row_top + $top_clear}]
 set source_x       [expr {$stack_x + $plate_width + 2 * $plate_clear}]
 set return_bottom  [expr {$row_top - [dict get $return w]}]
@@ -297,6 +303,16 @@ rectangle via1 $src_left [expr {$bar_bottom + $bar_overlap}] \
     $src_right [expr {$bar_top - $bar_overlap}]
 rectangle metal2 $src_left [expr {$bar_bottom + $bar_overlap - $via_overhang}] $src_right $top
 pin src [expr {($src_left + $src_right) / 2}] $plate_width
+
+# Strap the source switches down to the bar where the stack sets the row.
+set source_bottom [expr {$row_top - [dict get $source w]}]
+set strap_width   [expr {$strip_outer - $strip_inner}]
+if {$source_bottom > $bar_top - $bar_overlap} {
+    foreach x [list $bar_left [expr {[mirror $bar_left] - $strap_width}]] {
+        rectangle metal1 $x [expr {$bar_top - $bar_overlap}] \
+            [expr {$x + $strap_width}] [expr {$source_bottom + $bar_overlap}]
+    }
+}
 
 # -----------------------------------------------------------------------------
 # Dummy path

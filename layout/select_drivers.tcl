@@ -93,8 +93,15 @@ set n_tap_gap      0.35
 set well_margin    0.4
 set edge_margin    0.65
 
+# Longest inverter that the column holds, drawn clean at 1.5 um; at 2 um the
+# drain strip reaches the output via.
+set length_most    1.5
+
 if {[dict get $pull_down l] != [dict get $pull_up l]} {
     error "inverter devices of unequal length"
+}
+if {[dict get $pull_up l] > $length_most} {
+    error "inverter length [dict get $pull_up l] um exceeds the column's $length_most um"
 }
 
 # -----------------------------------------------------------------------------

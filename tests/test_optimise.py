@@ -1,38 +1,54 @@
 # -----------------------------------------------------------------------------
-# test_optimise.py   Grid, candidates, area, screen, stages and resume
+# test_optimise.py   Grid, area, stages, guard, finalists and resume
 # -----------------------------------------------------------------------------
-# One test runs every real stage of one candidate at tt through ngspice.
-# Everywhere else the stages that would run benches are replaced by figures
-# worked from the grid point, and the unit pair's gm/I is given, so the
-# searches run in seconds. The footprints are held to the kit's Magic
-# generators, which tests/cases/optimise/footprints.tcl draws, and the area
-# estimate to the boxes of build/gds, which tests/cases/optimise/boxes.py
-# reads in KLayout, and to those of the sizing that its overheads come from
-# (tests/cases/optimise/recorded_layout.toml).
+# The floorplan model is replaced by the made-up one of
+# tests/cases/optimise/standin.py, so that the tests follow the sizing
+# without it. One test runs every real stage of one candidate through
+# ngspice. Everywhere else the stages that would run benches are replaced by
+# rows judged from the grid point, and the unit pair's response is given, so
+# the searches run in seconds.
 
+import argparse
+import copy
+import importlib.util
 import json
 import math
 import re
-import shutil
-import subprocess
-import tomllib
+import statistics
 from pathlib import Path
 
 import pytest
 
-from urbane import figures, kit, optimise, pelgrom, sizing, spice
+from urbane import figures, floorplan, kit, optimise, pelgrom, placement, sizing, spice, stimuli
 
-ROOT  = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "optimise"
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = ROOT / "tests" / "cases" / "optimise"
+RECORD = CASES / "committed_record.json"
+DOC    = ROOT / "doc" / "optimiser.md"
 
-# A grid point of every variable, that of the optimiser's record
-# tests/cases/optimise/committed_record.json
+# A grid point of every variable, that of the committed sizing and of the
+# optimiser's record tests/cases/optimise/committed_record.json
 POINT = {"unit_width": 6.0, "unit_length": 6.0, "select_width": 1.0, "cascode_ratio": 2,
          "source_width": 4.0, "return_width": 2.1, "hold_count": 3, "buffer_width": 10.0}
 
 # Current response to the threshold of a 6 um by 6 um unit at ss_cold, urbane
 # pelgrom (doc/pelgrom.md, section 3)
 UNIT_RESPONSE = 6.7662
+
+
+def load_standin():
+    spec = importlib.util.spec_from_file_location("standin", CASES / "standin.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+STANDIN = load_standin()
+
+
+def use_standin(patch, box=STANDIN.box, block_sizes=STANDIN.block_sizes):
+    patch.setattr(floorplan, "box", box, raising=False)
+    patch.setattr(floorplan, "block_sizes", block_sizes, raising=False)
 
 
 def no_spice(*args, **kwargs):
@@ -56,11 +72,22 @@ def test_grid_stays_within_the_kit_and_the_generators(design):
                         assert keys[key] >= least[f"{key}_min"], (v.name, value, group)
 
 
+def test_unit_grid_reaches_eight_um():
+    by_name = {v.name: v.choices for v in optimise.VARIABLES}
+    assert by_name["unit_width"] == by_name["unit_length"] == (4.0, 5.0, 6.0, 7.0, 8.0)
+
+
+@pytest.mark.parametrize("width, length", [(4.0, 4.0), (8.0, 8.0), (4.0, 8.0), (8.0, 4.0)])
+def test_unit_grid_corners_load_and_place(tmp_path, width, length):
+    params = dict(POINT, unit_width=width, unit_length=length)
+    design = sizing.load(optimise.write_candidate(params, tmp_path / "channel.toml"))
+    assert placement.build(design)
+    assert optimise.committed_params(tmp_path / "channel.toml") == params
+
+
 @pytest.mark.parametrize("variable, value, message", [
     ("unit_width",    0.8,  "bias_copy.w 0.4 is below the kit's 0.42"),
     ("unit_length",   0.45, "below the kit's 0.5"),
-    ("unit_length",   6.5,  "past the array pitch's 6 um"),
-    ("unit_width",    6.01, "past the array pitch's 6 um"),
     ("cascode_ratio", 3,    "even count"),
     ("buffer_width",  1.6,  "a quarter is below 0.42 um"),
 ])
@@ -89,8 +116,21 @@ def test_committed_sizing_is_a_grid_point(design):
     assert optimise.params_of(optimise.indices_of(POINT)) == POINT
 
 
+def test_bias_copy_off_the_unit_fails(tmp_path):
+    path = optimise.write_candidate(POINT, tmp_path / "channel.toml")
+    text = path.read_text()
+    block = re.search(r"^\[group\.bias_copy\]\n(.*?)(?=^\[)", text, re.M | re.S)
+    assert block and "w      = 3.0" in block.group(1)
+    path.write_text(text[:block.start(1)] + block.group(1).replace("w      = 3.0",
+                                                                    "w      = 2.5")
+                    + text[block.end(1):])
+    with pytest.raises(optimise.OptimiseError, match="group.bias_copy.w is 2.5, the grid"):
+        optimise.committed_params(path)
+
+
 @pytest.mark.parametrize("params, message", [
     ({**POINT, "unit_width": 5.5},                          "not one of"),
+    ({**POINT, "unit_length": 3.0},                         "not one of"),
     ({k: v for k, v in POINT.items() if k != "hold_count"}, "missing ['hold_count']"),
     ({**POINT, "unit_depth": 1.0},                          "unknown ['unit_depth']"),
     ("unit 6 x 6",                                          "not 'unit 6 x 6'"),
@@ -102,7 +142,7 @@ def test_garbled_grid_point_fails(params, message):
 
 def test_index_off_the_grid_fails():
     with pytest.raises(optimise.OptimiseError, match="off the grid"):
-        optimise.params_of([6, 0, 0, 0, 0, 0, 0, 0])
+        optimise.params_of([5, 0, 0, 0, 0, 0, 0, 0])
 
 
 # -----------------------------------------------------------------------------
@@ -121,8 +161,8 @@ def test_candidate_takes_the_groups_that_its_point_leaves(tmp_path, design):
     assert path.read_text().splitlines()[1].startswith("# channel.toml   Candidate sizing")
 
 
-@pytest.mark.parametrize("indices", [[0, 0, 0, 0, 0, 0, 0, 0], [5, 2, 4, 1, 4, 3, 3, 4],
-                                     [2, 5, 1, 0, 2, 1, 0, 2]])
+@pytest.mark.parametrize("indices", [[0, 0, 0, 0, 0, 0, 0, 0], [4, 2, 4, 1, 4, 3, 3, 4],
+                                     [2, 4, 1, 0, 2, 1, 0, 2]])
 def test_every_candidate_keeps_the_topology(tmp_path, design, indices):
     params = optimise.params_of(indices)
     candidate = sizing.load(optimise.write_candidate(params, tmp_path / "channel.toml"))
@@ -144,7 +184,7 @@ def test_committed_sizing_is_never_written(tmp_path):
 
 
 def test_best_sizing_is_written_and_loads(tmp_path):
-    params = dict(POINT, unit_width=3.0, hold_count=1)
+    params = dict(POINT, unit_width=4.0, hold_count=1)
     record = {"key": "k", "params": params, "area": 1.0, "feasible": True}
     written = optimise.write_best(record, tmp_path, [tmp_path / "a" / "channel_best.toml"],
                                   "Best sizing of a test")
@@ -167,256 +207,64 @@ def test_sizing_without_a_line_fails(tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Area estimate
+# Area
 # -----------------------------------------------------------------------------
 
-GDS      = ROOT / "build" / "gds"
-BOXES    = CASES / "boxes.py"
-RECORDED = CASES / "recorded_layout.toml"
-BLOCKS   = ("dac_array", "code_select", "select_drivers", "cascode_bias", "gain_hold",
-            "output_stage")
-
-# Each block's overhead is its drawn box less its footprints on the recorded
-# sizing, rounded to 0.1 um2, which is 0.03 % of the least block
-BLOCK_TOLERANCE = 0.002
-
-# Estimate over the drawn channel box on the recorded sizing, 34,542 over
-# 56,181 um2 (doc/layout.md, tests/cases/optimise/recorded_layout.toml). The
-# blocks fill 19,541 um2 of the box, the fixed 15,000 um2 routing budget
-# stands for the rest, so the estimate stays below the box until the model
-# follows the floorplan. Dropping a block of under 2 % of the estimate fails
-# the block check only.
-DRAWN_RATIO     = 0.615
-RATIO_TOLERANCE = 0.02
+def test_area_is_the_models_box(design, monkeypatch):
+    use_standin(monkeypatch)
+    found = optimise.area_of(design)
+    box = STANDIN.box(design)
+    assert found["box"] == {"width": box.width, "height": box.height, "area": box.area}
+    blocks = STANDIN.block_sizes(design)
+    assert found["blocks"] == {name: {"width": s.width, "height": s.height}
+                               for name, s in blocks.items()}
+    assert found["block_area"] == pytest.approx(sum(s.area for s in blocks.values()))
+    assert found["block_area"] < found["box"]["area"]
 
 
-def drawn_boxes(folder, cells):
-    """Width and height in um of each cell's top-cell box in folder/CELL.gds."""
-    missing = [str(Path(folder) / f"{name}.gds") for name in cells
-               if not (Path(folder) / f"{name}.gds").is_file()]
-    if missing:
-        pytest.fail(f"no layout {', '.join(missing)}; run make layout")
-    program = shutil.which("klayout")
-    if program is None:
-        pytest.fail("klayout is not on PATH")
-    done = subprocess.run([program, "-b", "-r", str(BOXES), "-rd", f"folder={folder}",
-                           "-rd", f"cells={','.join(cells)}"], capture_output=True, text=True,
-                          timeout=120, stdin=subprocess.DEVNULL)
-    found = {}
-    for line in done.stdout.splitlines():
-        words = line.split()
-        if len(words) == 6 and words[0] == "box":
-            x1, y1, x2, y2 = map(float, words[2:])
-            found[words[1]] = (x2 - x1, y2 - y1)
-    if done.returncode != 0 or list(found) != list(cells):
-        pytest.fail(f"boxes of {', '.join(cells)} in {folder}: exit {done.returncode}\n"
-                    f"{done.stdout}{done.stderr}")
-    return found
+def test_pairs_of_the_model_are_taken(design, monkeypatch):
+    use_standin(monkeypatch, box=lambda d: STANDIN.Size(200.0, 100.0),
+                block_sizes=lambda d: {"dac_array": (100.0, 80.0), "gain_hold": [50.0, 40.0]})
+    found = optimise.area_of(design)
+    assert found["box"]["area"] == 20000.0
+    assert found["block_area"] == 10000.0
 
 
-@pytest.fixture(scope="module")
-def drawn():
-    """Drawn area in um2 of the channel and of each block."""
-    return {name: width * height
-            for name, (width, height) in drawn_boxes(GDS, ("channel",) + BLOCKS).items()}
-
-
-@pytest.fixture(scope="module")
-def recorded():
-    """The recorded sizing, and the drawn area in um2 of its channel and blocks."""
-    boxes = tomllib.loads(RECORDED.read_text()).get("drawn")
-    assert isinstance(boxes, dict), f"{RECORDED.name} has no [drawn] table"
-    assert sorted(boxes) == sorted(("channel",) + BLOCKS), sorted(boxes)
-    return sizing.load(RECORDED), boxes
-
-
-def moved(design, recorded):
-    """How far each block's estimate moved from the recorded sizing, um2."""
-    now, then = optimise.area_parts(design), optimise.area_parts(recorded[0])
-    return {name: abs(now[name] - then[name]) for name in BLOCKS}
-
-
-def area_problems(parts, blocks, channel, shift=None):
-    """How an estimate by block misses the drawn blocks and channel box. The
-    overheads hold at the recorded sizing alone, so a block may also miss by
-    what its estimate moved from there, shift[name] in um2, and the channel
-    by the sum of them."""
-    shift = shift or {}
-    problems = []
-    estimated = [name for name in parts if name != optimise.ROUTING]
-    if sorted(estimated) != sorted(blocks):
-        problems.append(f"estimate of blocks {sorted(estimated)}, drawn {sorted(blocks)}")
-    for name in estimated:
-        if name not in blocks:
-            continue
-        slack = BLOCK_TOLERANCE * blocks[name] + shift.get(name, 0.0)
-        if abs(parts[name] - blocks[name]) > slack:
-            problems.append(f"{name}: estimate {parts[name]:.1f} um2, drawn "
-                            f"{blocks[name]:.1f} um2, {slack:.1f} um2 apart at most")
-    total = sum(parts.values())
-    if abs(total - DRAWN_RATIO * channel) > (RATIO_TOLERANCE * DRAWN_RATIO * channel
-                                             + sum(shift.values())):
-        problems.append(f"estimate over the drawn channel {total / channel:.4f}, not "
-                        f"{DRAWN_RATIO} within {RATIO_TOLERANCE:.0%} and "
-                        f"{sum(shift.values()):.1f} um2 moved")
-    return problems
-
-
-def test_recorded_sizing_meets_its_own_boxes(recorded):
-    design, boxes = recorded
-    parts = optimise.area_parts(design)
-    blocks = {name: boxes[name] for name in BLOCKS}
-    assert area_problems(parts, blocks, boxes["channel"]) == []
-    assert sum(parts.values()) / boxes["channel"] == pytest.approx(DRAWN_RATIO, abs=5e-4)
-
-
-def test_area_estimate_against_the_drawn_layout(design, drawn, recorded):
-    parts = optimise.area_parts(design)
-    assert list(parts)[-1] == optimise.ROUTING
-    assert parts[optimise.ROUTING] == optimise.ROUTING_AREA
-    blocks = {name: drawn[name] for name in BLOCKS}
-    assert area_problems(parts, blocks, drawn["channel"], moved(design, recorded)) == []
-    assert optimise.area_estimate(design) == pytest.approx(sum(parts.values()))
-
-
-def test_drawn_area_is_the_recorded_channel_box(design, drawn, recorded):
-    # rounded to whole um2, as doc/layout.md gives it
-    assert optimise.DRAWN_AREA == pytest.approx(recorded[1]["channel"], abs=0.5)
-    text = re.search(r"The channel measures .*?, ([\d,]+) um2",
-                     (ROOT / "doc" / "layout.md").read_text(), re.S)
-    assert text, "doc/layout.md gives no drawn channel area"
-    assert float(text.group(1).replace(",", "")) == optimise.DRAWN_AREA
-    shift = sum(moved(design, recorded).values())
-    assert abs(drawn["channel"] - recorded[1]["channel"]) <= 0.5 + shift
-
-
-def made_parts(blocks, channel, ratio):
-    """Parts equal to the drawn blocks, with routing that sets the ratio."""
-    parts = dict(blocks)
-    parts[optimise.ROUTING] = channel * ratio - sum(blocks.values())
-    return parts
-
-
-@pytest.mark.parametrize("scale, inside", [(-1.01, False), (-0.99, True), (0.99, True),
-                                           (1.01, False)])
-@pytest.mark.parametrize("block", ["cascode_bias", "dac_array"])
-def test_block_just_past_its_tolerance(drawn, block, scale, inside):
-    blocks = {name: drawn[name] for name in BLOCKS}
-    parts = made_parts(blocks, drawn["channel"], DRAWN_RATIO)
-    parts[block] *= 1 + scale * BLOCK_TOLERANCE
-    problems = area_problems(parts, blocks, drawn["channel"])
-    assert (problems == []) == inside, problems
-
-
-@pytest.mark.parametrize("scale, inside", [(-1.01, False), (-0.99, True), (0.99, True),
-                                           (1.01, False)])
-def test_block_just_past_what_its_estimate_moved(drawn, scale, inside):
-    blocks = {name: drawn[name] for name in BLOCKS}
-    parts = made_parts(blocks, drawn["channel"], DRAWN_RATIO)
-    shift = {"output_stage": 10.0}
-    parts["output_stage"] += scale * (BLOCK_TOLERANCE * blocks["output_stage"] + 10.0)
-    problems = area_problems(parts, blocks, drawn["channel"], shift)
-    assert (problems == []) == inside, problems
-
-
-@pytest.mark.parametrize("scale, inside", [(-1.01, False), (-0.99, True), (0.99, True),
-                                           (1.01, False)])
-def test_channel_just_past_its_tolerance(drawn, scale, inside):
-    blocks = {name: drawn[name] for name in BLOCKS}
-    ratio = DRAWN_RATIO * (1 + scale * RATIO_TOLERANCE)
-    problems = area_problems(made_parts(blocks, drawn["channel"], ratio), blocks,
-                             drawn["channel"])
-    assert (problems == []) == inside, problems
-
-
-@pytest.mark.parametrize("change, factor", [
-    ("twice",           2.0),
-    ("half",            0.5),
-    ("no gain_hold",    None),
-    ("no cascode_bias", None),
+@pytest.mark.parametrize("box, blocks, message", [
+    (STANDIN.Size(math.nan, 100.0), None,                     "size of nan"),
+    (STANDIN.Size(-1.0, 100.0),     None,                     "size of -1.0"),
+    ("200 x 100",                   None,                     "not a width and a height"),
+    (None,                          {"dac_array": (0.0, 1.0)}, "dac_array: the model gave a size"),
+    (None,                          {},                        "not sizes by block"),
 ])
-def test_estimate_off_the_drawn_layout_fails(design, drawn, recorded, change, factor):
-    blocks = {name: drawn[name] for name in BLOCKS}
-    parts = optimise.area_parts(design)
-    if factor is not None:
-        parts = {name: area * factor for name, area in parts.items()}
-    else:
-        del parts[change.split()[1]]
-    problems = area_problems(parts, blocks, drawn["channel"], moved(design, recorded))
-    if change == "no cascode_bias":
-        message = "estimate of blocks"
-    else:
-        message = f"estimate over the drawn channel {sum(parts.values()) / drawn['channel']:.4f}"
-    assert any(message in p for p in problems), problems
+def test_garbled_model_fails(design, monkeypatch, box, blocks, message):
+    use_standin(monkeypatch, box=(lambda d: box) if box is not None else STANDIN.box,
+                block_sizes=(lambda d: blocks) if blocks is not None else STANDIN.block_sizes)
+    with pytest.raises(floorplan.FloorplanError, match=message):
+        optimise.area_of(design)
 
 
-def test_missing_layout_fails_naming_make_layout(tmp_path):
-    with pytest.raises(pytest.fail.Exception, match="channel.gds; run make layout"):
-        drawn_boxes(tmp_path, ("channel",))
+def test_box_area_off_its_sides_fails(design, monkeypatch):
+    class Wrong:
+        width, height, area = 200.0, 100.0, 19000.0
 
-
-def built(name):
-    path = GDS / f"{name}.gds"
-    if not path.is_file():
-        pytest.fail(f"no layout {path}; run make layout")
-    return path
-
-
-@pytest.mark.parametrize("garble, message", [
-    ("bytes",     "is not readable"),
-    ("cut",       "is not readable, Unexpected end-of-file"),
-    ("other top", "has top cells code_select, not channel alone"),
-])
-def test_garbled_layout_fails(tmp_path, garble, message):
-    path = tmp_path / "channel.gds"
-    if garble == "bytes":
-        path.write_bytes(bytes(range(256)) * 8)
-    elif garble == "cut":
-        path.write_bytes(built("channel").read_bytes()[:20000])
-    else:
-        shutil.copy(built("code_select"), path)
-    with pytest.raises(pytest.fail.Exception, match=message):
-        drawn_boxes(tmp_path, ("channel",))
+    use_standin(monkeypatch, box=lambda d: Wrong())
+    with pytest.raises(floorplan.FloorplanError, match="box area 19000.0 is not its width"):
+        optimise.area_of(design)
 
 
 @pytest.mark.parametrize("variable, smaller, larger", [
-    ("unit_width", 5.0, 6.0), ("unit_length", 3.0, 4.0), ("hold_count", 2, 3),
-    ("select_width", 0.75, 1.0), ("source_width", 3.0, 4.0), ("buffer_width", 8.0, 10.0),
+    ("unit_width", 5.0, 6.0), ("unit_length", 7.0, 8.0), ("hold_count", 2, 3),
 ])
-def test_area_estimate_follows_the_sizing_in_both_orders(tmp_path, variable, smaller, larger):
+def test_objective_follows_the_model_in_both_orders(tmp_path, monkeypatch, variable, smaller,
+                                                    larger):
+    use_standin(monkeypatch)
     areas = {}
     for value in (larger, smaller):
         path = optimise.write_candidate(dict(POINT, **{variable: value}),
                                         tmp_path / f"{value}.toml")
-        areas[value] = optimise.area_estimate(sizing.load(path))
+        areas[value] = optimise.area_of(sizing.load(path))["box"]["area"]
     assert areas[smaller] < areas[larger]
-
-
-def test_group_outside_every_block_fails(design, monkeypatch):
-    blocks = dict(optimise.BLOCKS, gain_hold=optimise.BLOCKS["gain_hold"][1:])
-    monkeypatch.setattr(optimise, "BLOCKS", blocks)
-    with pytest.raises(optimise.OptimiseError, match="hold_switch belong to no block"):
-        optimise.area_parts(design)
-
-
-def test_footprints_against_the_kit_generators():
-    rc = kit.root() / "libs.tech" / "magic" / f"{kit.root().name}.magicrc"
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc),
-                           str(CASES / "footprints.tcl")], capture_output=True, text=True,
-                          timeout=120, stdin=subprocess.DEVNULL)
-    found = [line.split()[1:] for line in done.stdout.splitlines()
-             if line.startswith("footprint ")]
-    assert len(found) == 11, done.stdout + done.stderr
-    for device, w, l, n, x1, y1, x2, y2 in found:
-        w, l, n = float(w), float(l), int(n)
-        drawn = (float(x2) - float(x1)) * (float(y2) - float(y1))
-        if device == "cap_mim_m3_1":
-            estimate = optimise.capacitor_footprint(w, l, n)
-        elif device == "res_high_po":
-            estimate = optimise.resistor_footprint(w, l)
-        else:
-            estimate = optimise.mos_footprint(device, w * n, l, fingers=n)
-        assert estimate == pytest.approx(drawn, abs=0.02), (device, w, l, n)
 
 
 # -----------------------------------------------------------------------------
@@ -428,6 +276,9 @@ def test_rows_of_every_constraint_are_read():
     assert list(rows) == list(optimise.CONSTRAINTS)
     assert rows["hand_phase_ratio"]["max"] == rows["phase_ratio_3sigma"]["max"] == 1.0
     assert rows["unit_vsd_min"]["min"] == 0.8
+    assert rows[optimise.GUARD]["max"] == optimise.GUARD_LIMIT == 0.75
+    assert rows[optimise.GUARD]["samples"] == optimise.GUARD_SAMPLES == 200
+    assert optimise.CONSTRAINTS[-1] == optimise.GUARD
 
 
 def test_missing_row_fails(tmp_path):
@@ -453,6 +304,162 @@ def test_worst_corner_in_both_orders():
         pick = figures.worst(row, values, optimise.CORNERS)
         assert pick.value == 0.79
         assert optimise.judged(row, pick)["constraint"] > 0
+
+
+# -----------------------------------------------------------------------------
+# Stages
+# -----------------------------------------------------------------------------
+
+def test_stages_run_the_cheaper_first():
+    assert optimise.ORDER == ("area", "screen", "dnl", "corners", "mismatch", "final")
+    assert optimise.BENCH_STAGES == ("dnl", "corners", "mismatch", "final")
+    counts = {stage: len(optimise.stage_runs(stage, 40, 200, pulse_runs()))
+              for stage in optimise.BENCH_STAGES}
+    # 2 dnl, 6 idle and compliance, 1 gain hold and 8 pulse runs at ff_hot;
+    # seeds 41 to 200, 2 gain hold and 16 pulse runs at tt and ss_cold
+    assert counts == {"dnl": 1, "corners": 17, "mismatch": 40, "final": 178}
+
+
+@pytest.mark.parametrize("stage", ["dnl", "corners", "mismatch", "final"])
+def test_every_run_maps_back_to_its_stage(stage):
+    for name in optimise.stage_runs(stage, 40, 200, pulse_runs()):
+        assert optimise.run_stage(name, 40) == stage, name
+
+
+def test_runs_of_the_stages_are_the_corners_given():
+    runs = pulse_runs()
+    every = [name for stage in optimise.BENCH_STAGES
+             for name in optimise.stage_runs(stage, 40, 200, runs)]
+    assert len(every) == len(set(every))
+    assert [n for n in every if n.endswith(".dnl")] == ["tt.dnl", "ss_cold.dnl", "ff_hot.dnl"]
+    for corner in optimise.CORNERS:
+        assert f"{corner}.gain_hold" in every
+        assert sum(n.startswith(f"{corner}.pulse.") for n in every) == 8
+    assert [n for n in every if ".mismatch." in n] == \
+        [f"ss_cold.mismatch.seed{seed}" for seed in range(1, 201)]
+
+
+@pytest.mark.parametrize("name", ["nokit.dnl", "tt.leakage", "tt.pulse.", "ss_cold.mismatch.x",
+                                  "tt.mismatch.seed1", "ss_cold.mismatch.seed0", "tt"])
+def test_run_of_no_stage_is_named_so(name):
+    assert optimise.run_stage(name, 40) is None
+
+
+def test_jobs_take_the_seed_of_their_run(tmp_path):
+    corners = pelgrom.corners(optimise.LIMITS)
+    names = ["ss_cold.mismatch.seed7", "ff_hot.pulse.full_scale_e5_d20", "tt.idle"]
+    jobs = optimise.jobs_of(names, tmp_path, corners, tmp_path / "channel.spice",
+                            tmp_path / "stimuli")
+    assert [job.name for job in jobs] == names
+    seeded = Path(jobs[0].includes[0]).read_text()
+    assert seeded == "\n".join(corners["ss_cold"].header(7)) + "\n"
+    assert seeded != "\n".join(corners["ss_cold"].header(8)) + "\n"
+    assert jobs[0].deck.endswith("dnl.sp") and jobs[0].expect == optimise.MISMATCH_FIGURES
+    assert jobs[1].includes[-1] == str(tmp_path / "stimuli" / "full_scale_e5_d20.pwl")
+    assert (jobs[2].temp, jobs[2].vdd) == (corners["tt"].temp, corners["tt"].vdd)
+
+
+# -----------------------------------------------------------------------------
+# Phase-ratio guard
+# -----------------------------------------------------------------------------
+# Three samples at mean less, at and plus one sigma, so that mean plus and
+# less three sigma are the given tails.
+
+def tails_of(high, low):
+    mean, sigma = (high + low) / 2, (high - low) / 6
+    return [mean - sigma, mean, mean + sigma]
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return optimise.load_rows()
+
+
+@pytest.mark.parametrize("tail, high, low", [
+    ("high", 0.7501, -0.5), ("high", 0.7499, -0.5),
+    ("low",  0.5, -0.7501), ("low",  0.5, -0.7499),
+])
+@pytest.mark.parametrize("order", [1, -1])
+def test_guard_just_past_fails_and_just_under_passes(rows, tail, high, low, order):
+    samples = tails_of(high, low)[::order]
+    pick, tails = optimise.guard_pick(rows, samples)
+    assert pick.corner == tail
+    assert pick.value == pytest.approx(high if tail == "high" else -low, abs=1e-12)
+    inside = max(high, -low) < 0.75
+    assert (pick.margin >= 0) == inside
+    entry = optimise.judged(rows[optimise.GUARD], pick)
+    assert (entry["constraint"] <= 0) == inside
+    assert tails["phase_ratio_3sigma"].value == pytest.approx(high)
+    assert tails["phase_ratio_low_3sigma"].value == pytest.approx(low)
+
+
+@pytest.mark.picks
+@pytest.mark.parametrize("high, low, tail, value", [(0.6, -0.7, "low", 0.7),
+                                                    (0.7, -0.6, "high", 0.7)])
+def test_guard_takes_the_worse_tail_in_both_orders(rows, high, low, tail, value):
+    pick, _ = optimise.guard_pick(rows, tails_of(high, low))
+    assert (pick.corner, pick.value) == (tail, pytest.approx(value))
+
+
+def test_guard_holds_the_limit_while_the_rows_hold_one_percent(rows):
+    samples = tails_of(0.9, -0.8)
+    assert figures.three_sigma(rows["phase_ratio_3sigma"], samples).margin > 0
+    assert figures.three_sigma(rows["phase_ratio_low_3sigma"], samples).margin > 0
+    assert optimise.guard_pick(rows, samples)[0].margin < 0
+
+
+def test_guard_of_one_sample_fails(rows):
+    with pytest.raises(figures.FigureError, match="1 samples"):
+        optimise.guard_pick(rows, [0.3])
+
+
+def test_guard_constants_are_given_in_the_doc():
+    text = DOC.read_text()
+    for name, value in (("GUARD_LIMIT", f"{optimise.GUARD_LIMIT:g} %"),
+                        ("GUARD_SAMPLES", f"{optimise.GUARD_SAMPLES}"),
+                        ("SAMPLES", f"{optimise.SAMPLES}"), ("STARTUP", f"{optimise.STARTUP}")):
+        assert re.search(rf"^\| {name} +\| {re.escape(value)} +\|", text, re.M), name
+    assert re.search(rf"^\| GUARD +\| {optimise.GUARD} +\|", text, re.M)
+
+
+def pulse_runs():
+    return [r for r in stimuli.load(ROOT / optimise.SETTINGS) if r.group in optimise.PULSE_GROUPS]
+
+
+def late_found(samples):
+    """The gain hold and pulse runs of the optimiser's record at every
+    corner, and the ratio samples given as seeds 1 to N."""
+    record = json.loads(RECORD.read_text())
+    found = {name: dict(values) for name, values in record["figures"].items()
+             if ".gain_hold" in name or ".pulse." in name}
+    for seed, value in enumerate(samples, 1):
+        found[f"ss_cold.mismatch.seed{seed}"] = {"thr_dnl": 0.01, "gain_dnl": 0.01,
+                                                 "ratio_error": value}
+    return found
+
+
+def test_final_stage_takes_every_seed_and_every_corner(rows):
+    # the worse tail lies in seeds 1 to 3, those of the mismatch stage
+    samples = [0.9, -0.9, 0.0] + [0.1] * 5
+    found = late_found(samples)
+    found["ss_cold.gain_hold"]["held_change"] = 0.2
+    picked = optimise.stage_picks("final", rows, found, 3, 8, pulse_runs())
+    stat = statistics.fmean(samples) + 3 * statistics.stdev(samples)
+    assert picked[optimise.GUARD].value == pytest.approx(stat)
+    assert (picked["held_change"].corner, picked["held_change"].value) == ("ss_cold", 0.2)
+    assert set(picked) == set(optimise.STAGES["final"])
+    with pytest.raises(KeyError, match="seed9"):
+        optimise.stage_picks("final", rows, found, 3, 9, pulse_runs())
+
+
+def test_corners_stage_judges_the_late_rows_at_ff_hot_alone(rows):
+    found = late_found([0.1, 0.2])
+    found.update(dc_found(1))
+    found["ss_cold.gain_hold"]["held_change"] = 0.2
+    picked = optimise.stage_picks("corners", rows, found, 2, 3, pulse_runs())
+    assert {picked[name].corner for name in optimise.HOLD_ROWS + optimise.PULSE_ROWS} == \
+        {"ff_hot"}
+    assert set(picked) == set(optimise.STAGES["corners"])
 
 
 # -----------------------------------------------------------------------------
@@ -486,43 +493,52 @@ def test_unit_response_of_a_unit_off_its_current_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(pelgrom, "unit_response", off)
     corner = pelgrom.corners()["ss_cold"]
-    with pytest.raises(optimise.StageError, match="unit 1 x 1: the mirror unit carries 1.8 uA"):
-        optimise.unit_response(corner, 1.0, 1.0, tmp_path)
+    with pytest.raises(optimise.StageError, match="unit 4 x 4: the mirror unit carries 1.8 uA"):
+        optimise.unit_response(corner, 4.0, 4.0, tmp_path)
 
 
 # -----------------------------------------------------------------------------
 # Evaluation
 # -----------------------------------------------------------------------------
 
-def fake_stages(evaluator, calls, feasible=lambda p: True):
-    """Stages that judge every row from the grid point, and count calls."""
+def fake_stages(evaluator, calls, fail_at=None, feasible=lambda p: True):
+    """Stages that judge every row of the stage from the grid point, all
+    met unless the stage is fail_at or the point not feasible, and count
+    calls."""
 
-    def stage(name):
-        def run(record, folder, heads, channel):
-            calls.append((record["key"], name))
-            ok = feasible(record["params"])
-            for row in optimise.STAGES[name]:
-                value = 0.0 if ok else 1e3
-                limits = evaluator.rows[row]
-                if "min" in limits and "max" in limits:
-                    value = (limits["min"] + limits["max"]) / 2 if ok else 1e3
-                elif "min" in limits:
-                    value = limits["min"] + 1 if ok else limits["min"] - 1
-                evaluator._judge(record, row, optimise.single(limits, value, "tt"))
-        return run
+    def run(stage, record, folder, channel):
+        calls.append((record["key"], stage))
+        ok = stage != fail_at and feasible(record["params"])
+        for row in optimise.STAGES[stage]:
+            limits = evaluator.rows[row]
+            value = 0.0 if ok else 1e3
+            if "min" in limits and "max" in limits:
+                value = (limits["min"] + limits["max"]) / 2 if ok else 1e3
+            elif "min" in limits:
+                value = limits["min"] + 1 if ok else limits["min"] - 1
+            evaluator._judge(record, row, optimise.single(limits, value, "tt"))
+        return list(optimise.STAGES[stage])
 
-    for name in ("dc", "mismatch", "gain_hold", "pulse"):
-        setattr(evaluator, f"_stage_{name}", stage(name))
+    evaluator._stage = run
     evaluator.response = lambda w, l: UNIT_RESPONSE
+
+
+def made_evaluator(folder, **settings):
+    found = optimise.Evaluator(folder, samples=2, final_samples=3, progress=lambda line: None)
+    found.calls = []
+    fake_stages(found, found.calls, **settings)
+    return found
 
 
 @pytest.fixture
 def evaluator(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", no_spice)
-    found = optimise.Evaluator(tmp_path / "run", samples=2, progress=lambda line: None)
-    found.calls = []
-    fake_stages(found, found.calls)
-    return found
+    use_standin(monkeypatch)
+    return made_evaluator(tmp_path / "run")
+
+
+def stages_run(evaluator, key=None):
+    return [stage for k, stage in evaluator.calls if key is None or k == key]
 
 
 def test_refused_candidate_is_infeasible_not_a_crash(evaluator, monkeypatch):
@@ -543,105 +559,197 @@ def test_refused_candidate_is_infeasible_not_a_crash(evaluator, monkeypatch):
     assert json.loads(lines[-1])["key"] == record["key"]
 
 
-def test_screen_rejects_a_tiny_unit_without_simulating(evaluator):
-    evaluator.response = lambda w, l: 6.747 if (w, l) == (1.0, 1.0) else UNIT_RESPONSE
-    record = evaluator.evaluate(dict(POINT, unit_width=1.0, unit_length=1.0))
+def test_floorplan_error_stops_at_area(evaluator, monkeypatch):
+    def missing(design):
+        raise floorplan.FloorplanError("dac_array: no block model yet")
+
+    monkeypatch.setattr(floorplan, "box", missing, raising=False)
+    record = evaluator.evaluate(POINT)
+    assert (record["feasible"], record["stage"], record["area"]) == (False, "area", None)
+    assert record["reason"] == "floorplan: dac_array: no block model yet"
+    assert evaluator.calls == [] and record["rows"] == {}
+    assert json.loads(evaluator.trials.read_text().splitlines()[-1])["stage"] == "area"
+
+
+@pytest.mark.parametrize("height, stage", [(80000.1 / 400, "area"), (79999.9 / 400, "done")])
+def test_area_just_past_its_row_stops_at_area(evaluator, monkeypatch, height, stage):
+    monkeypatch.setattr(floorplan, "box", lambda design: STANDIN.Size(400.0, height),
+                        raising=False)
+    record = evaluator.evaluate(POINT)
+    assert record["stage"] == stage
+    assert record["rows"]["area"]["where"] == "model"
+    if stage == "area":
+        assert record["reason"].startswith("past area 8e+04 (model)")
+        assert evaluator.calls == []
+
+
+def test_screen_rejects_a_small_unit_without_simulating(evaluator):
+    record = evaluator.evaluate(dict(POINT, unit_width=4.0, unit_length=4.0))
+    # 0.815 % for 6 um by 6 um, times 6 / 4 at an equal response
     assert (record["feasible"], record["stage"]) == (False, "screen")
-    assert record["hand"]["ratio"] > 4
+    assert record["hand"]["ratio"] == pytest.approx(1.5 * 0.8150, rel=2e-3)
     assert "hand_phase_ratio" in record["reason"]
     assert evaluator.calls == []
     assert not (evaluator.folder / "candidates" / record["key"] / "netlist").exists()
 
 
-def test_feasible_candidate_runs_every_stage_once(evaluator):
+def test_feasible_candidate_runs_every_stage_once(evaluator, design):
     record = evaluator.evaluate(POINT)
     assert record["feasible"] and record["stage"] == "done"
-    assert [name for _, name in evaluator.calls] == ["dc", "mismatch", "gain_hold", "pulse"]
+    assert stages_run(evaluator) == list(optimise.BENCH_STAGES)
     assert all(c <= 0 for c in evaluator.constraints(record))
     assert evaluator.evaluate(POINT) is record
     assert len(evaluator.calls) == 4
+    assert record["area"] == record["box"]["area"] == STANDIN.box(design).area
+    assert record["block_area"] == pytest.approx(
+        sum(s.area for s in STANDIN.block_sizes(design).values()))
+    assert (record["samples"], record["final_samples"]) == (2, 3)
 
 
-def test_failed_stage_stops_the_candidate(evaluator):
-    fake_stages(evaluator, evaluator.calls, feasible=lambda p: False)
+@pytest.mark.parametrize("stage", ["dnl", "corners", "mismatch", "final"])
+def test_failing_stage_stops_the_candidate_there(tmp_path, monkeypatch, stage):
+    monkeypatch.setattr(spice, "run", no_spice)
+    use_standin(monkeypatch)
+    evaluator = made_evaluator(tmp_path / "run", fail_at=stage)
     record = evaluator.evaluate(POINT)
-    assert (record["feasible"], record["stage"]) == (False, "dc")
-    assert [name for _, name in evaluator.calls] == ["dc"]
+    order = list(optimise.BENCH_STAGES)
+    assert (record["feasible"], record["stage"]) == (False, stage)
+    assert stages_run(evaluator) == order[:order.index(stage) + 1]
+    assert record["reason"].startswith("past ")
+    judged = {name for done in ("area", "screen", *order[:order.index(stage) + 1])
+              for name in optimise.STAGES[done]}
+    later = [name for name in optimise.CONSTRAINTS if name not in judged]
+    assert set(record["rows"]) == judged
     vector = dict(zip(optimise.CONSTRAINTS, evaluator.constraints(record)))
-    assert vector["overshoot"] == optimise.NOT_RUN
-    assert vector["thr_dnl"] > 0
+    assert all(vector[name] == optimise.NOT_RUN for name in later)
+    assert all(vector[name] > 0 for name in optimise.STAGES[stage])
+    written = json.loads(evaluator.trials.read_text().splitlines()[-1])
+    assert (written["stage"], written["reason"]) == (stage, record["reason"])
 
 
 def test_stage_error_is_infeasible(evaluator):
-    def failing(record, folder, heads, channel):
-        raise optimise.StageError("tt.dnl: no figure thr_dnl")
+    def failing(stage, record, folder, channel):
+        evaluator.calls.append((record["key"], stage))
+        if stage == "corners":
+            raise optimise.StageError("ff_hot.idle: no figure idd")
+        return []
 
-    evaluator._stage_dc = failing
+    evaluator._stage = failing
     record = evaluator.evaluate(POINT)
     assert (record["feasible"], record["stage"], record["reason"]) == \
-           (False, "dc", "tt.dnl: no figure thr_dnl")
+           (False, "corners", "ff_hot.idle: no figure idd")
+    assert stages_run(evaluator) == ["dnl", "corners"]
 
 
-def test_area_bound_is_not_simulated_and_not_kept(evaluator):
-    record = evaluator.evaluate(POINT, bound=30000)
-    assert record["stage"] == "bound" and evaluator.calls == []
-    assert record["key"] not in evaluator.records
+# -----------------------------------------------------------------------------
+# Finalists
+# -----------------------------------------------------------------------------
+# The stand-in's box grows with the unit, so that a 7 um unit is larger and
+# a 5 um unit smaller than the committed 6 um one; the buffer leaves it.
+
+def test_area_above_the_best_is_not_run_at_the_final_samples(evaluator):
+    best = evaluator.evaluate(POINT)
+    larger = evaluator.evaluate(dict(POINT, unit_width=7.0))
+    assert larger["area"] > best["area"]
+    assert (larger["feasible"], larger["stage"]) == (False, optimise.NOT_FINALIST)
+    assert stages_run(evaluator, larger["key"]) == ["dnl", "corners", "mismatch"]
+    assert f"not below the best {best['area']:.0f} um2 ({best['key']})" in larger["reason"]
+    assert "not run at 3 samples" in larger["reason"]
+    assert optimise.GUARD not in larger["rows"]
+    assert evaluator.best() is best
+
+
+def test_equal_area_is_no_finalist(evaluator):
+    best = evaluator.evaluate(POINT)
+    same = evaluator.evaluate(dict(POINT, buffer_width=8.0))
+    assert same["area"] == best["area"]
+    assert same["stage"] == optimise.NOT_FINALIST
+    assert "final" not in stages_run(evaluator, same["key"])
+
+
+def test_area_below_the_best_is_a_finalist(evaluator):
+    best = evaluator.evaluate(POINT)
+    smaller = evaluator.evaluate(dict(POINT, unit_width=5.0))
+    assert smaller["area"] < best["area"]
+    assert smaller["stage"] == "done"
+    assert stages_run(evaluator, smaller["key"]) == list(optimise.BENCH_STAGES)
+    assert evaluator.best() is smaller
+
+
+def test_best_is_of_fully_judged_records_alone(evaluator):
+    first = evaluator.evaluate(dict(POINT, unit_width=5.0), finalists=False)
+    evaluator.records[first["key"]] = dict(first, feasible=False, stage=optimise.NOT_FINALIST)
+    later = evaluator.evaluate(POINT)
+    assert later["stage"] == "done"
+
+
+def test_front_runs_every_candidate_at_the_final_samples(evaluator):
+    evaluator.evaluate(POINT)
+    larger = evaluator.evaluate(dict(POINT, unit_width=7.0), finalists=False)
+    assert larger["stage"] == "done"
+    assert stages_run(evaluator, larger["key"]) == list(optimise.BENCH_STAGES)
 
 
 # -----------------------------------------------------------------------------
 # Real stages
 # -----------------------------------------------------------------------------
-# The grid point POINT through the benches of every stage once: dc,
-# gain_hold and pulse at tt, mismatch at ss_cold over seeds 1 to 3.
+# The grid point POINT through the benches of every stage once, with one
+# pulse run of each group, 2 mismatch samples and 3 final samples.
 
-REAL_STAGES  = ("dc", "mismatch", "gain_hold", "pulse")
-REAL_SAMPLES = 3
+REAL_SAMPLES = 2
+REAL_FINAL   = 3
 
 
 @pytest.fixture(scope="module")
 def real(tmp_path_factory):
     """The evaluator, record and progress lines of the grid point POINT."""
     lines = []
-    evaluator = optimise.Evaluator(tmp_path_factory.mktemp("real") / "run",
-                                   samples=REAL_SAMPLES, workers=2, progress=lines.append,
-                                   corners=("tt",))
-    return evaluator, evaluator.evaluate(POINT), lines
+    with pytest.MonkeyPatch.context() as patch:
+        use_standin(patch)
+        evaluator = optimise.Evaluator(tmp_path_factory.mktemp("real") / "run",
+                                       samples=REAL_SAMPLES, final_samples=REAL_FINAL,
+                                       workers=2, progress=lines.append)
+        evaluator.runs = [next(r for r in evaluator.runs if r.group == group)
+                          for group in optimise.PULSE_GROUPS]
+        record = evaluator.evaluate(POINT)
+    return evaluator, record, lines
 
 
 def test_real_stages_each_run_once(real):
     evaluator, record, lines = real
-    # Only phase_ratio_3sigma comes near its row, 0.875 % of 1 % over seeds
-    # 1 to 3; past it, the record would stop at mismatch.
-    assert (record["feasible"], record["stage"]) == (True, "done"), record["reason"]
     assert [line.split(" stage ")[1] for line in lines if " stage " in line] == \
-           list(REAL_STAGES)
-    for stage in ("area", "screen") + REAL_STAGES:
-        for name in optimise.STAGES[stage]:
-            assert name in record["rows"], name
-            entry = record["rows"][name]
-            assert all(math.isfinite(entry[k]) for k in ("value", "margin", "constraint")), name
-            if stage in ("dc", "gain_hold", "pulse"):
-                assert entry["where"] == evaluator.rows[name].get("corners", ["tt"])[0], name
-    seeds = [f"ss_cold.mismatch.seed{seed}" for seed in range(1, REAL_SAMPLES + 1)]
-    pulses = [f"tt.pulse.{run.name}" for run in evaluator.runs]
-    assert len(pulses) == 8
-    # hbridge_drop is held at ss_cold alone, so the dc benches run there too
-    dc = [f"{corner}.{bench}" for corner in ("tt", "ss_cold")
-          for bench in ("dnl", "idle", "compliance")]
-    assert sorted(record["figures"]) == sorted(dc + ["tt.gain_hold"] + seeds + pulses)
+        list(optimise.BENCH_STAGES), record["reason"]
+    # the committed unit may miss the guard on three samples, and nothing else
+    assert record["stage"] in ("done", "final"), record["reason"]
+    past = [name for name, entry in record["rows"].items() if entry["margin"] < 0]
+    assert past in ([], [optimise.GUARD]), record["reason"]
+    assert record["feasible"] == (past == [])
+    assert set(record["rows"]) == set(optimise.CONSTRAINTS)
+    for name, entry in record["rows"].items():
+        assert all(math.isfinite(entry[k]) for k in ("value", "margin", "constraint")), name
+    every = [name for stage in optimise.BENCH_STAGES
+             for name in optimise.stage_runs(stage, REAL_SAMPLES, REAL_FINAL, evaluator.runs)]
+    assert sorted(record["figures"]) == sorted(every)
+    assert len(every) == 1 + (2 + 6 + 1 + 2) + 2 + (1 + 2 + 4)
     for run, found in record["figures"].items():
         assert found and all(math.isfinite(value) for value in found.values()), run
+    for name in optimise.HOLD_ROWS + optimise.PULSE_ROWS + optimise.DC_ROWS["idle"]:
+        assert record["rows"][name]["where"] in optimise.CORNERS, name
+    assert record["rows"]["hbridge_drop"]["where"] == "ss_cold"
+    assert record["guard"]["samples"] == REAL_FINAL
+    assert record["rows"][optimise.GUARD]["value"] == pytest.approx(
+        max(record["guard"]["high"], -record["guard"]["low"]))
 
 
 def test_real_figures_against_hand_values(real):
     _, record, _ = real
-    rows = record["rows"]
+    dnl = record["figures"]["tt.dnl"]
     # 44 uA anodic full scale, four times that cathodic
-    assert rows["anodic_full_scale"]["value"] == pytest.approx(44.0, rel=0.02)
-    assert rows["cathodic_full_scale"]["value"] == pytest.approx(176.0, rel=0.02)
+    assert dnl["ian_fs"] == pytest.approx(44.0, rel=0.02)
+    assert dnl["ica_fs"] == pytest.approx(176.0, rel=0.02)
     full = {name: found for name, found in record["figures"].items()
             if ".pulse.full_scale_" in name}
-    assert len(full) == 4
+    assert len(full) == 3
     for name, found in full.items():
         # 44 uA for 100 us, balanced by 176 uA for 25 us
         assert found["q_an"] == pytest.approx(4.4, rel=0.02), name
@@ -652,21 +760,42 @@ def test_real_figures_against_hand_values(real):
 def test_real_record_is_in_the_trials_file(real):
     evaluator, record, _ = real
     assert optimise.read_trials(evaluator.trials, evaluator.digest) == {record["key"]: record}
-    assert evaluator.digest != optimise.inputs_digest(REAL_SAMPLES)
+    assert evaluator.digest != optimise.inputs_digest(REAL_SAMPLES, REAL_FINAL + 1)
 
 
 # -----------------------------------------------------------------------------
 # Trials file and resume
 # -----------------------------------------------------------------------------
 
-def test_garbled_trials_file_fails(tmp_path):
+def good_line():
+    return {"key": "a", "params": dict(POINT), "digest": "digest", "feasible": False,
+            "stage": "corners", "reason": "past idle_current", "rows": {}, "figures": {}}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: "not json",                        ":1: not JSON"),
+    (lambda r: [1, 2],                            ":1: not a trial record"),
+    (lambda r: {"key": "a"},                      ":1: not a trial record, params is None"),
+    (lambda r: dict(r, rows=[1.0]),               ":1: not a trial record, rows is"),
+    (lambda r: dict(r, feasible="yes"),           ":1: not a trial record, feasible is"),
+    (lambda r: dict(r, stage="dc"),               ":1: stage 'dc' is none of"),
+    (lambda r: dict(r, feasible=True),            ":1: feasible is True at stage corners"),
+    (lambda r: dict(r, stage="done"),             ":1: feasible is False at stage done"),
+])
+def test_garbled_trials_file_fails(tmp_path, change, message):
     path = tmp_path / optimise.TRIALS
-    path.write_text('{"key": "a"}\nnot json\n')
-    with pytest.raises(optimise.OptimiseError, match=":1: not a trial record"):
+    line = change(good_line())
+    path.write_text((line if isinstance(line, str) else json.dumps(line)) + "\n")
+    with pytest.raises(optimise.OptimiseError, match=re.escape(message)):
         optimise.read_trials(path, "digest")
-    path.write_text("not json\n")
-    with pytest.raises(optimise.OptimiseError, match=":1: not JSON"):
-        optimise.read_trials(path, "digest")
+
+
+def test_good_trials_line_is_read(tmp_path):
+    path = tmp_path / optimise.TRIALS
+    path.write_text(json.dumps(good_line()) + "\n\n")
+    assert list(optimise.read_trials(path, "digest")) == ["a"]
+    assert optimise.read_trials(path, "other") == {}
+    assert optimise.read_trials(tmp_path / "none.jsonl", "digest") == {}
 
 
 def test_record_of_other_inputs_is_not_reused(evaluator):
@@ -683,18 +812,22 @@ def test_folder_of_another_run_fails(tmp_path):
 
 
 def resumed(tmp_path, name):
-    found = optimise.Evaluator(tmp_path / name, samples=2, progress=lambda line: None)
-    found.calls = []
-    fake_stages(found, found.calls, feasible=lambda p: p["unit_length"] >= 4)
-    return found
+    return made_evaluator(tmp_path / name, feasible=lambda p: p["unit_length"] >= 6)
 
 
-def test_optuna_resume_skips_finished_trials(tmp_path, monkeypatch):
-    import optuna
-
+@pytest.fixture
+def searched(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", no_spice)
+    use_standin(monkeypatch)
     first = resumed(tmp_path, "optuna")
     best = optimise.search(first, 4, seed=3, start=POINT, progress=lambda line: None)
+    return first, best
+
+
+def test_optuna_resume_skips_finished_trials(tmp_path, searched):
+    import optuna
+
+    first, best = searched
     assert best["feasible"]
     done = {key for key, _ in first.calls}
     assert optimise.candidate_key(POINT) in done
@@ -705,7 +838,7 @@ def test_optuna_resume_skips_finished_trials(tmp_path, monkeypatch):
     again = {key for key, _ in second.calls}
     assert not again & done
     study = optuna.load_study(study_name="size",
-                              storage=f"sqlite:///{tmp_path / 'optuna' / 'study.db'}")
+                              storage=f"sqlite:///{tmp_path / 'optuna' / optimise.STUDY}")
     assert len(study.trials) == 7
     assert set(study.trials[0].constraints) == set(optimise.CONSTRAINTS)
     assert max(study.trials[0].constraints.values()) <= 0
@@ -713,11 +846,28 @@ def test_optuna_resume_skips_finished_trials(tmp_path, monkeypatch):
                                       for v in optimise.VARIABLES}
 
 
+@pytest.mark.parametrize("loss, message", [("missing", "trials.jsonl is missing"),
+                                           ("emptied", "trials.jsonl lacks their records")])
+def test_resume_without_the_trials_file_fails(tmp_path, searched, loss, message):
+    trials = tmp_path / "optuna" / optimise.TRIALS
+    if loss == "missing":
+        trials.unlink()
+    else:
+        trials.write_text("")
+    second = resumed(tmp_path, "optuna")
+    with pytest.raises(optimise.OptimiseError, match=f"trials 1, 2, 3, 4 finished, and .*"
+                                                     f"{message}"):
+        optimise.search(second, 7, seed=3, start=POINT, progress=lambda line: None)
+    assert second.calls == []
+
+
 def test_front_resume_evaluates_nothing_again(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", no_spice)
+    use_standin(monkeypatch)
     first = resumed(tmp_path, "front")
     found = optimise.front(first, population=4, generations=2, seed=5, start=POINT)
     assert found and all(r["feasible"] for r in found)
+    assert all(r["stage"] != optimise.NOT_FINALIST for r in first.records.values())
     second = resumed(tmp_path, "front")
     again = optimise.front(second, population=4, generations=2, seed=5, start=POINT)
     assert second.calls == []
@@ -731,19 +881,27 @@ def record(key, area, ratio, feasible=True):
 
 
 def test_front_keeps_the_undominated_in_both_orders():
-    a, b, c = record("a", 30000, 0.9), record("b", 32000, 0.7), record("c", 33000, 0.8)
-    d = record("d", 20000, 0.5, feasible=False)
+    a, b, c = record("a", 30000, 0.6), record("b", 32000, 0.5), record("c", 33000, 0.55)
+    d = record("d", 20000, 0.4, feasible=False)
     for order in ([a, b, c, d], [d, c, b, a]):
         assert [r["key"] for r in optimise.front_of(order)] == ["a", "b"]
 
 
-def test_ratio_objective_takes_the_worse_tail():
+def test_ratio_objective_takes_the_guard_first():
     found = record("a", 30000, 0.6)
-    found["rows"]["phase_ratio_low_3sigma"]["value"] = -0.7
-    assert optimise.ratio_objective(found) == 0.7
-    found["rows"]["phase_ratio_low_3sigma"]["value"] = -0.5
     assert optimise.ratio_objective(found) == 0.6
+    found["rows"][optimise.GUARD] = {"value": 0.72, "where": "low"}
+    assert optimise.ratio_objective(found) == 0.72
     assert optimise.ratio_objective({"rows": {}, "hand": {"ratio": 0.8}}) == 0.8
+    assert optimise.ratio_objective({"rows": {}, "hand": {}}) == 100.0
+
+
+@pytest.mark.picks
+@pytest.mark.parametrize("high, low, worse", [(0.6, -0.7, 0.7), (0.7, -0.6, 0.7)])
+def test_ratio_objective_takes_the_worse_tail_in_both_orders(high, low, worse):
+    found = record("a", 30000, high)
+    found["rows"]["phase_ratio_low_3sigma"]["value"] = low
+    assert optimise.ratio_objective(found) == worse
 
 
 # -----------------------------------------------------------------------------
@@ -767,10 +925,9 @@ def dc_found(order):
 
 @pytest.mark.picks
 @pytest.mark.parametrize("order", [1, -1])
-def test_dc_picks_in_both_orders(order):
-    rows = optimise.load_rows()
-    corners = optimise.CORNERS[::order]
-    picked = optimise.stage_picks("dc", rows, dc_found(order), corners, 0, [])
+def test_dc_picks_in_both_orders(rows, order):
+    found = dict(late_found([0.1, 0.2]), **dc_found(order))
+    picked = optimise.stage_picks("corners", rows, found, 2, 3, pulse_runs())
     assert (picked["thr_dnl"].corner, picked["thr_dnl"].value) == ("ss_cold", 0.3)
     assert (picked["anodic_full_scale"].corner, picked["anodic_full_scale"].value) == \
         ("ff_hot", 46.1)
@@ -782,51 +939,186 @@ def test_dc_picks_in_both_orders(order):
     assert (picked["hbridge_drop"].corner, picked["hbridge_drop"].value) == ("ss_cold", 0.25)
 
 
-def test_dc_corners_add_a_row_corner_not_held():
-    rows = optimise.load_rows()
-    assert optimise.dc_corners(rows, ["ff_hot"]) == ["ff_hot", "ss_cold"]
-    assert optimise.dc_corners(rows, ["ss_cold", "tt"]) == ["ss_cold", "tt"]
+def test_dnl_stage_judges_its_rows_at_tt_alone(rows):
+    found = dc_found(1)
+    picked = optimise.stage_picks("dnl", rows, {"tt.dnl": found["tt.dnl"]}, 2, 3, [])
+    assert set(picked) == set(optimise.STAGES["dnl"]) - {"hbridge_drop"}
+    assert {pick.corner for pick in picked.values()} == {"tt"}
+    assert picked["thr_dnl"].value == 0.01
 
 
 @pytest.mark.picks
 @pytest.mark.parametrize("order", [1, -1])
 def test_best_is_the_least_area_in_both_orders(tmp_path, monkeypatch, order):
     monkeypatch.setattr(spice, "run", no_spice)
-    found = optimise.Evaluator(tmp_path / "run", samples=2, progress=lambda line: None)
+    found = optimise.Evaluator(tmp_path / "run", samples=2, final_samples=3,
+                               progress=lambda line: None)
     made = [("tt", 31000.0), ("ss", 29000.0), ("ff", 30000.0)][::order]
     found.records = {key: {"key": key, "area": area, "feasible": True} for key, area in made}
     found.records["zz"] = {"key": "zz", "area": 20000.0, "feasible": False}
     assert found.best()["key"] == "ss"
 
 
-@pytest.mark.picks
-@pytest.mark.parametrize("high, low, worse", [(0.6, -0.7, 0.7), (0.7, -0.6, 0.7)])
-def test_ratio_objective_takes_the_worse_tail_in_both_orders(high, low, worse):
-    found = record("a", 30000, high)
-    found["rows"]["phase_ratio_low_3sigma"]["value"] = low
-    assert optimise.ratio_objective(found) == worse
-
-
-def test_stage_pick_of_a_missing_run_fails():
-    found = dc_found(1)
+def test_stage_pick_of_a_missing_run_fails(rows):
+    found = dict(late_found([0.1, 0.2]), **dc_found(1))
     del found["ff_hot.idle"]
     with pytest.raises(KeyError, match="ff_hot.idle"):
-        optimise.stage_picks("dc", optimise.load_rows(), found, optimise.CORNERS, 0, [])
+        optimise.stage_picks("corners", rows, found, 2, 3, pulse_runs())
 
 
-def test_fewer_corners_only_in_a_smoke_search(tmp_path):
-    import argparse
+# -----------------------------------------------------------------------------
+# Command and smoke verdict
+# -----------------------------------------------------------------------------
+
+def parsed(tmp_path, *words):
     parser = argparse.ArgumentParser()
     optimise.add_arguments(parser)
     start = optimise.write_candidate(POINT, tmp_path / "start.toml")
-    args = parser.parse_args(["--folder", str(tmp_path / "run"), "--corners", "ff_hot",
-                              "--start", str(start)])
-    with pytest.raises(optimise.OptimiseError, match="fewer only in a smoke search"):
-        optimise.main_size(args)
+    return parser.parse_args(["--folder", str(tmp_path / "run"), "--start", str(start),
+                              *words])
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--trials", str(optimise.STARTUP)],        "more than the sampler's 10 random ones"),
+    (["--final-samples", "199"],                 "holds phase_ratio_guard over 200"),
+    (["--smoke", "--final-samples", "40"],       "adds seeds past the mismatch stage's 40"),
+    (["--smoke", "--samples", "1"],              "1 mismatch samples give no sigma"),
+])
+def test_search_of_too_few_counts_fails(tmp_path, words, message):
+    with pytest.raises(optimise.OptimiseError, match=re.escape(message)):
+        optimise.main_size(parsed(tmp_path, *words))
     assert not (tmp_path / "run").exists()
 
 
-def test_unknown_corner_of_a_smoke_search_fails(tmp_path, monkeypatch):
+def test_defaults_are_a_search():
+    parser = argparse.ArgumentParser()
+    optimise.add_arguments(parser)
+    args = parser.parse_args([])
+    assert args.trials == optimise.SEARCH_TRIALS > optimise.STARTUP
+    assert (args.samples, args.final_samples) == (optimise.SAMPLES, optimise.GUARD_SAMPLES)
+    optimise.check_counts(args)
+
+
+def make_variables():
+    text = (ROOT / "Makefile").read_text()
+    return dict(re.findall(r"^(SIZE_\w+|SMOKE_\w+)\s*:=\s*(\S+)", text, re.M)), text
+
+
+def test_makefile_counts_hold_the_search_and_the_smoke():
+    found, text = make_variables()
+    assert int(found["SIZE_TRIALS"]) >= 40 and int(found["SIZE_TRIALS"]) > optimise.STARTUP
+    assert int(found["SIZE_FINAL"]) == optimise.GUARD_SAMPLES
+    assert int(found["SIZE_SAMPLES"]) == optimise.SAMPLES
+    assert int(found["SMOKE_TRIALS"]) == 2
+    assert int(found["SMOKE_SAMPLES"]) < int(found["SMOKE_FINAL"]) < optimise.GUARD_SAMPLES
+    assert "--final-samples $(SIZE_FINAL)" in text
+    assert re.search(r"--smoke .*\\\n.*--final-samples \$\(SMOKE_FINAL\)", text)
+
+
+def smoke_record(stage, past=(), feasible=False):
+    found = json.loads(RECORD.read_text())
+    found = dict(found, stage=stage, feasible=feasible, reason="past " + ", ".join(past))
+    found["rows"] = copy.deepcopy(found["rows"])
+    for name, entry in found["rows"].items():
+        entry["margin"] = -0.01 if name in past else abs(entry["margin"])
+    return found
+
+
+def test_smoke_verdict_of_a_feasible_sizing():
+    line = optimise.smoke_verdict(smoke_record("done", feasible=True), "designs/channel.toml")
+    assert line.endswith("is feasible, every stage ran")
+
+
+def test_smoke_verdict_names_the_guard():
+    found = smoke_record("final", [optimise.GUARD])
+    found["rows"][optimise.GUARD].update(value=0.797, where="high")
+    line = optimise.smoke_verdict(found, "designs/channel.toml")
+    assert f"infeasible at stage final on {optimise.GUARD} alone, 0.797 % at the high tail " \
+           f"over {found['final_samples']} samples against 0.75 %" in line
+
+
+@pytest.mark.parametrize("stage, past", [
+    ("final",    [optimise.GUARD, "overshoot"]),
+    ("final",    ["overshoot"]),
+    ("mismatch", ["phase_ratio_3sigma"]),
+    ("corners",  ["held_change"]),
+    ("area",     []),
+])
+def test_smoke_verdict_of_any_other_stop_fails(stage, past):
+    with pytest.raises(optimise.OptimiseError, match=f"infeasible at stage {stage}: past"):
+        optimise.smoke_verdict(smoke_record(stage, past), "designs/channel.toml")
+
+
+def judging(past, at=None):
+    """An evaluator's stage that judges every row of the stage met, but the
+    rows given past their limits, at every stage or at the stage at."""
+
+    def run(self, stage, record, folder, channel):
+        for row in optimise.STAGES[stage]:
+            limits = self.rows[row]
+            low, high = figures.bounds(limits)
+            inside = (low + high) / 2 if low is not None and high is not None else \
+                (high - 1e-3 if high is not None else low + 1e-3)
+            missed = row in past and at in (None, stage)
+            value = (high + 1 if high is not None else low - 1) if missed else inside
+            self._judge(record, row, optimise.single(limits, value, "ff_hot"))
+        return list(optimise.STAGES[stage])
+
+    return run
+
+
+@pytest.fixture
+def smoke(tmp_path, monkeypatch):
+    """The command run as a smoke search of two trials with stages that
+    judge rows, and its output."""
     monkeypatch.setattr(spice, "run", no_spice)
-    with pytest.raises(optimise.OptimiseError, match="give some of"):
-        optimise.Evaluator(tmp_path / "run", samples=2, corners=("nokit_cold",))
+    use_standin(monkeypatch)
+    monkeypatch.setattr(optimise.Evaluator, "response", lambda self, w, l: UNIT_RESPONSE)
+
+    def run(past, capsys, at=None, words=()):
+        monkeypatch.setattr(optimise.Evaluator, "_stage", judging(past, at))
+        args = parsed(tmp_path, "--smoke", "--trials", "2", "--samples", "2",
+                      "--final-samples", "3", "--best", str(tmp_path / "best.toml"), *words)
+        code = optimise.main_size(args)
+        return code, capsys.readouterr().out
+
+    return run
+
+
+def test_smoke_search_passes_on_the_guard_alone(smoke, capsys, tmp_path):
+    code, out = smoke({optimise.GUARD}, capsys)
+    assert code == 0
+    assert "size: smoke search, seed 1" in out
+    assert f"is infeasible at stage final on {optimise.GUARD} alone" in out
+    assert "over 3 samples against 0.75 %" in out
+    assert "no best sizing written" in out
+    assert not (tmp_path / "best.toml").exists()
+    settings = json.loads((tmp_path / "run" / optimise.RUN).read_text())
+    assert (settings["kind"], settings["final_samples"]) == ("smoke search", 3)
+
+
+def test_smoke_search_of_a_feasible_sizing_writes_it(smoke, capsys, tmp_path):
+    code, out = smoke(set(), capsys)
+    assert code == 0 and "is feasible, every stage ran" in out
+    best = json.loads((tmp_path / "run" / "best.json").read_text())
+    assert best["feasible"] and best["area"] <= STANDIN.box(sizing.load(optimise.COMMITTED)).area
+    assert optimise.committed_params(tmp_path / "best.toml") == best["params"]
+
+
+@pytest.mark.parametrize("past, at, stage", [({"held_change"}, None, "corners"),
+                                             ({optimise.GUARD, "overshoot"}, "final", "final"),
+                                             ({"overshoot"}, "final", "final"),
+                                             ({"thr_dnl"}, None, "dnl")])
+def test_smoke_search_stopped_elsewhere_fails(smoke, capsys, past, at, stage):
+    with pytest.raises(optimise.OptimiseError, match=f"infeasible at stage {stage}: past "):
+        smoke(past, capsys, at)
+
+
+def test_front_prints_its_population_and_generations(smoke, capsys, tmp_path):
+    code, out = smoke(set(), capsys, words=("--method", "front", "--population", "2",
+                                            "--generations", "1"))
+    assert code == 0
+    assert re.search(r"size: front of \d+ feasible sizings, \d+ evaluations, population 2, "
+                     r"generations 1, seed 1", out), out
+    found = json.loads((tmp_path / "run" / "front.json").read_text())
+    assert found and all(math.isfinite(r["phase_ratio"]) for r in found)

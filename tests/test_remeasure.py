@@ -2,10 +2,13 @@
 # test_remeasure.py   Comparison of reported and remeasured figures and rows
 # -----------------------------------------------------------------------------
 # tests/cases/optimise/committed_record.json is the optimiser's record of the
-# committed sizing with 2 mismatch samples. Faults are planted into copies of
-# it and held against the record itself, and against fresh ngspice runs of
-# its screen and mismatch stages: the committed sizing, and a grid point with
-# 3 um by 4 um units whose hand phase ratio misses its row.
+# committed sizing with 2 mismatch and 3 final samples, written by
+# tests/cases/optimise/record.py. Faults are planted into copies of it and
+# held against the record itself, and against fresh ngspice runs of its
+# screen and mismatch stages: the committed sizing, and a grid point with
+# 4 um by 4 um units whose hand phase ratio misses its row. The floorplan
+# model gives the record's own box and blocks, so that the tests hold the
+# comparison and not the model.
 
 import copy
 import json
@@ -15,19 +18,43 @@ from pathlib import Path
 
 import pytest
 
-from urbane import optimise, remeasure, spice
+from urbane import floorplan, optimise, remeasure, spice, stimuli
 
 ROOT   = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "tests" / "cases" / "optimise" / "committed_record.json"
 
 # Stages of the fresh runs: one unit pair and two dnl runs at ss_cold
 SMALL = ("screen", "mismatch")
-STALE = {"unit_width": 3.0, "unit_length": 4.0}
+STALE = {"unit_width": 4.0, "unit_length": 4.0}
+
+
+class Size:
+    def __init__(self, width, height):
+        self.width, self.height, self.area = width, height, width * height
+
+
+def record_model(patch):
+    """The floorplan model, giving the box and blocks of the record."""
+    found = json.loads(RECORD.read_text())
+    box = Size(found["box"]["width"], found["box"]["height"])
+    blocks = {name: (size["width"], size["height"]) for name, size in found["blocks"].items()}
+    patch.setattr(floorplan, "box", lambda design: box, raising=False)
+    patch.setattr(floorplan, "block_sizes", lambda design: dict(blocks), raising=False)
+
+
+@pytest.fixture(autouse=True)
+def model(monkeypatch):
+    record_model(monkeypatch)
 
 
 @pytest.fixture
 def reported():
     return json.loads(RECORD.read_text())
+
+
+def as_best(record):
+    """The record read as a best record, which is feasible."""
+    return dict(record, feasible=True, stage=optimise.DONE)
 
 
 @pytest.fixture(scope="module")
@@ -106,11 +133,15 @@ def test_equal_records_pass(reported, rows):
     remeasure.check(found, rejudged)
     names = {c.name for c in found}
     assert "ss_cold.mismatch.seed2.ratio_error" in names
+    assert "ss_cold.mismatch.seed3.ratio_error" in names
     assert "ff_hot.pulse.threshold_code_1_e20_d50.anodic_start" in names
+    assert "tt.pulse.threshold_code_1_e20_d50.anodic_start" in names
     assert {f"row.{name}" for name in optimise.CONSTRAINTS} <= names
-    assert "area" in names
+    assert {"area", "box.width", "box.height", "block_area", "guard.high", "guard.low"} <= names
     assert [r.name for r in rejudged] == list(optimise.CONSTRAINTS)
-    assert {(r.reported, r.measured) for r in rejudged} == {("met", "met")}
+    # the committed unit may miss the guard on 3 samples, and no other row
+    assert {(r.reported, r.measured) for r in rejudged if r.name != optimise.GUARD} == \
+        {("met", "met")}
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
@@ -153,6 +184,8 @@ def test_missing_row_or_area_fails(reported):
     del other["rows"]["overshoot"]
     other["area"] = None
     assert [c.name for c in failures(reported, other)] == ["area", "row.overshoot"]
+    assert [c.name for c in failures(reported, dict(reported, box={}))] == \
+        ["box.height", "box.width"]
     with pytest.raises(remeasure.RemeasureError,
                        match=f"1 of {len(reported['rows'])} rows fail: overshoot met reported, "
                              "no entry measured"):
@@ -259,7 +292,23 @@ def test_part_keeps_the_stages_given(reported):
     assert sorted(found["figures"]) == ["ss_cold.mismatch.seed1", "ss_cold.mismatch.seed2"]
     assert set(found["rows"]) == {"area", *optimise.STAGES["screen"],
                                   *optimise.STAGES["mismatch"]}
+    assert found["guard"] == {}
     assert remeasure.part(reported, remeasure.STAGES) == reported
+    final = remeasure.part(reported, ("final",))
+    assert final["figures"] == reported["figures"] and final["guard"] == reported["guard"]
+    assert set(final["rows"]) == set(reported["rows"]) - set(optimise.STAGES["screen"])
+
+
+def test_stages_take_those_whose_runs_they_judge_again():
+    assert remeasure.check_stages(("final",)) == ("dnl", "corners", "mismatch", "final")
+    assert remeasure.check_stages(("corners", "screen")) == ("screen", "dnl", "corners")
+    assert remeasure.check_stages(("mismatch",)) == ("mismatch",)
+
+
+def test_recorded_stages_are_those_of_its_rows(reported):
+    assert remeasure.recorded_stages(reported) == remeasure.STAGES
+    small = remeasure.part(reported, SMALL)
+    assert remeasure.recorded_stages(small) == SMALL
 
 
 def test_part_keeps_runs_and_rows_of_no_stage(reported):
@@ -278,10 +327,10 @@ def test_rows_of_stages_not_run_are_not_asked_for(reported, rows):
     assert ("idle_current", "no entry", "no entry") in changed(small, small, rows)
 
 
-@pytest.mark.parametrize("stages", [(), ("dc", "nokit"), ("area",)])
+@pytest.mark.parametrize("stages", [(), ("dc", "nokit"), ("area",), ("gain_hold",)])
 def test_unknown_stage_fails(tmp_path, reported, stages):
     with pytest.raises(remeasure.RemeasureError, match="give some of"):
-        remeasure.measure(reported["params"], tmp_path / "fresh", 2, stages=stages)
+        remeasure.measure(reported["params"], tmp_path / "fresh", 2, 3, stages=stages)
     assert not (tmp_path / "fresh").exists()
 
 
@@ -297,8 +346,10 @@ def test_every_run_of_the_record_is_run_again(tmp_path, monkeypatch, reported):
     monkeypatch.setattr(optimise, "unit_response",
                         lambda corner, w, l, folder: reported["hand"]["response"])
     record = remeasure.measure(reported["params"], tmp_path / "fresh", reported["samples"],
-                               progress=lambda line: None)
+                               reported["final_samples"], progress=lambda line: None)
     assert sorted(asked) == sorted(reported["figures"])
+    assert record["guard"] == reported["guard"]
+    assert (record["box"], record["blocks"]) == (reported["box"], reported["blocks"])
     assert all(set(job.expect) == set(reported["figures"][name]) for name, job in asked.items())
     assert all(str(tmp_path / "fresh") in job.folder for job in asked.values())
     assert set(record["rows"]) == set(optimise.CONSTRAINTS)
@@ -315,7 +366,7 @@ def test_failed_bench_run_fails(tmp_path, monkeypatch, reported, stages, message
 
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(remeasure.RemeasureError, match=message):
-        remeasure.measure(reported["params"], tmp_path / "fresh", 2,
+        remeasure.measure(reported["params"], tmp_path / "fresh", 2, 3,
                           progress=lambda line: None, stages=stages)
 
 
@@ -342,18 +393,26 @@ PICKED = {"thr_dnl": 0.3, "gain_dnl": 0.3, "anodic_full_scale": 46.1,
           "held_change": 0.2, "gate_settling": 0.05, "sampling_error": 0.8}
 
 
+def pulse_runs():
+    return [r for r in stimuli.load(ROOT / optimise.SETTINGS)
+            if r.group in optimise.PULSE_GROUPS]
+
+
 def made_up(worst, order):
-    """Made-up runs of the dc, gain_hold and mismatch stages, the corner
-    given the worst of each row, seed1 the worst seed for ss_cold, else seed2."""
+    """Made-up runs of every stage, the corner given the worst of each dc
+    and gain hold row, seed1 the worst seed for ss_cold, else seed2; the
+    pulse runs are the record's."""
     second = {"ss_cold": "ff_hot", "ff_hot": "ss_cold"}[worst]
     place = {"tt": 0, second: 1, worst: 2}
-    found = {}
+    found = {name: values for name, values in json.loads(RECORD.read_text())["figures"].items()
+             if ".pulse." in name}
     for corner in optimise.CORNERS[::order]:
         for bench, values in QUIET_MIDDLE_WORST.items():
             found[f"{corner}.{bench}"] = {name: v[place[corner]] for name, v in values.items()}
     worse, better = (0.04, 0.07), (0.02, 0.05)
-    by_seed = {1: worse, 2: better} if worst == "ss_cold" else {1: better, 2: worse}
-    for seed in (1, 2)[::order]:
+    by_seed = {1: worse, 2: better, 3: better} if worst == "ss_cold" else \
+        {1: better, 2: worse, 3: better}
+    for seed in (1, 2, 3)[::order]:
         thr, gain = by_seed[seed]
         found[f"ss_cold.mismatch.seed{seed}"] = {"thr_dnl": thr, "gain_dnl": gain,
                                                  "ratio_error": 0.2 + 0.1 * seed}
@@ -365,8 +424,8 @@ def made_up(worst, order):
 @pytest.mark.parametrize("worst", ["ss_cold", "ff_hot"])
 def test_row_picks_take_the_worst_corner_in_both_orders(rows, worst, order):
     found = made_up(worst, order)
-    entries = remeasure._rows(rows, found, [], 2, ("dc", "mismatch", "gain_hold"),
-                              optimise.CORNERS[::order])
+    entries = remeasure._rows(rows, found, pulse_runs(), 2, 3, ("final",))
+    assert set(entries) == set(optimise.CONSTRAINTS) - {"area", *optimise.STAGES["screen"]}
     for name, value in PICKED.items():
         assert (name, entries[name]["where"], entries[name]["value"]) == (name, worst, value)
         assert entries[name]["margin"] == pytest.approx(-entries[name]["constraint"]
@@ -374,20 +433,27 @@ def test_row_picks_take_the_worst_corner_in_both_orders(rows, worst, order):
     seed = "seed1" if worst == "ss_cold" else "seed2"
     assert (entries["thr_dnl_mc"]["where"], entries["gain_dnl_mc"]["where"]) == (seed, seed)
     assert entries["thr_dnl_mc"]["value"] == 0.04
+    # 0.3, 0.4 and 0.5 %: the guard takes seed 3, the 40-sample rows do not
+    assert entries[optimise.GUARD]["value"] == pytest.approx(0.4 + 3 * 0.1)
+    assert entries["phase_ratio_3sigma"]["value"] == pytest.approx(0.35 + 3 * 0.1 / 2 ** 0.5)
+
+
+def test_rows_of_the_dnl_stage_alone_are_none(rows):
+    assert remeasure._rows(rows, made_up("ff_hot", 1), [], 2, 3, ("dnl",)) == {}
 
 
 def test_row_pick_of_a_missing_run_fails(rows):
     found = made_up("ss_cold", 1)
     del found["ff_hot.idle"]
-    with pytest.raises(remeasure.RemeasureError, match="stage dc: 'ff_hot.idle'"):
-        remeasure._rows(rows, found, [], 2, ("dc",))
+    with pytest.raises(remeasure.RemeasureError, match="stage corners: 'ff_hot.idle'"):
+        remeasure._rows(rows, found, pulse_runs(), 2, 3, ("corners",))
 
 
 def test_row_pick_of_a_garbled_figure_fails(rows):
     found = made_up("ff_hot", 1)
     found["tt.gain_hold"]["held_change"] = "low"
-    with pytest.raises(remeasure.RemeasureError, match="stage gain_hold: .*'low' is not"):
-        remeasure._rows(rows, found, [], 2, ("gain_hold",))
+    with pytest.raises(remeasure.RemeasureError, match="stage final: .*'low' is not"):
+        remeasure._rows(rows, found, pulse_runs(), 2, 3, ("final",))
 
 
 # -----------------------------------------------------------------------------
@@ -397,8 +463,10 @@ def test_row_pick_of_a_garbled_figure_fails(rows):
 def fresh(params, folder):
     record = json.loads(RECORD.read_text())
     assert record["samples"] == 2, f"{RECORD}: {record['samples']} samples, the runs take 2"
-    return remeasure.measure(params, folder, record["samples"], workers=2,
-                             progress=lambda line: None, stages=SMALL)
+    with pytest.MonkeyPatch.context() as patch:
+        record_model(patch)
+        return remeasure.measure(params, folder, record["samples"], record["final_samples"],
+                                 workers=2, progress=lambda line: None, stages=SMALL)
 
 
 @pytest.fixture(scope="module")
@@ -415,12 +483,18 @@ def stale(tmp_path_factory):
     return fresh(params, tmp_path_factory.mktemp("remeasure") / "stale")
 
 
+# Two seeds of three figures, ten rows, the area, the box, the block sum and
+# each block's width and height
+def small_count(record):
+    return 6 + 10 + 4 + 2 * len(record["blocks"])
+
+
 def test_fresh_runs_agree_with_the_optimiser(reported, committed):
     assert sorted(committed["figures"]) == ["ss_cold.mismatch.seed1", "ss_cold.mismatch.seed2"]
     assert committed["stages"] == list(SMALL)
     found, rejudged = remeasure.against(reported, committed, SMALL)
     remeasure.check(found, rejudged)
-    assert len(found) == 17 and len(rejudged) == 10
+    assert len(found) == small_count(reported) and len(rejudged) == 10
     assert {(r.reported, r.measured) for r in rejudged} == {("met", "met")}
 
 
@@ -431,7 +505,8 @@ def test_fresh_runs_agree_with_the_optimiser(reported, committed):
 def test_reported_twice_the_measured_fails(reported, committed, run, figure):
     twice = planted(reported, run, figure, lambda v: 2 * v)
     with pytest.raises(remeasure.RemeasureError,
-                       match=f"^1 of 17 figures fail: {run}.{figure} .*disagrees\\)$"):
+                       match=f"^1 of {small_count(reported)} figures fail: {run}.{figure} "
+                             f".*disagrees\\)$"):
         held(twice, committed, SMALL)
 
 
@@ -463,7 +538,7 @@ def test_reported_met_while_measured_missed_fails(reported, stale):
 
 def test_best_record_is_read(tmp_path, reported):
     path = tmp_path / "best.json"
-    path.write_text(json.dumps(reported))
+    path.write_text(json.dumps(as_best(reported)))
     assert remeasure.read_best(path)["key"] == reported["key"]
 
 
@@ -472,6 +547,7 @@ def test_best_record_is_read(tmp_path, reported):
     ("{not json",                "not JSON"),
     ("[1, 2]",                   "not a record"),
     ('{"key": "a"}',             "no params"),
+    ('{"key": "a", "params": {}, "samples": 40, "figures": {}}', "no final_samples"),
 ])
 def test_missing_or_garbled_best_record_fails(tmp_path, text, message):
     path = tmp_path / "best.json"
@@ -494,6 +570,7 @@ def test_missing_or_garbled_best_record_fails(tmp_path, text, message):
     (lambda r: r["figures"].update({"tt.idle": 8.4}),         "run tt.idle: figures come by name"),
 ])
 def test_garbled_rows_or_figures_of_best_record_fail(tmp_path, reported, change, message):
+    reported = as_best(reported)
     change(reported)
     path = tmp_path / "best.json"
     path.write_text(json.dumps(reported))
@@ -526,27 +603,62 @@ def test_optimiser_folder_is_refused(tmp_path):
 
 def test_one_sample_fails(tmp_path, reported):
     with pytest.raises(remeasure.RemeasureError, match="1 mismatch samples give no sigma"):
-        remeasure.measure(reported["params"], tmp_path / "fresh", 1)
+        remeasure.measure(reported["params"], tmp_path / "fresh", 1, 3)
+
+
+def test_final_samples_not_past_the_samples_fail(tmp_path, reported):
+    with pytest.raises(remeasure.RemeasureError, match="3 final samples: the final stage adds"):
+        remeasure.measure(reported["params"], tmp_path / "fresh", 3, 3)
+    assert not (tmp_path / "fresh").exists()
+
+
+def test_floorplan_error_fails(tmp_path, reported, monkeypatch):
+    def missing(design):
+        raise floorplan.FloorplanError("dac_array: no block model yet")
+
+    monkeypatch.setattr(floorplan, "box", missing, raising=False)
+    with pytest.raises(remeasure.RemeasureError, match="floorplan: dac_array: no block model"):
+        remeasure.measure(reported["params"], tmp_path / "fresh", 2, 3, stages=SMALL)
 
 
 def test_best_record_off_the_grid_fails(tmp_path, reported):
     path = tmp_path / "best.json"
-    path.write_text(json.dumps(dict(reported, params=dict(reported["params"], unit_width=5.5))))
+    path.write_text(json.dumps(dict(as_best(reported),
+                                    params=dict(reported["params"], unit_width=5.5))))
     args = type("Args", (), {"best": path, "folder": tmp_path / "fresh", "workers": 1})
     with pytest.raises(remeasure.RemeasureError, match="unit_width 5.5 is not one of"):
         remeasure.main_remeasure(args)
     assert not (tmp_path / "fresh").exists()
 
 
-# The fresh runs are replaced by the record itself with one row past its limit.
+# The fresh runs are replaced by the record itself, as it stands or with one
+# row past its limit.
+def test_command_runs_every_stage_and_the_final_samples(tmp_path, monkeypatch, reported):
+    asked = []
+
+    def measure(params, folder, samples, final_samples, workers=1, stages=remeasure.STAGES):
+        asked.append((samples, final_samples, stages))
+        remeasure.fresh_folder(folder)
+        return reported
+
+    monkeypatch.setattr(remeasure, "measure", measure)
+    path = tmp_path / "best.json"
+    path.write_text(json.dumps(as_best(reported)))
+    args = type("Args", (), {"best": path, "folder": tmp_path / "fresh", "workers": 1})
+    assert remeasure.main_remeasure(args) == 0
+    assert asked == [(2, 3, remeasure.STAGES)]
+    head = (tmp_path / "fresh" / "remeasure.txt").read_text().splitlines()[0]
+    assert "stages screen, dnl, corners, mismatch, final, 2 samples and 3 final samples" in head
+
+
 def test_command_reports_both_verdicts_and_fails(tmp_path, monkeypatch, reported):
-    def measure(params, folder, samples, workers=1):
+    def measure(params, folder, samples, final_samples, workers=1, stages=remeasure.STAGES):
         remeasure.fresh_folder(folder)
         return with_row(reported, "overshoot", 5.01)
 
     monkeypatch.setattr(remeasure, "measure", measure)
     path = tmp_path / "best.json"
-    path.write_text(json.dumps(reported))
+    path.write_text(json.dumps(as_best(reported)))
     args = type("Args", (), {"best": path, "folder": tmp_path / "fresh", "workers": 1})
     with pytest.raises(remeasure.RemeasureError, match="overshoot met reported, missed measured"):
         remeasure.main_remeasure(args)

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import (crossings, kit, mc500, netlist, optimise, pelgrom, placement, pulse, remeasure,
+from . import (crossings, floorplan, kit, mc500, netlist, optimise, pelgrom, placement, pulse, remeasure,
                saturation, sizing, spice, stimuli, vdd_feed)
 
 
@@ -69,6 +69,15 @@ def _saturation(args):
         raise saturation.SaturationError("no run folder: give --folder or run under signoff")
     margins = saturation.measure(args.folder)
     print(f"cascode_margin = {saturation.least(margins).value:.6g}")
+
+
+def _grid_sizing(args):
+    params = optimise.committed_params()
+    for name in ("unit_width", "unit_length"):
+        choices = next(v.choices for v in optimise.VARIABLES if v.name == name)
+        params[name] = min(choices) if args.end == "smallest" else max(choices)
+    title = f"{Path(args.out).name}   Committed sizing, unit at the grid's {args.end}"
+    print(optimise.write_candidate(params, args.out, title=title))
 
 
 CROSSING_OPTIONS = ("netlist", "limits", "config", "settings", "stimuli", "benches",
@@ -228,6 +237,14 @@ def main(argv=None):
     again = commands.add_parser("remeasure", help="measure the best sizing again in fresh runs")
     remeasure.add_arguments(again)
     again.set_defaults(run=remeasure.main_remeasure)
+    plan = commands.add_parser("floorplan", help="the channel's box from the sizing")
+    floorplan.add_arguments(plan)
+    plan.set_defaults(run=floorplan.main)
+    ends = commands.add_parser("grid-sizing",
+                               help="the committed sizing with the unit at a grid end")
+    ends.add_argument("--end", choices=("smallest", "largest"), required=True)
+    ends.add_argument("--out", required=True)
+    ends.set_defaults(run=_grid_sizing)
     args = parser.parse_args(argv)
     try:
         args.run(args)
@@ -235,7 +252,8 @@ def main(argv=None):
             pulse.PulseError, spice.SpiceError, kit.KitError,
             vdd_feed.FeedError, crossings.CrossingError, mc500.MonteCarloError,
             pelgrom.PelgromError, optimise.OptimiseError,
-            remeasure.RemeasureError, saturation.SaturationError) as error:
+            remeasure.RemeasureError, saturation.SaturationError,
+            floorplan.FloorplanError) as error:
         print(f"urbane: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,12 +3,13 @@
 # -----------------------------------------------------------------------------
 # Architecture section 7. A candidate is a grid point of the design
 # variables, written as a sizing file under build/size and loaded with
-# sizing.load. Its objective is the area estimate of section 4.4, and its
-# constraints are the binding rows of the sign-off files at the worst of
-# the three corners on the rendered schematic, the mismatch rows over
-# seeded samples at ss_cold, and the hand Pelgrom screen, which runs
-# before any bench. Every evaluation is one line of the run's trials file,
-# which is also the cache a resumed run reads.
+# sizing.load. Its objective is the channel box of the floorplan model
+# (section 4.4). It is judged in stages, the cheaper first, and stops at the
+# first stage with a row past its limit: the area, the hand Pelgrom screen,
+# the dnl bench at tt, the other corners, the mismatch samples at ss_cold,
+# and for a finalist the phase-ratio guard over 200 samples with the pulse
+# and gain hold runs at the corners left. Every evaluation is one line of
+# the run's trials file, which is also the cache a resumed run reads.
 
 import hashlib
 import json
@@ -20,8 +21,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import (figures, kit, limits, netlist, pelgrom, placement, pulse, saturation, sizing,
-               spice, stimuli)
+from . import (figures, floorplan, kit, limits, netlist, pelgrom, placement, pulse,
+               saturation, sizing, spice, stimuli)
 
 ROOT      = Path(__file__).resolve().parents[2]
 COMMITTED = ROOT / "designs" / "channel.toml"
@@ -30,14 +31,26 @@ CONFIG    = ROOT / "signoff" / "channel.toml"
 BENCHES   = ROOT / "benches"
 SETTINGS  = "benches/pulse.toml"
 TEMPLATES = ROOT / "src" / "urbane" / "templates"
+MODEL     = ROOT / "src" / "urbane" / "floorplan.py"
 SIZE      = ROOT / "build" / "size"
 
 CORNERS         = ("tt", "ss_cold", "ff_hot")
+DNL_CORNER      = "tt"
+WORST_CORNER    = "ff_hot"
 MISMATCH_CORNER = "ss_cold"
 PULSE_GROUPS    = ("full_scale", "threshold_code_1")
 SAMPLES         = 40
-STARTUP         = 4
+STARTUP         = 10
+SEARCH_TRIALS   = 40
 NOT_RUN         = 1.0
+
+# Phase-ratio guard of architecture section 4.2 (finding H5): both tails of
+# the ratio at mean plus or less three sigma, in %, over seeds 1 to
+# GUARD_SAMPLES at ss_cold
+GUARD         = "phase_ratio_guard"
+GUARD_LIMIT   = 0.75
+GUARD_SAMPLES = 200
+GUARD_TAILS   = ("phase_ratio_3sigma", "phase_ratio_low_3sigma")
 
 
 class OptimiseError(RuntimeError):
@@ -62,9 +75,9 @@ class Variable:
 
 
 VARIABLES = (
-    Variable("unit_width",    (1.0, 2.0, 3.0, 4.0, 5.0, 6.0), "um",
+    Variable("unit_width",    (4.0, 5.0, 6.0, 7.0, 8.0),      "um",
              "W of every array unit, twice the W of the bias copy and stack unit"),
-    Variable("unit_length",   (1.0, 2.0, 3.0, 4.0, 5.0, 6.0), "um",
+    Variable("unit_length",   (4.0, 5.0, 6.0, 7.0, 8.0),      "um",
              "L of every array unit, the bias copy and the stack unit"),
     Variable("select_width",  (0.5, 0.75, 1.0, 1.5, 2.0),     "um",
              "select switch W per weight"),
@@ -82,10 +95,6 @@ VARIABLES = (
 
 NAMES = tuple(v.name for v in VARIABLES)
 
-# The array generator draws every unit on a fixed 7.0 um by 8.4 um pitch,
-# drawn and checked with the committed 6 um by 6 um unit.
-UNIT_MOST     = {"w": 6.0, "l": 6.0}
-FINGER_LIMIT  = 8.0
 BUFFER_HALVES = 4
 
 
@@ -138,11 +147,6 @@ def grid_problems(variables=VARIABLES):
                     if key in ("w", "l") and number < least[f"{key}_min"]:
                         problems.append(f"{v.name} {value}: {group}.{key} {number:g} is "
                                         f"below the kit's {least[f'{key}_min']:g}")
-            if v.name in ("unit_width", "unit_length"):
-                key = "w" if v.name == "unit_width" else "l"
-                if value > UNIT_MOST[key]:
-                    problems.append(f"{v.name} {value}: past the array pitch's "
-                                    f"{UNIT_MOST[key]:g} um")
             if v.name == "cascode_ratio" and (value != int(value) or int(value) % 2):
                 problems.append(f"cascode_ratio {value}: the cascode folds into an even "
                                 f"count of select fingers")
@@ -260,126 +264,62 @@ def write_candidate(params, path, title="channel.toml   Candidate sizing of the 
     path.write_text(render_candidate(params, title))
     return path
 
-
 # -----------------------------------------------------------------------------
-# Area estimate
+# Area
 # -----------------------------------------------------------------------------
-# Architecture section 4.4, one part a layout block. Device footprints are
-# those of the kit's Magic device generators (gencell_makecell, both gate
-# contacts, no guard ring), as lengths added to the drawn W and L, and a
-# device wider than the finger limit folds into equal fingers. The unit
-# array follows the array generator's cell, the unit with 1.0 um across and
-# 2.4 um along it, inside its ring and mesh border. Every other block adds
-# to its devices the taps, rings, wiring and pins that its generator drew
-# around the committed sizing, the block's drawn area less its footprints.
+# The objective is the channel's box from the floorplan model of
+# urbane.floorplan, which computes each block's drawn width and height from
+# the sizing as its generator does and packs them as layout/channel.tcl
+# does (architecture section 4.4). The record keeps the box and the sum of
+# the blocks, whose ratio is the packing.
 
-MOS_FOOTPRINT = {
-    "pfet_g5v0d10v5": {"across": 0.94, "finger": 0.29, "along": 1.00},
-    "nfet_g5v0d10v5": {"across": 0.58, "finger": 0.29, "along": 0.88},
-}
-CAPACITOR_FOOTPRINT = {"across": 1.86, "first": 0.40, "pitch": 2.20}
-RESISTOR_FOOTPRINT  = {"along": 4.16}
-
-UNIT_CELL    = {"across": 1.00, "along": 2.40}
-ARRAY_BORDER = {"across": 19.78, "along": 9.15}
-
-BLOCKS = {
-    "code_select":    ("offset_switches", "select_switches", "cascodes", "pullup_switches"),
-    "select_drivers": ("inverter_pmos", "inverter_nmos"),
-    "cascode_bias":   ("bias_copy", "bias_nmos", "bias_stack_unit", "bias_stack_cascode"),
-    "output_stage":   ("source_switches", "return_switches", "dummy_switch",
-                       "dummy_compensation", "short_switches", "dummy_resistor"),
-    "gain_hold":      ("hold_switch", "hold_compensation", "hold_capacitor", "buffer_input",
-                       "buffer_load", "buffer_tail", "buffer_boost", "buffer_boost_switch"),
-}
-
-# Drawn area less the committed footprints, um2, from the cell areas of the
-# sign-off run of signoff/channel.toml (report figures <cell>.area_um2)
-BLOCK_OVERHEAD = {
-    "code_select":    2243.3,
-    "select_drivers":  337.0,
-    "cascode_bias":     87.5,
-    "output_stage":    478.6,
-    "gain_hold":       646.5,
-}
-
-# Guard rings, VDD mesh, routing and pins, the budget of section 4.4
-ROUTING      = "routing"
-ROUTING_AREA = 15000.0
-
-DRAWN_AREA = 56181.0
+def _extent(name, found):
+    """Width and height of a block or box of the model, each a finite
+    positive length in um."""
+    if hasattr(found, "width") and hasattr(found, "height"):
+        sizes = (found.width, found.height)
+    elif isinstance(found, (tuple, list)) and len(found) == 2:
+        sizes = tuple(found)
+    else:
+        raise floorplan.FloorplanError(f"{name}: the model gave {found!r}, not a width "
+                                       f"and a height")
+    for size in sizes:
+        if isinstance(size, bool) or not isinstance(size, (int, float)) \
+                or not math.isfinite(size) or size <= 0:
+            raise floorplan.FloorplanError(f"{name}: the model gave a size of {size!r} um")
+    return float(sizes[0]), float(sizes[1])
 
 
-def mos_footprint(device, w, l, fingers=None):
-    """Area in um2 of one MOS device of total width w, in fingers or folded
-    at the finger limit."""
-    if device not in MOS_FOOTPRINT:
-        raise OptimiseError(f"no footprint of device {device}")
-    size = MOS_FOOTPRINT[device]
-    if fingers is None:
-        fingers = max(1, math.ceil(w / FINGER_LIMIT - 1e-9))
-    across = fingers * l + size["across"] + (fingers - 1) * size["finger"]
-    return across * (w / fingers + size["along"])
-
-
-def capacitor_footprint(w, l, count):
-    """Area in um2 of a column of count capacitors."""
-    size = CAPACITOR_FOOTPRINT
-    return (w + size["across"]) * (l + size["first"] + (count - 1) * (l + size["pitch"]))
-
-
-def resistor_footprint(w, l):
-    return w * (l + RESISTOR_FOOTPRINT["along"])
-
-
-def group_area(design, group):
-    """Footprint in um2 of every device of a group."""
-    g = design.groups[group]
-    if g.device == "cap_mim_m3_1":
-        return capacitor_footprint(g.w, g.l, g.count)
-    if g.device == "res_high_po":
-        return g.count * resistor_footprint(g.w, g.l)
-    if not g.per_weight:
-        return g.count * mos_footprint(g.device, g.w, g.l)
-    widths = []
-    for branch in design.branches:
-        if branch.dac == "offset":
-            continue
-        each = 2 * len(branch.terms) if group == "select_switches" else 1
-        widths += [g.w * branch.weight] * each
-    if len(widths) != g.count:
-        raise OptimiseError(f"group.{group}: {g.count} devices, the branches draw {len(widths)}")
-    return sum(mos_footprint(g.device, w, g.l) for w in widths)
-
-
-def array_area(design):
-    unit = design.groups["threshold_units"]
-    across = (design.columns + 2) * (unit.l + UNIT_CELL["across"]) + ARRAY_BORDER["across"]
-    along = (design.rows + 2) * (unit.w + UNIT_CELL["along"]) + ARRAY_BORDER["along"]
-    return across * along
-
-
-def area_parts(design):
-    """The estimate of each block in um2, routing last."""
-    placed = list(sizing.UNIT_GROUPS) + [name for names in BLOCKS.values() for name in names]
-    missing = [name for name in sizing.GROUPS if name not in placed]
-    if missing:
-        raise OptimiseError(f"groups {', '.join(missing)} belong to no block of the estimate")
-    parts = {"dac_array": array_area(design)}
-    for block, names in BLOCKS.items():
-        parts[block] = sum(group_area(design, name) for name in names) + BLOCK_OVERHEAD[block]
-    parts[ROUTING] = ROUTING_AREA
-    return parts
-
-
-def area_estimate(design):
-    """Channel area estimate in um2 (architecture section 4.4)."""
-    return sum(area_parts(design).values())
+def area_of(design):
+    """The channel box of the floorplan model and its blocks, um and um2.
+    A sizing that the model refuses raises floorplan.FloorplanError."""
+    box = floorplan.box(design)
+    width, height = _extent("channel", box)
+    area = box.area
+    if isinstance(area, bool) or not isinstance(area, (int, float)) \
+            or not math.isclose(area, width * height, rel_tol=1e-9):
+        raise floorplan.FloorplanError(f"channel: box area {area!r} is not its width "
+                                       f"{width:g} um by its height {height:g} um")
+    found = floorplan.block_sizes(design)
+    if not isinstance(found, dict) or not found:
+        raise floorplan.FloorplanError(f"the model gave blocks {found!r}, not sizes by block")
+    blocks = {}
+    for name, size in found.items():
+        w, h = _extent(name, size)
+        blocks[name] = {"width": w, "height": h}
+    return {"box":        {"width": width, "height": height, "area": float(area)},
+            "blocks":     blocks,
+            "block_area": sum(b["width"] * b["height"] for b in blocks.values())}
 
 
 # -----------------------------------------------------------------------------
-# Rows
+# Rows and stages
 # -----------------------------------------------------------------------------
+# Each stage judges its rows and a candidate stops at the first stage with a
+# row past its limit. A row may be judged again in a later stage over more
+# corners: the dnl rows at tt first, then at the worst of the three corners,
+# and the pulse and gain hold rows at ff_hot first, then at the worst of the
+# three. The dnl stage leaves out a row that is not held at tt.
 
 DC_ROWS = {
     "dnl":        ("thr_dnl", "gain_dnl", "anodic_full_scale", "cathodic_full_scale",
@@ -396,28 +336,51 @@ PULSE_ROWS  = ("charge_balance", "overshoot")
 SCREEN_ROWS = {"hand_phase_ratio": "phase_ratio_3sigma",
                "hand_thr_dnl":     "thr_dnl_3sigma",
                "hand_gain_dnl":    "gain_dnl_3sigma"}
+DC_NAMES    = tuple(name for names in DC_ROWS.values() for name in names)
 
+ORDER = ("area", "screen", "dnl", "corners", "mismatch", "final")
 STAGES = {
-    "screen":    tuple(SCREEN_ROWS),
-    "area":      ("area",),
-    "dc":        tuple(name for names in DC_ROWS.values() for name in names),
-    "mismatch":  SAMPLE_ROWS + SIGMA_ROWS,
-    "gain_hold": HOLD_ROWS,
-    "pulse":     PULSE_ROWS,
+    "area":     ("area",),
+    "screen":   tuple(SCREEN_ROWS),
+    "dnl":      DC_ROWS["dnl"],
+    "corners":  DC_NAMES + HOLD_ROWS + PULSE_ROWS,
+    "mismatch": SAMPLE_ROWS + SIGMA_ROWS,
+    "final":    (GUARD,) + HOLD_ROWS + PULSE_ROWS,
 }
-ORDER       = ("area", "screen", "dc", "mismatch", "gain_hold", "pulse")
-CONSTRAINTS = tuple(name for stage in ORDER for name in STAGES[stage])
+BENCH_STAGES = ORDER[2:]
+
+# The stage whose judgement of a row its record keeps, the last to judge it
+LAST_STAGE  = {name: stage for stage in ORDER for name in STAGES[stage]}
+CONSTRAINTS = tuple(dict.fromkeys(name for stage in ORDER for name in STAGES[stage]))
+
+# Stages whose runs a stage judges again
+NEEDS = {"corners": ("dnl",), "final": ("dnl", "corners", "mismatch")}
+
+# Stage of a record that passed every stage before the final but whose area
+# was not below the best fully judged feasible area, and of a feasible one
+NOT_FINALIST  = "finalist"
+DONE          = "done"
+RECORD_STAGES = ("sizing",) + ORDER + (NOT_FINALIST, DONE)
+
+
+def guard_row():
+    return {"name": GUARD, "max": GUARD_LIMIT, "unit": "%", "samples": GUARD_SAMPLES,
+            "about": f"worse tail of the phase ratio at mean plus or less three sigma "
+                     f"over {GUARD_SAMPLES} samples at {MISMATCH_CORNER}"}
 
 
 def load_rows(paths=(LIMITS, CONFIG)):
-    """The spec rows that the constraints take, by name."""
-    sources = [SCREEN_ROWS.get(name, name) for name in CONSTRAINTS]
+    """The spec rows that the constraints take, by name, and the guard."""
+    sources = [SCREEN_ROWS.get(name, name) for name in CONSTRAINTS if name != GUARD]
     try:
         found = limits.need(limits.load(paths), sources)
     except limits.LimitsError as error:
         raise OptimiseError(str(error)) from None
     rows = {}
     for name in CONSTRAINTS:
+        if name == GUARD:
+            rows[name] = guard_row()
+            continue
         source = SCREEN_ROWS.get(name, name)
         row = found[source]
         if name in SCREEN_ROWS:
@@ -450,6 +413,30 @@ class Single:
 
 def single(row, value, where):
     return Single(value, where, figures.margin(row, value))
+
+
+# -----------------------------------------------------------------------------
+# Phase-ratio guard
+# -----------------------------------------------------------------------------
+
+def guard_tails(rows, samples):
+    """Both three-sigma tails of the phase ratio samples, each against its
+    row's limit moved to the guard, by row."""
+    tails = {}
+    for name in GUARD_TAILS:
+        high = figures.bounds(rows[name])[1]
+        moved = {"max": GUARD_LIMIT} if high is not None else {"min": -GUARD_LIMIT}
+        tails[name] = figures.three_sigma({"name": f"{name} at the guard", **moved}, samples)
+    return tails
+
+
+def guard_pick(rows, samples):
+    """The guard's entry, the tail of least margin given as its distance
+    from zero; equal margins take the high tail."""
+    tails = guard_tails(rows, samples)
+    worse = figures.least(None, {name: tail.margin for name, tail in tails.items()})
+    tail = tails[worse.corner]
+    return single(rows[GUARD], GUARD_LIMIT - tail.margin, tail.side), tails
 
 
 # -----------------------------------------------------------------------------
@@ -548,77 +535,174 @@ def run_jobs(jobs, workers):
 
 
 # -----------------------------------------------------------------------------
-# Row picks of a stage
+# Runs of a stage
 # -----------------------------------------------------------------------------
 # Runs are named CORNER.BENCH, CORNER.mismatch.seedN and CORNER.pulse.RUN, by
-# the evaluator and by urbane remeasure alike, and both judge them here.
+# the evaluator and by urbane remeasure alike, and both judge them here. The
+# final stage takes the mismatch stage's seeds and adds the rest.
 
 MISMATCH_FIGURES = ("thr_dnl", "gain_dnl", "ratio_error")
+SEED             = re.compile(r"^seed([1-9][0-9]*)$")
 
+
+def _seeds(first, last):
+    return [f"{MISMATCH_CORNER}.mismatch.seed{seed}" for seed in range(first, last + 1)]
+
+
+def stage_runs(stage, samples, final_samples, runs):
+    """Names of the bench runs of a stage, runs being the pulse runs."""
+    others = [corner for corner in CORNERS if corner != WORST_CORNER]
+    if stage == "dnl":
+        return [f"{DNL_CORNER}.dnl"]
+    if stage == "corners":
+        names = [f"{corner}.dnl" for corner in CORNERS if corner != DNL_CORNER]
+        names += [f"{corner}.{bench}" for corner in CORNERS for bench in DC_ROWS
+                  if bench != "dnl"]
+        return names + [f"{WORST_CORNER}.gain_hold"] + \
+            [f"{WORST_CORNER}.pulse.{r.name}" for r in runs]
+    if stage == "mismatch":
+        return _seeds(1, samples)
+    if stage == "final":
+        return _seeds(samples + 1, final_samples) + [f"{c}.gain_hold" for c in others] + \
+            [f"{c}.pulse.{r.name}" for c in others for r in runs]
+    raise OptimiseError(f"no stage {stage} with bench runs")
+
+
+def run_stage(name, samples):
+    """The stage of a run by its name, samples being the mismatch stage's
+    count; None for a name of no stage."""
+    parts = name.split(".", 2)
+    if len(parts) < 2 or parts[0] not in CORNERS:
+        return None
+    corner, bench = parts[:2]
+    if len(parts) == 2:
+        if bench == "dnl":
+            return "dnl" if corner == DNL_CORNER else "corners"
+        if bench in DC_ROWS:
+            return "corners"
+        if bench == "gain_hold":
+            return "corners" if corner == WORST_CORNER else "final"
+        return None
+    if bench == "pulse" and parts[2]:
+        return "corners" if corner == WORST_CORNER else "final"
+    seed = SEED.match(parts[2])
+    if bench == "mismatch" and corner == MISMATCH_CORNER and seed:
+        return "mismatch" if int(seed.group(1)) <= samples else "final"
+    return None
+
+
+def jobs_of(names, folder, corners, channel, stimulus):
+    """One job a run name, in its own folder under folder with its model
+    header; a mismatch run's header draws the run's seed."""
+    jobs = []
+    for name in names:
+        corner, bench, *rest = name.split(".", 2)
+        place = Path(folder, *name.split("."))
+        place.mkdir(parents=True, exist_ok=True)
+        seed = int(SEED.match(rest[0]).group(1)) if bench == "mismatch" else None
+        header = place / "header.spice"
+        header.write_text("\n".join(corners[corner].header(seed)) + "\n")
+        includes = (str(header.resolve()), str(channel))
+        if bench == "pulse":
+            includes += (str((Path(stimulus) / f"{rest[0]}.pwl").resolve()),)
+            expect = pulse.RUN_FIGURES
+        else:
+            expect = MISMATCH_FIGURES if bench == "mismatch" else BENCH_FIGURES[bench]
+        deck = BENCHES / ("dnl.sp" if bench == "mismatch" else f"{bench}.sp")
+        jobs.append(Job(name, str(deck), str(place), includes, corners[corner].temp,
+                        corners[corner].vdd, expect))
+    return jobs
+
+
+# -----------------------------------------------------------------------------
+# Row picks of a stage
+# -----------------------------------------------------------------------------
 
 def _by_corner(found, key, measure, corners):
     return {corner: found[f"{corner}.{key}"][measure] for corner in corners}
 
 
-def dc_corners(rows, corners):
-    """The corners given, then any corner that a dc row holds alone, so that
-    a row held at one corner is judged there when fewer corners are held."""
-    extra = [c for bench in DC_ROWS.values() for name in bench
-             for c in rows[name].get("corners", ()) if c not in corners]
-    return list(corners) + list(dict.fromkeys(extra))
+def _unheld(row):
+    """A row without its corners, for a pick over runs that are not corners."""
+    return {k: v for k, v in row.items() if k != "corners"}
 
 
-def stage_picks(stage, rows, found, corners, samples, runs):
-    """The pick of every row of a stage from its runs' figures, by row."""
+def _ratio_samples(rows, found, last):
+    measure = rows["phase_ratio_3sigma"]["figure"].split(".", 1)[1]
+    return [found[name][measure] for name in _seeds(1, last)]
+
+
+def _late_picks(rows, found, corners, runs):
+    """Gain hold and pulse rows at the worst of the corners given."""
     picked = {}
-    if stage == "dc":
-        held = dc_corners(rows, corners)
+    for name in HOLD_ROWS:
+        values = _by_corner(found, "gain_hold", rows[name]["figure"].split(".", 1)[1], corners)
+        picked[name] = figures.worst(rows[name], values, corners)
+    balance, edge = {}, {}
+    full = [r for r in runs if r.group == "full_scale"]
+    for corner in corners:
+        results = {r.name: found[f"{corner}.pulse.{r.name}"] for r in runs}
+        balance[corner] = pulse.worst_magnitude(full, results, "charge_error",
+                                                rows["charge_balance"]).value
+        edge[corner] = pulse.worst_edge(runs, results, rows["overshoot"]).value
+    picked["charge_balance"] = figures.worst(rows["charge_balance"], balance, corners)
+    picked["overshoot"] = figures.worst(rows["overshoot"], edge, corners)
+    return picked
+
+
+def stage_picks(stage, rows, found, samples, final_samples, runs):
+    """The pick of every row that a stage judges, by row, from the figures
+    of its runs and of the runs of earlier stages."""
+    picked = {}
+    if stage == "dnl":
+        for name in STAGES["dnl"]:
+            row = rows[name]
+            if DNL_CORNER not in row.get("corners", CORNERS):
+                continue
+            value = found[f"{DNL_CORNER}.dnl"][row["figure"].split(".", 1)[1]]
+            picked[name] = figures.worst(_unheld(row), {DNL_CORNER: value}, (DNL_CORNER,))
+    elif stage == "corners":
         for bench, names in DC_ROWS.items():
             for name in names:
-                values = _by_corner(found, bench, rows[name]["figure"].split(".", 1)[1], held)
-                picked[name] = figures.worst(rows[name], values, corners)
-    elif stage == "gain_hold":
-        for name in HOLD_ROWS:
-            values = _by_corner(found, "gain_hold", rows[name]["figure"].split(".", 1)[1],
-                                corners)
-            picked[name] = figures.worst(rows[name], values, corners)
+                values = _by_corner(found, bench, rows[name]["figure"].split(".", 1)[1],
+                                    rows[name].get("corners", CORNERS))
+                picked[name] = figures.worst(rows[name], values, CORNERS)
+        picked.update(_late_picks(rows, found, (WORST_CORNER,), runs))
     elif stage == "mismatch":
         for name in SAMPLE_ROWS + SIGMA_ROWS:
             row = rows[name]
             measure = row["figure"].split(".", 1)[1]
-            values = [found[f"{MISMATCH_CORNER}.mismatch.seed{seed}"][measure]
-                      for seed in range(1, samples + 1)]
+            values = [found[run][measure] for run in _seeds(1, samples)]
             if name in SIGMA_ROWS:
                 picked[name] = figures.three_sigma(row, values)
             else:
                 every = {f"seed{seed}": value for seed, value in enumerate(values, 1)}
-                free = {k: v for k, v in row.items() if k != "corners"}
-                picked[name] = figures.worst(free, every)
-    elif stage == "pulse":
-        balance, edge = {}, {}
-        full = [r for r in runs if r.group == "full_scale"]
-        for corner in corners:
-            results = {r.name: found[f"{corner}.pulse.{r.name}"] for r in runs}
-            balance[corner] = pulse.worst_magnitude(full, results, "charge_error",
-                                                    rows["charge_balance"]).value
-            edge[corner] = pulse.worst_edge(runs, results, rows["overshoot"]).value
-        picked["charge_balance"] = figures.worst(rows["charge_balance"], balance, corners)
-        picked["overshoot"] = figures.worst(rows["overshoot"], edge, corners)
+                picked[name] = figures.worst(_unheld(row), every)
+    elif stage == "final":
+        picked[GUARD] = guard_pick(rows, _ratio_samples(rows, found, final_samples))[0]
+        picked.update(_late_picks(rows, found, CORNERS, runs))
     else:
         raise OptimiseError(f"no stage {stage} with bench runs")
     return picked
+
+
+def guard_figures(rows, found, final_samples):
+    """Both tails of the guard over the final samples, for the record."""
+    tails = guard_tails(rows, _ratio_samples(rows, found, final_samples))
+    high, low = (tails[name] for name in GUARD_TAILS)
+    return {"samples": final_samples, "limit": GUARD_LIMIT, "mean": high.mean,
+            "sigma": high.sigma, "high": high.value, "low": low.value}
 
 
 # -----------------------------------------------------------------------------
 # Inputs of a run
 # -----------------------------------------------------------------------------
 
-def inputs_digest(samples, corners=CORNERS):
-    """One sha256 over every input an evaluation reads, the grid, the
-    corners and the sample count; a trials file of another digest is not
-    reused."""
+def inputs_digest(samples, final_samples):
+    """One sha256 over every input an evaluation reads, the grid and the
+    sample counts; a trials file of another digest is not reused."""
     total = hashlib.sha256()
-    files = [COMMITTED, LIMITS, CONFIG, ROOT / SETTINGS, pelgrom.DECK]
+    files = [COMMITTED, LIMITS, CONFIG, ROOT / SETTINGS, pelgrom.DECK, MODEL]
     files += [BENCHES / f"{name}.sp" for name in ("dnl", "idle", "compliance", "gain_hold",
                                                   "pulse")]
     files += sorted(TEMPLATES.glob("*.j2"))
@@ -626,8 +710,8 @@ def inputs_digest(samples, corners=CORNERS):
         if not path.is_file():
             raise OptimiseError(f"{path}: no such input")
         total.update(path.name.encode() + b"\0" + path.read_bytes())
-    total.update(repr((VARIABLES, tuple(corners), MISMATCH_CORNER, PULSE_GROUPS,
-                       samples)).encode())
+    total.update(repr((VARIABLES, CORNERS, DNL_CORNER, WORST_CORNER, MISMATCH_CORNER,
+                       PULSE_GROUPS, samples, final_samples, GUARD_LIMIT)).encode())
     return total.hexdigest()
 
 
@@ -649,6 +733,26 @@ def candidate_key(params):
 
 TRIALS = "trials.jsonl"
 RUN    = "run.json"
+STUDY  = "study.db"
+
+RECORD_KEYS = {"key": str, "params": dict, "digest": str, "feasible": bool, "stage": str,
+               "reason": str, "rows": dict, "figures": dict}
+
+
+def check_record(record, where):
+    """Raises OptimiseError for a line that is no trial record."""
+    if not isinstance(record, dict):
+        raise OptimiseError(f"{where}: not a trial record")
+    for key, kind in RECORD_KEYS.items():
+        if not isinstance(record.get(key), kind):
+            raise OptimiseError(f"{where}: not a trial record, {key} is "
+                                f"{record.get(key)!r:.40}")
+    if record["stage"] not in RECORD_STAGES:
+        raise OptimiseError(f"{where}: stage {record['stage']!r} is none of "
+                            f"{', '.join(RECORD_STAGES)}")
+    if record["feasible"] != (record["stage"] == DONE):
+        raise OptimiseError(f"{where}: feasible is {record['feasible']} at stage "
+                            f"{record['stage']}")
 
 
 def read_trials(path, digest):
@@ -664,9 +768,7 @@ def read_trials(path, digest):
             record = json.loads(line)
         except json.JSONDecodeError as error:
             raise OptimiseError(f"{path}:{number}: not JSON ({error})") from None
-        if not isinstance(record, dict) or not {"key", "params", "digest", "feasible",
-                                                "stage", "rows"} <= set(record):
-            raise OptimiseError(f"{path}:{number}: not a trial record")
+        check_record(record, f"{path}:{number}")
         if record["digest"] == digest:
             records[record["key"]] = record
     return records
@@ -695,31 +797,37 @@ def prepare(folder, settings):
 # Evaluation
 # -----------------------------------------------------------------------------
 
+def check_samples(samples, final_samples):
+    if samples < 2:
+        raise OptimiseError(f"{samples} mismatch samples give no sigma")
+    if final_samples <= samples:
+        raise OptimiseError(f"{final_samples} final samples: the final stage adds seeds "
+                            f"past the mismatch stage's {samples}")
+
+
 class Evaluator:
     """Evaluates grid points into records, each once, in a run folder."""
 
-    def __init__(self, folder, samples=SAMPLES, workers=1, progress=print, corners=CORNERS):
-        if samples < 2:
-            raise OptimiseError(f"{samples} mismatch samples give no sigma")
-        unknown = [name for name in corners if name not in CORNERS]
-        if unknown or not corners:
-            raise OptimiseError(f"corners {list(corners)}: give some of {list(CORNERS)}")
+    def __init__(self, folder, samples=SAMPLES, final_samples=GUARD_SAMPLES, workers=1,
+                 progress=print):
+        check_samples(samples, final_samples)
         if shutil.which("ngspice") is None:
             raise OptimiseError("ngspice is not on PATH")
-        self.folder   = Path(folder).resolve()
-        self.samples  = samples
-        self.workers  = workers
-        self.progress = progress
-        self.held     = tuple(corners)
-        self.digest   = inputs_digest(samples, self.held)
-        self.rows     = load_rows()
-        self.corners  = self._corners()
-        self.constant = kit.mismatch_constants()["pfet_g5v0d10v5"]
-        self.factor   = pelgrom.mismatch_factor(self.corners[MISMATCH_CORNER].header())
-        self.trials   = self.folder / TRIALS
-        self.records  = read_trials(self.trials, self.digest)
-        self.responses = self._read_responses()
-        self.runs     = self._pulse_runs()
+        self.folder        = Path(folder).resolve()
+        self.samples       = samples
+        self.final_samples = final_samples
+        self.workers       = workers
+        self.progress      = progress
+        self.digest        = inputs_digest(samples, final_samples)
+        self.rows          = load_rows()
+        self.corners       = self._corners()
+        self.constant      = kit.mismatch_constants()["pfet_g5v0d10v5"]
+        self.factor        = pelgrom.mismatch_factor(self.corners[MISMATCH_CORNER].header())
+        self.trials        = self.folder / TRIALS
+        self.records       = read_trials(self.trials, self.digest)
+        self.responses     = self._read_responses()
+        self.stimulus      = self.folder / "stimuli"
+        self.runs          = self._pulse_runs()
 
     # inputs
 
@@ -734,15 +842,14 @@ class Evaluator:
         return {name: found[name] for name in CORNERS}
 
     def _pulse_runs(self):
-        folder = self.folder / "stimuli"
         try:
-            stimuli.write(ROOT / SETTINGS, folder, source=SETTINGS)
+            stimuli.write(ROOT / SETTINGS, self.stimulus, source=SETTINGS)
             runs = [r for r in stimuli.load(ROOT / SETTINGS) if r.group in PULSE_GROUPS]
             for group in PULSE_GROUPS:
                 if not any(r.group == group for r in runs):
                     raise OptimiseError(f"{SETTINGS}: no run of group {group}")
             for r in runs:
-                pulse.stimulus(r, folder, SETTINGS)
+                pulse.stimulus(r, self.stimulus, SETTINGS)
         except (stimuli.StimulusError, pulse.PulseError) as error:
             raise OptimiseError(str(error)) from None
         return runs
@@ -766,22 +873,14 @@ class Evaluator:
             path.write_text(json.dumps({self.digest: self.responses}, indent=1, sort_keys=True))
         return self.responses[name]
 
-    def headers(self, folder):
-        found = {}
-        for name, corner in self.corners.items():
-            path = Path(folder) / "headers" / f"{name}.spice"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(f"* {name}\n" + "\n".join(corner.header()) + "\n")
-            found[name] = path.resolve()
-        return found
-
     # records
 
     def feasible(self):
         return [r for r in self.records.values() if r["feasible"]]
 
     def best(self):
-        """The feasible record of least area, the first by key of equal ones."""
+        """The fully judged feasible record of least area, the first by key
+        of equal ones."""
         found = sorted(self.feasible(), key=lambda r: r["key"])
         if not found:
             return None
@@ -798,50 +897,22 @@ class Evaluator:
     def _judge(self, record, name, pick):
         record["rows"][name] = judged(self.rows[name], pick)
 
-    def _stage_dc(self, record, folder, heads, channel):
-        jobs = [Job(f"{corner}.{bench}", str(BENCHES / f"{bench}.sp"),
-                    str(folder / "runs" / corner / bench), (str(heads[corner]), channel),
-                    self.corners[corner].temp, self.corners[corner].vdd, BENCH_FIGURES[bench])
-                for corner in dc_corners(self.rows, self.held) for bench in DC_ROWS]
-        self._keep(record, "dc", run_jobs(jobs, self.workers))
-
-    def _stage_mismatch(self, record, folder, heads, channel):
-        corner = self.corners[MISMATCH_CORNER]
-        jobs = []
-        for seed in range(1, self.samples + 1):
-            place = folder / "runs" / MISMATCH_CORNER / "mismatch" / f"seed{seed}"
-            place.mkdir(parents=True, exist_ok=True)
-            header = place / "header.spice"
-            header.write_text("\n".join(corner.header(seed)) + "\n")
-            jobs.append(Job(f"{MISMATCH_CORNER}.mismatch.seed{seed}", str(BENCHES / "dnl.sp"),
-                            str(place / "run"), (str(header.resolve()), channel), corner.temp,
-                            corner.vdd, MISMATCH_FIGURES))
-        self._keep(record, "mismatch", run_jobs(jobs, self.workers))
-
-    def _stage_gain_hold(self, record, folder, heads, channel):
-        jobs = [Job(f"{corner}.gain_hold", str(BENCHES / "gain_hold.sp"),
-                    str(folder / "runs" / corner / "gain_hold"), (str(heads[corner]), channel),
-                    self.corners[corner].temp, self.corners[corner].vdd,
-                    BENCH_FIGURES["gain_hold"]) for corner in self.held]
-        self._keep(record, "gain_hold", run_jobs(jobs, self.workers))
-
-    def _stage_pulse(self, record, folder, heads, channel):
-        stimulus = (self.folder / "stimuli").resolve()
-        jobs = [Job(f"{corner}.pulse.{r.name}", str(BENCHES / "pulse.sp"),
-                    str(folder / "runs" / corner / "pulse" / r.name),
-                    (str(heads[corner]), channel, str(stimulus / f"{r.name}.pwl")),
-                    self.corners[corner].temp, self.corners[corner].vdd, pulse.RUN_FIGURES)
-                for corner in self.held for r in self.runs]
-        self._keep(record, "pulse", run_jobs(jobs, self.workers))
-
-    def _keep(self, record, stage, found):
-        record["figures"].update(found)
+    def _stage(self, stage, record, folder, channel):
+        """Runs a bench stage and judges its rows; returns the rows judged."""
+        names = stage_runs(stage, self.samples, self.final_samples, self.runs)
+        jobs = jobs_of(names, folder / "runs", self.corners, channel, self.stimulus)
+        record["figures"].update(run_jobs(jobs, self.workers))
         try:
-            picked = stage_picks(stage, self.rows, found, self.held, self.samples, self.runs)
+            picked = stage_picks(stage, self.rows, record["figures"], self.samples,
+                                 self.final_samples, self.runs)
+            if stage == "final":
+                record["guard"] = guard_figures(self.rows, record["figures"],
+                                                self.final_samples)
         except (figures.FigureError, pulse.PulseError, KeyError) as error:
             raise StageError(f"stage {stage}: {error}") from None
         for name, pick in picked.items():
             self._judge(record, name, pick)
+        return list(picked)
 
     # one grid point
 
@@ -850,34 +921,47 @@ class Evaluator:
         return [record["rows"][name]["constraint"] if name in record["rows"] else NOT_RUN
                 for name in CONSTRAINTS]
 
-    def evaluate(self, params, bound=None):
-        """The record of a grid point. A point whose area estimate is not
-        below bound is not simulated and not kept."""
+    def finalist(self, record):
+        """None for a finalist, else why not: a candidate that passed every
+        earlier stage is a finalist while its area is below the best fully
+        judged feasible area."""
+        best = self.best()
+        if best is None or record["area"] < best["area"]:
+            return None
+        return (f"area {record['area']:.0f} um2 not below the best {best['area']:.0f} um2 "
+                f"({best['key']}), not run at {self.final_samples} samples")
+
+    def evaluate(self, params, finalists=True):
+        """The record of a grid point. With finalists, a candidate that is no
+        finalist stops before the final stage; without, every candidate that
+        passes the earlier stages runs it."""
         key = candidate_key(params)
         if key in self.records:
             return self.records[key]
         folder = self.folder / "candidates" / key
         record = {"key": key, "params": {n: params[n] for n in NAMES}, "digest": self.digest,
-                  "samples": self.samples, "sizing": None, "area": None, "feasible": False,
-                  "stage": "sizing", "reason": "", "rows": {}, "figures": {}, "hand": {}}
+                  "samples": self.samples, "final_samples": self.final_samples,
+                  "sizing": None, "area": None, "box": None, "blocks": {}, "block_area": None,
+                  "feasible": False, "stage": "sizing", "reason": "", "rows": {},
+                  "figures": {}, "hand": {}, "guard": {}}
         try:
             path = write_candidate(params, folder / "channel.toml")
             record["sizing"] = _shown(path)
             design = sizing.load(path)
             grid = placement.build(design)
-            record["area"] = area_estimate(design)
         except (sizing.SizingError, placement.PlacementError, OptimiseError) as error:
             record["reason"] = str(error)
-            self._finish(record)
-            return record
-        if bound is not None and record["area"] >= bound:
-            record["stage"], record["reason"] = "bound", f"area not below {bound:.0f} um2"
-            self.progress(f"size: {key} {describe(params)}: area {record['area']:.0f} um2, "
-                          f"not below the best {bound:.0f} um2, not simulated")
-            return record
+            return self._finish(record)
+
         record["stage"] = "area"
-        self._judge(record, "area", single(self.rows["area"], record["area"], "estimate"))
-        if not self._met(record, "area"):
+        try:
+            found = area_of(design)
+        except floorplan.FloorplanError as error:
+            record["reason"] = f"floorplan: {error}"
+            return self._finish(record)
+        record.update(found, area=found["box"]["area"])
+        self._judge(record, "area", single(self.rows["area"], record["area"], "model"))
+        if not self._met(record, ["area"]):
             return self._finish(record)
 
         record["stage"] = "screen"
@@ -892,29 +976,31 @@ class Evaluator:
         for name, value in (("hand_phase_ratio", hand.ratio), ("hand_thr_dnl", hand.thr_dnl),
                             ("hand_gain_dnl", hand.gain_dnl)):
             self._judge(record, name, single(self.rows[name], value, "hand"))
-        if not self._met(record, "screen"):
+        if not self._met(record, STAGES["screen"]):
             return self._finish(record)
 
         netlist.render(design, grid, folder / "netlist")
-        channel = str((folder / "netlist" / "channel.spice").resolve())
-        heads = self.headers(folder)
-        stages = {"dc": self._stage_dc, "mismatch": self._stage_mismatch,
-                  "gain_hold": self._stage_gain_hold, "pulse": self._stage_pulse}
-        for stage, run in stages.items():
+        channel = (folder / "netlist" / "channel.spice").resolve()
+        for stage in BENCH_STAGES:
+            if stage == "final" and finalists:
+                reason = self.finalist(record)
+                if reason is not None:
+                    record["stage"], record["reason"] = NOT_FINALIST, reason
+                    return self._finish(record)
             record["stage"] = stage
             self.progress(f"size: {key} stage {stage}")
             try:
-                run(record, folder, heads, channel)
+                names = self._stage(stage, record, folder, channel)
             except StageError as error:
                 record["reason"] = str(error)
                 return self._finish(record)
-            if not self._met(record, stage):
+            if not self._met(record, names):
                 return self._finish(record)
-        record["stage"], record["feasible"] = "done", True
+        record["stage"], record["feasible"] = DONE, True
         return self._finish(record)
 
-    def _met(self, record, stage):
-        past = [name for name in STAGES[stage] if record["rows"][name]["margin"] < 0]
+    def _met(self, record, names):
+        past = [name for name in names if record["rows"][name]["margin"] < 0]
         if past:
             record["reason"] = "past " + ", ".join(
                 f"{name} {record['rows'][name]['value']:.4g} ({record['rows'][name]['where']})"
@@ -923,7 +1009,12 @@ class Evaluator:
 
     def _finish(self, record):
         self._append(record)
-        verdict = "feasible" if record["feasible"] else f"infeasible at {record['stage']}"
+        if record["feasible"]:
+            verdict = "feasible"
+        elif record["stage"] == NOT_FINALIST:
+            verdict = "no finalist"
+        else:
+            verdict = f"infeasible at {record['stage']}"
         area = f"{record['area']:.0f} um2" if record["area"] is not None else "no area"
         self.progress(f"size: {record['key']} {describe(record['params'])}: {area}, {verdict}"
                       + (f", {record['reason']}" if record["reason"] else ""))
@@ -934,6 +1025,26 @@ class Evaluator:
 # Optuna search
 # -----------------------------------------------------------------------------
 
+def finished_trials(study):
+    """Trials that gave a record, complete or pruned; a trial that failed on
+    an error runs again."""
+    from optuna.trial import TrialState
+
+    return [t for t in study.trials if t.state in (TrialState.COMPLETE, TrialState.PRUNED)]
+
+
+def check_study(study, evaluator):
+    """Raises OptimiseError where the study holds a finished trial whose
+    record the trials file lacks, as a resumed search would skip it."""
+    lost = [t.number + 1 for t in finished_trials(study)
+            if t.user_attrs.get("key") not in evaluator.records]
+    if lost:
+        state = "is missing" if not evaluator.trials.is_file() else "lacks their records"
+        raise OptimiseError(f"{evaluator.folder / STUDY}: trials {', '.join(map(str, lost))} "
+                            f"finished, and {evaluator.trials} {state}; remove the folder "
+                            f"to start again")
+
+
 def search(evaluator, trials, seed, start=None, progress=print):
     """Seeded TPE over the grid indices, resumed from the run's Optuna
     storage, with one named constraint a row. Returns the best feasible
@@ -941,19 +1052,19 @@ def search(evaluator, trials, seed, start=None, progress=print):
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    storage = f"sqlite:///{(evaluator.folder / 'study.db').resolve()}"
+    storage = f"sqlite:///{(evaluator.folder / STUDY).resolve()}"
     sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=STARTUP)
     study = optuna.create_study(study_name="size", storage=storage, sampler=sampler,
                                 direction="minimize", load_if_exists=True)
-    finished = [t for t in study.trials if t.state.is_finished()]
+    check_study(study, evaluator)
+    finished = finished_trials(study)
     if not study.trials and start is not None:
         study.enqueue_trial({v.name: v.choices.index(start[v.name]) for v in VARIABLES})
 
     def objective(trial):
         params = {v.name: v.choices[trial.suggest_int(v.name, 0, len(v.choices) - 1)]
                   for v in VARIABLES}
-        best = evaluator.best()
-        record = evaluator.evaluate(params, bound=best["area"] if best else None)
+        record = evaluator.evaluate(params)
         trial.set_user_attr("key", record["key"])
         trial.set_user_attr("stage", record["stage"])
         trial.set_user_attr("feasible", record["feasible"])
@@ -962,7 +1073,7 @@ def search(evaluator, trials, seed, start=None, progress=print):
         best = evaluator.best()
         progress(f"size: trial {trial.number + 1} of {trials}, best "
                  + (f"{best['area']:.0f} um2 ({best['key']})" if best else "none feasible"))
-        if record["area"] is None or record["stage"] == "bound":
+        if record["area"] is None:
             raise optuna.TrialPruned(record["reason"])
         return record["area"]
 
@@ -977,10 +1088,13 @@ def search(evaluator, trials, seed, start=None, progress=print):
 # -----------------------------------------------------------------------------
 
 def ratio_objective(record):
-    """Worse tail of the three-sigma phase ratio (%): the samples' where they
-    ran, else the hand screen's, else 100 %."""
+    """Worse tail of the three-sigma phase ratio (%): the guard's over the
+    final samples where they ran, else the mismatch stage's, else the hand
+    screen's, else 100 %."""
     rows = record["rows"]
-    if "phase_ratio_3sigma" in rows and "phase_ratio_low_3sigma" in rows:
+    if GUARD in rows:
+        return rows[GUARD]["value"]
+    if all(name in rows for name in GUARD_TAILS):
         tails = {"high": rows["phase_ratio_3sigma"]["value"],
                  "low":  -rows["phase_ratio_low_3sigma"]["value"]}
         return figures.greatest(None, tails).value
@@ -1003,7 +1117,9 @@ def front_of(records):
 
 
 def front(evaluator, population, generations, seed, start=None):
-    """Seeded NSGA-II over the grid indices; returns the feasible front."""
+    """Seeded NSGA-II over the grid indices; returns the feasible front.
+    Every candidate that passes the earlier stages runs the final stage, as
+    a larger area with a smaller phase ratio belongs to the front."""
     import numpy as np
     from pymoo.algorithms.moo.nsga2 import NSGA2
     from pymoo.core.problem import ElementwiseProblem
@@ -1024,7 +1140,7 @@ def front(evaluator, population, generations, seed, start=None):
                              xu=np.array([len(v.choices) - 1 for v in VARIABLES]), vtype=int)
 
         def _evaluate(self, x, out, *args, **kwargs):
-            record = evaluator.evaluate(params_of(x))
+            record = evaluator.evaluate(params_of(x), finalists=False)
             area = record["area"] if record["area"] is not None else area_limit
             out["F"] = [area, ratio_objective(record)]
             out["G"] = evaluator.constraints(record)
@@ -1043,7 +1159,7 @@ def front(evaluator, population, generations, seed, start=None):
 
 
 # -----------------------------------------------------------------------------
-# Best sizing
+# Best sizing and smoke verdict
 # -----------------------------------------------------------------------------
 
 def row_lines(record, rows):
@@ -1076,6 +1192,22 @@ def write_best(record, folder, targets, title):
     return written
 
 
+def smoke_verdict(record, name):
+    """The smoke search's line on its first sizing, which is feasible or
+    infeasible at the final stage on the guard alone, where every stage ran.
+    Any other stop raises OptimiseError naming its stage and reason."""
+    head = f"smoke search: {name} ({record['key']})"
+    if record["feasible"]:
+        return f"{head} is feasible, every stage ran"
+    past = [row for row, entry in record["rows"].items() if entry["margin"] < 0]
+    if record["stage"] == "final" and past == [GUARD]:
+        entry = record["rows"][GUARD]
+        return (f"{head} is infeasible at stage final on {GUARD} alone, "
+                f"{entry['value']:.4g} % at the {entry['where']} tail over "
+                f"{record['final_samples']} samples against {GUARD_LIMIT:g} %; every stage ran")
+    raise OptimiseError(f"{head} is infeasible at stage {record['stage']}: {record['reason']}")
+
+
 # -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
@@ -1085,14 +1217,15 @@ def add_arguments(parser):
                         help="optuna: TPE for the least area; front: NSGA-II, area against "
                              "phase ratio")
     parser.add_argument("--folder", default="build/size/search", help="run folder, resumed")
-    parser.add_argument("--trials", type=int, default=8, help="Optuna trials in all")
+    parser.add_argument("--trials", type=int, default=SEARCH_TRIALS,
+                        help=f"Optuna trials in all, more than the {STARTUP} random ones")
     parser.add_argument("--population", type=int, default=8, help="NSGA-II population")
     parser.add_argument("--generations", type=int, default=4, help="NSGA-II generations")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--samples", type=int, default=SAMPLES,
-                        help="mismatch samples at ss_cold, seeds 1 to N")
-    parser.add_argument("--corners", default=",".join(CORNERS),
-                        help="corners of the dc, gain hold and pulse stages, comma separated")
+                        help=f"mismatch samples at {MISMATCH_CORNER}, seeds 1 to N")
+    parser.add_argument("--final-samples", type=int, default=GUARD_SAMPLES,
+                        help=f"samples of the final stage's phase-ratio guard, seeds 1 to N")
     parser.add_argument("--smoke", action="store_true",
                         help="name the run a smoke search, which shows that every stage runs")
     parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once")
@@ -1103,24 +1236,38 @@ def add_arguments(parser):
                         help="sizing of the first trial, on the grid")
 
 
+def check_counts(args):
+    """A search runs more trials than the sampler's random start-up and
+    holds the guard over its full sample count; a smoke search may run
+    fewer of both."""
+    check_samples(args.samples, args.final_samples)
+    if args.smoke:
+        return
+    if args.method == "optuna" and args.trials <= STARTUP:
+        raise OptimiseError(f"{args.trials} trials: a search runs more than the sampler's "
+                            f"{STARTUP} random ones, fewer only in a smoke search (--smoke)")
+    if args.final_samples < GUARD_SAMPLES:
+        raise OptimiseError(f"{args.final_samples} final samples: a search holds "
+                            f"{GUARD} over {GUARD_SAMPLES}, fewer only in a smoke search "
+                            f"(--smoke)")
+
+
 def main_size(args):
-    start = committed_params(ROOT / args.start if not Path(args.start).is_absolute()
-                             else Path(args.start))
+    path = ROOT / args.start if not Path(args.start).is_absolute() else Path(args.start)
+    start = committed_params(path)
     folder = Path(args.folder)
-    corners = tuple(name.strip() for name in args.corners.split(",") if name.strip())
     kind = "smoke search" if args.smoke else "search"
-    if corners != CORNERS and not args.smoke:
-        raise OptimiseError(f"corners {', '.join(corners)}: a search holds every row at "
-                            f"{', '.join(CORNERS)}, fewer only in a smoke search (--smoke)")
+    check_counts(args)
     settings = {"method": args.method, "seed": args.seed, "samples": args.samples,
-                "corners": list(corners), "kind": kind,
-                "digest": inputs_digest(args.samples, corners), "start": describe(start),
+                "final_samples": args.final_samples, "kind": kind,
+                "digest": inputs_digest(args.samples, args.final_samples),
+                "start": describe(start),
                 "budget": {"trials": args.trials, "population": args.population,
                            "generations": args.generations}}
     prepare(folder, settings)
-    evaluator = Evaluator(folder, args.samples, args.workers, corners=corners)
+    evaluator = Evaluator(folder, args.samples, args.final_samples, args.workers)
     print(f"size: {kind}, seed {args.seed}, {args.samples} samples at {MISMATCH_CORNER}, "
-          f"stages at {', '.join(corners)}")
+          f"{GUARD} at {GUARD_LIMIT:g} % over {args.final_samples} samples for finalists")
     if evaluator.records:
         print(f"size: {len(evaluator.records)} evaluations read from {folder / TRIALS}")
     if args.method == "front":
@@ -1129,20 +1276,29 @@ def main_size(args):
                   "phase_ratio": ratio_objective(r)} for r in found]
         (folder / "front.json").write_text(json.dumps(table, indent=1) + "\n")
         print(f"size: front of {len(found)} feasible sizings, {len(evaluator.records)} "
-              f"evaluations, seed {args.seed}")
+              f"evaluations, population {args.population}, generations {args.generations}, "
+              f"seed {args.seed}")
         for r in found:
             print(f"  {r['key']} area {r['area']:8.0f} um2, phase ratio "
                   f"{ratio_objective(r):.4f} %, {describe(r['params'])}")
-        if not found:
+        if args.smoke:
+            print(smoke_verdict(evaluator.records[candidate_key(start)], args.start))
+        elif not found:
             raise OptimiseError(f"{folder}: the front holds no feasible sizing")
         return 0
     best = search(evaluator, args.trials, args.seed, start)
+    if args.smoke:
+        print(smoke_verdict(evaluator.records[candidate_key(start)], args.start))
     if best is None:
+        if args.smoke:
+            print(f"size: no feasible sizing in {args.trials} trials, no best sizing written")
+            return 0
         raise OptimiseError(f"{folder}: no feasible sizing in {args.trials} trials")
     targets = [args.best or folder / "channel_best.toml"] + ([args.copy] if args.copy else [])
     title = f"Best sizing of urbane size, {kind} of {args.trials} trials, seed {args.seed}"
     written = write_best(best, folder, targets, title)
-    print(f"size: best {best['key']}, area {best['area']:.0f} um2, {describe(best['params'])}")
+    print(f"size: best {best['key']}, area {best['area']:.0f} um2 (blocks "
+          f"{best['block_area']:.0f} um2), {describe(best['params'])}")
     for line in row_lines(best, evaluator.rows):
         print(f"  {line}")
     for path in written:

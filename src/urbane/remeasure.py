@@ -3,12 +3,14 @@
 # -----------------------------------------------------------------------------
 # Architecture section 7. Every figure that the optimiser reports for its
 # best sizing is measured again: the grid point's sizing is written and
-# rendered anew into a fresh run folder, and each bench deck runs once more
-# in ngspice, without the optimiser's trials file, netlists or run folders.
-# A ratio of 2 or more between the two figures, a swapped sign, or a figure
-# that one side lacks fails. Every row entry of both records is judged again
-# against its row, and a row met on one side and missed on the other fails,
-# as does a row entry without a row or a row without an entry.
+# rendered anew into a fresh run folder, its box is taken from the floorplan
+# model, and each bench deck of every stage that the record holds runs once
+# more in ngspice, the final stage's guard samples included, without the
+# optimiser's trials file, netlists or run folders. A ratio of 2 or more
+# between the two figures, a swapped sign, or a figure that one side lacks
+# fails. Every row entry of both records is judged again against its row,
+# and a row met on one side and missed on the other fails, as does a row
+# entry without a row or a row without an entry.
 
 import json
 import math
@@ -16,19 +18,15 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import figures, kit, netlist, optimise, pelgrom, placement, pulse, sizing, spice, stimuli
+from . import (figures, floorplan, kit, netlist, optimise, pelgrom, placement, pulse, sizing,
+               spice, stimuli)
 
 ROOT    = optimise.ROOT
-BENCHES = ROOT / "benches"
 FACTOR  = 2.0
 
-# Figures of each bench run that the optimiser's records hold
-FIGURES = {**optimise.BENCH_FIGURES, "mismatch": optimise.MISMATCH_FIGURES}
-
 # Stages with fresh runs, in the optimiser's order; the area needs none
-STAGES        = tuple(stage for stage in optimise.ORDER if stage != "area")
-STAGE_BENCHES = {"dc": tuple(optimise.DC_ROWS), "gain_hold": ("gain_hold",)}
-ROW_STAGE     = {name: stage for stage, names in optimise.STAGES.items() for name in names}
+STAGES    = tuple(stage for stage in optimise.ORDER if stage != "area")
+ROW_STAGE = optimise.LAST_STAGE
 
 MET, MISSED = "met", "missed"
 
@@ -42,27 +40,21 @@ class RemeasureError(RuntimeError):
 # -----------------------------------------------------------------------------
 
 def check_stages(stages):
-    """The stages given, in the optimiser's order; an unknown one fails."""
+    """The stages given and those whose runs they judge again, in the
+    optimiser's order; an unknown one fails."""
     stages = tuple(stages)
     unknown = [stage for stage in stages if stage not in STAGES]
     if unknown or not stages:
         raise RemeasureError(f"stages {list(stages)}: give some of {list(STAGES)}")
-    return tuple(stage for stage in STAGES if stage in stages)
+    needed = set(stages).union(*(optimise.NEEDS.get(stage, ()) for stage in stages))
+    return tuple(stage for stage in STAGES if stage in needed)
 
 
-def run_stage(name):
-    """The stage of a run named CORNER.BENCH, CORNER.mismatch.seedN or
-    CORNER.pulse.RUN; None for a name of no stage."""
-    parts = name.split(".")
-    if parts[0] not in optimise.CORNERS:
-        return None
-    if len(parts) == 2 and parts[1] in optimise.DC_ROWS:
-        return "dc"
-    if len(parts) == 2 and parts[1] == "gain_hold":
-        return "gain_hold"
-    if len(parts) == 3 and parts[1] in ("mismatch", "pulse") and parts[2]:
-        return parts[1]
-    return None
+def recorded_stages(record):
+    """The stages whose rows a record holds, and those whose runs they
+    judge again."""
+    held = {ROW_STAGE.get(name) for name in _entries(record, "rows")}
+    return check_stages(stage for stage in STAGES if stage in held)
 
 
 def _entries(record, key):
@@ -72,16 +64,19 @@ def _entries(record, key):
 
 
 def part(record, stages):
-    """The record without the runs and row entries of the stages not given.
+    """The record without the runs, row entries and guard of the stages not
+    given.
 
     Runs and row entries of no stage stay in it, so that the comparison fails
     them."""
     left = [stage for stage in STAGES if stage not in check_stages(stages)]
+    samples = record.get("samples")
     found = {run: value for run, value in _entries(record, "figures").items()
-             if run_stage(run) not in left}
+             if optimise.run_stage(run, samples) not in left}
     rows = {name: entry for name, entry in _entries(record, "rows").items()
             if ROW_STAGE.get(name) not in left}
-    return dict(record, figures=found, rows=rows)
+    guard = {} if "final" in left else record.get("guard", {})
+    return dict(record, figures=found, rows=rows, guard=guard)
 
 
 # -----------------------------------------------------------------------------
@@ -125,7 +120,8 @@ class Comparison:
 
 
 def flatten(report):
-    """Figures of a report as one table: run.figure, row.name and area."""
+    """Figures of a report as one table: run.figure, row.name, guard.name,
+    the area, the box, the blocks and their sum."""
     flat = {}
     for run, found in _entries(report, "figures").items():
         if not isinstance(found, dict):
@@ -134,9 +130,16 @@ def flatten(report):
             flat[f"{run}.{name}"] = value
     for name, entry in _entries(report, "rows").items():
         flat[f"row.{name}"] = entry.get("value") if isinstance(entry, dict) else entry
-    if report.get("area") is not None:
-        flat["area"] = report["area"]
-    return flat
+    for name, value in (report.get("guard") or {}).items():
+        flat[f"guard.{name}"] = value
+    for name in ("width", "height"):
+        flat[f"box.{name}"] = (report.get("box") or {}).get(name)
+    for block, size in (report.get("blocks") or {}).items():
+        for name in ("width", "height"):
+            flat[f"block.{block}.{name}"] = size.get(name) if isinstance(size, dict) else size
+    for name in ("area", "block_area"):
+        flat[name] = report.get(name)
+    return {name: value for name, value in flat.items() if value is not None}
 
 
 def compare(reported, measured):
@@ -276,38 +279,6 @@ def _pulse_runs(folder):
     return runs
 
 
-def _jobs(stages, corners, folder, channel, runs, samples):
-    """The bench runs of the stages, named as the optimiser names them."""
-    jobs = []
-    benches = [bench for stage in stages for bench in STAGE_BENCHES.get(stage, ())]
-    for name, corner in corners.items():
-        header = folder / "headers" / f"{name}.spice"
-        header.parent.mkdir(parents=True, exist_ok=True)
-        header.write_text("\n".join(corner.header()) + "\n")
-        includes = (str(header.resolve()), channel)
-        for bench in benches:
-            jobs.append(optimise.Job(f"{name}.{bench}", str(BENCHES / f"{bench}.sp"),
-                                     str(folder / name / bench), includes, corner.temp,
-                                     corner.vdd, FIGURES[bench]))
-        for r in runs:
-            jobs.append(optimise.Job(f"{name}.pulse.{r.name}", str(BENCHES / "pulse.sp"),
-                                     str(folder / name / "pulse" / r.name),
-                                     includes + (str((folder / "stimuli" / f"{r.name}.pwl")
-                                                     .resolve()),),
-                                     corner.temp, corner.vdd, FIGURES["pulse"]))
-    if "mismatch" in stages:
-        corner = corners[optimise.MISMATCH_CORNER]
-        for seed in range(1, samples + 1):
-            place = folder / optimise.MISMATCH_CORNER / "mismatch" / f"seed{seed}"
-            place.mkdir(parents=True, exist_ok=True)
-            (place / "header.spice").write_text("\n".join(corner.header(seed)) + "\n")
-            jobs.append(optimise.Job(f"{optimise.MISMATCH_CORNER}.mismatch.seed{seed}",
-                                     str(BENCHES / "dnl.sp"), str(place / "run"),
-                                     (str((place / "header.spice").resolve()), channel),
-                                     corner.temp, corner.vdd, FIGURES["mismatch"]))
-    return jobs
-
-
 def _screen(design, corner, rows, folder):
     """The hand screen of the sizing and its row entries."""
     unit = design.groups["threshold_units"]
@@ -326,18 +297,25 @@ def _screen(design, corner, rows, folder):
     return found, entries
 
 
-def measure(params, folder, samples, workers=1, progress=print, stages=STAGES):
+def measure(params, folder, samples, final_samples, workers=1, progress=print, stages=STAGES):
     """A record of the optimiser's format for a grid point, every figure and
     row entry of the stages given from fresh runs."""
     stages = check_stages(stages)
     if samples < 2:
         raise RemeasureError(f"{samples} mismatch samples give no sigma")
+    if "final" in stages and final_samples <= samples:
+        raise RemeasureError(f"{final_samples} final samples: the final stage adds seeds past "
+                             f"the mismatch stage's {samples}")
     folder = fresh_folder(folder)
     path = optimise.write_candidate(params, folder / "channel.toml",
                                     "channel.toml   Sizing of the remeasurement")
     design = sizing.load(path)
+    try:
+        model = optimise.area_of(design)
+    except floorplan.FloorplanError as error:
+        raise RemeasureError(f"floorplan: {error}") from None
     netlist.render(design, placement.build(design), folder / "netlist")
-    channel = str((folder / "netlist" / "channel.spice").resolve())
+    channel = (folder / "netlist" / "channel.spice").resolve()
     corners = pelgrom.corners(optimise.LIMITS)
     missing = [name for name in optimise.CORNERS if name not in corners]
     if missing:
@@ -348,38 +326,45 @@ def measure(params, folder, samples, workers=1, progress=print, stages=STAGES):
     except optimise.OptimiseError as error:
         raise RemeasureError(str(error)) from None
 
-    runs = _pulse_runs(folder) if "pulse" in stages else []
-    jobs = _jobs(stages, corners, folder, channel, runs, samples)
+    runs = _pulse_runs(folder) if {"corners", "final"} & set(stages) else []
+    names = [name for stage in stages if stage != "screen"
+             for name in optimise.stage_runs(stage, samples, final_samples, runs)]
+    jobs = optimise.jobs_of(names, folder / "runs", corners, channel, folder / "stimuli")
     progress(f"remeasure: {len(jobs)} runs of stages {', '.join(stages)} in {folder}")
     try:
         found = optimise.run_jobs(jobs, workers)
     except optimise.StageError as error:
         raise RemeasureError(str(error)) from None
 
-    area = optimise.area_estimate(design)
     record = {"key": optimise.candidate_key(params), "params": dict(params),
-              "samples": samples, "stages": list(stages), "area": area,
-              "figures": {job.name: found[job.name] for job in jobs}, "hand": {},
-              "rows": {"area": optimise.judged(rows["area"],
-                                               optimise.single(rows["area"], area, "estimate"))}}
+              "samples": samples, "final_samples": final_samples, "stages": list(stages),
+              **model, "area": model["box"]["area"],
+              "figures": {job.name: found[job.name] for job in jobs}, "hand": {}, "guard": {},
+              "rows": {"area": optimise.judged(rows["area"], optimise.single(
+                  rows["area"], model["box"]["area"], "model"))}}
     if "screen" in stages:
         record["hand"], entries = _screen(design, corners[optimise.MISMATCH_CORNER], rows, folder)
         record["rows"].update(entries)
-    record["rows"].update(_rows(rows, found, runs, samples, stages))
+    record["rows"].update(_rows(rows, found, runs, samples, final_samples, stages))
+    if "final" in stages:
+        record["guard"] = optimise.guard_figures(rows, found, final_samples)
     return record
 
 
-def _rows(rows, found, runs, samples, stages=STAGES, corners=optimise.CORNERS):
-    """The optimiser's row picks of the fresh runs, as its record's entries."""
+def _rows(rows, found, runs, samples, final_samples, stages=STAGES):
+    """The optimiser's row picks of the fresh runs, as its record's entries,
+    each row as the last of the stages that judges it."""
+    stages = check_stages(stages)
     entries = {}
-    for stage in check_stages(stages):
+    for stage in stages:
         if stage == "screen":
             continue
         try:
-            chosen = optimise.stage_picks(stage, rows, found, corners, samples, runs)
+            chosen = optimise.stage_picks(stage, rows, found, samples, final_samples, runs)
         except (figures.FigureError, pulse.PulseError, KeyError) as error:
             raise RemeasureError(f"stage {stage}: {error}") from None
-        entries.update({name: optimise.judged(rows[name], pick) for name, pick in chosen.items()})
+        entries.update({name: optimise.judged(rows[name], pick) for name, pick in chosen.items()
+                        if ROW_STAGE[name] in stages})
     return entries
 
 
@@ -408,7 +393,8 @@ def read_best(path):
         raise RemeasureError(f"{path}: not JSON ({error})") from None
     if not isinstance(best, dict):
         raise RemeasureError(f"{path}: not a record")
-    for key in ("key", "params", "samples", "figures", "rows", "area", "feasible"):
+    for key in ("key", "params", "samples", "final_samples", "figures", "rows", "area",
+                "feasible"):
         if key not in best:
             raise RemeasureError(f"{path}: no {key}")
     if not isinstance(best["rows"], dict) or not best["rows"]:
@@ -443,14 +429,18 @@ def main_remeasure(args):
         optimise.check_params(best["params"])
     except optimise.OptimiseError as error:
         raise RemeasureError(f"{args.best}: {error}") from None
-    record = measure(best["params"], args.folder, best["samples"], args.workers)
-    found, rejudged = against(best, record)
+    stages = recorded_stages(best)
+    record = measure(best["params"], args.folder, best["samples"], best["final_samples"],
+                     args.workers, stages=stages)
+    found, rejudged = against(best, record, stages)
     text = lines(found, rejudged)
     folder = Path(args.folder).resolve()
     (folder / "record.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
     report = folder / "remeasure.txt"
-    report.write_text(f"remeasure of {best['key']} from {args.best}, {best['samples']} "
-                      f"samples, factor {FACTOR:g}\n" + "\n".join(text) + "\n")
+    report.write_text(f"remeasure of {best['key']} from {args.best}, stages "
+                      f"{', '.join(stages)}, {best['samples']} samples and "
+                      f"{best['final_samples']} final samples, factor {FACTOR:g}\n"
+                      + "\n".join(text) + "\n")
     for line in text:
         print(line)
     check(found, rejudged)

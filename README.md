@@ -69,9 +69,10 @@ The targets are listed in the following table.
 | make stimuli | build/stimuli/, one PWL file a pulse run of benches/pulse.toml     |
 | make layout  | build/gds/channel.gds and every block's GDS from the Magic generators |
 | make guard_ring | the KLayout guard-ring check of layout/guard_ring.py on build/gds/channel.gds |
+| make grid_layout | the channel drawn at the sizing grid's smallest and largest unit, DRC and LVS of signoff/grid.toml |
 | make signoff | netlist, stimuli and layout, then signoff run signoff/channel.toml |
 | make mc500   | 500 mismatch samples of the dnl bench on the extracted channel, doc/mc500.md |
 | make crossings | the shortest benches at the corner crossings on the extracted channel, doc/crossings.md |
-| make size    | one seeded Optuna search of the sizing, designs/channel_best.toml, then urbane remeasure |
-| make size_ci | the smoke search of CI, two trials from the committed sizing at ff_hot |
+| make size    | one seeded Optuna search of 40 trials on the floorplan model's area, designs/channel_best.toml, then urbane remeasure |
+| make size_ci | the smoke search of CI, two trials from the committed sizing, every stage once |
 | make test    | pytest, including the short ngspice tests                          |

@@ -1,25 +1,26 @@
 # Sizing optimiser
 
 urbane size (src/urbane/optimise.py) searches the free dimensions of the
-channel sizing for the least area that meets every binding row, and urbane
-remeasure (src/urbane/remeasure.py) measures the figures of its best sizing
-again in fresh runs (architecture section 7). This page gives the design
-variables and their grid, the objective, the constraints, the searches and
+channel sizing for the least channel box that meets every binding row, and
+urbane remeasure (src/urbane/remeasure.py) measures the figures of its best
+sizing again in fresh runs (architecture section 7). This page gives the
+design variables and their grid, the objective, the stages that judge a
+candidate, the phase-ratio guard, the record of a trial, the searches and
 the runs that made each figure.
 
 ## 1 Design variables
 
 A candidate is one point of a fixed grid. It is written as a sizing file,
 the committed designs/channel.toml with the point's values, into the run's
-folder under build/size, and sizing.load must accept it. The topology's
-counts never change, and of the counts only the hold capacitor count is a
-variable. The
-variables and their grids are given in the following table.
+folder under build/size, and sizing.load and placement.build must accept
+it. The topology's counts never change, and of the counts only the hold
+capacitor count is a variable. The variables and their grids are given in
+the following table.
 
 | Variable      | Grid                            | Committed | Groups it sets                                   |
 |---------------|---------------------------------|-----------|--------------------------------------------------|
-| unit_width    | 1, 2, 3, 4, 5, 6 um             | 6         | W of every unit group, W / 2 of bias_copy and bias_stack_unit |
-| unit_length   | 1, 2, 3, 4, 5, 6 um             | 6         | L of every unit group, bias_copy and bias_stack_unit |
+| unit_width    | 4, 5, 6, 7, 8 um                | 6         | W of every unit group, W / 2 of bias_copy and bias_stack_unit |
+| unit_length   | 4, 5, 6, 7, 8 um                | 6         | L of every unit group, bias_copy and bias_stack_unit |
 | select_width  | 0.5, 0.75, 1, 1.5, 2 um         | 1         | select_switches, W per weight                    |
 | cascode_ratio | 2, 4                            | 2         | cascodes at this times the select W per weight, bias_stack_cascode at half the cascode W |
 | source_width  | 2, 3, 4, 5, 6 um                | 4         | source_switches                                  |
@@ -35,150 +36,193 @@ sizing is the grid point of the table's committed column, and
 optimise.committed_params refuses a sizing that is off the grid or whose
 bias devices do not follow these rules.
 
-The grid holds the following limits, which optimise.grid_problems checks and
-tests/test_optimise.py holds to a value just past each.
+The array generator's pitch follows the unit, so the unit grid reaches
+8 um by 8 um and has no limit of its own. The least unit, 4 um by 4 um, has
+a hand phase ratio of about 1.2 % at the committed unit's threshold
+response, past its 1 % row, so the screen of section 3 turns it away
+without a bench run. The grid holds the following limits, which
+optimise.grid_problems checks and tests/test_optimise.py holds to a value
+just past each.
 
 | Limit                                                         | Source                          |
 |---------------------------------------------------------------|---------------------------------|
 | Every W and L at or above the kit's least (0.42 um, 0.5 um)   | sizing.DEVICES                  |
-| Unit W and L at most 6 um                                     | array generator, fixed 7.0 um by 8.4 um unit pitch |
 | Cascode W an even count of select fingers                     | code select generator's folding |
 | A quarter of the buffer input W at or above 0.42 um           | gain hold generator, two halves of two fingers |
 
-The array generator draws every unit on its fixed pitch, which fits the
-committed 6 um by 6 um unit. A smaller unit therefore shrinks the estimate
-of section 2 but not the drawn array, until the generator's pitch follows
-the unit.
-
 ## 2 Objective
 
-The objective is optimise.area_estimate, the estimate of architecture
-section 4.4 computed from the candidate's sizing, one part a layout block.
-Device footprints are those of the kit's Magic device generators, as lengths
-added to the drawn W and L, given in the following table. They were read
-from the generators' bounding boxes with Magic 8.3.629, and
-tests/test_optimise.py draws eleven devices again with the generators
-(tests/cases/optimise/footprints.tcl) and holds each footprint to its
-bounding box within 0.02 um2.
+The objective is the area of the channel's box from the floorplan model,
+floorplan.box of the candidate's sizing (src/urbane/floorplan.py,
+architecture section 4.4). The model computes each block's drawn width and
+height from the sizing as its generator does, from floorplan.block_sizes,
+and packs the blocks as layout/channel.tcl does. The record of a trial keeps
+the box, every block's width and height and the sum of the blocks' areas, so
+that the packing of each candidate can be read from it.
 
-| Device          | Across the gate           | Along the gate |
-|-----------------|---------------------------|----------------|
-| pfet_g5v0d10v5  | fingers x L + 0.94 um + 0.29 um a finger after the first | W a finger + 1.00 um |
-| nfet_g5v0d10v5  | fingers x L + 0.58 um + 0.29 um a finger after the first | W a finger + 0.88 um |
-| cap_mim_m3_1    | W + 1.86 um               | L + 0.40 um, then L + 2.20 um a capacitor |
-| res_high_po     | W                         | L + 4.16 um    |
+A sizing that the model refuses raises floorplan.FloorplanError, and the
+candidate then fails at stage area with the model's reason. So does a model
+that gives a size that is not a finite positive length, or a box whose area
+is not its width times its height. The area row holds the box at
+80,000 um2 or less.
 
-A device wider than 8 um folds into equal fingers. The unit array is the
-array generator's cell, the unit with 1.0 um across and 2.4 um along it, for
-every active and dummy unit, inside a border of 19.78 um by 9.15 um. Every
-other block adds to its devices' footprints the taps, rings, wiring and pins
-that its generator drew around the committed sizing, its drawn area less its
-footprints. Routing between the blocks, the guard rings and pins take the
-15,000 um2 of section 4.4.
+## 3 Stages
 
-The estimate of the committed sizing, optimise.area_parts of
-designs/channel.toml, is given against section 4.4 and the drawn layout in
-the following table. The drawn areas are the cell areas of
-the sign-off run of signoff/channel.toml (the figures cell.area_um2 of its
-report, build/signoff/channel/report.json), and routing is the channel's
-56,181 um2 of the row area (doc/layout.md) less its blocks.
+A candidate is judged in stages, the cheaper first, and stops at the first
+stage with a row past its limit, so that a candidate that fails early costs
+little (architecture section 7, design review finding H3). The stages are
+given in the following table, in their order, with the bench runs of each at
+the counts of make size (40 mismatch samples, 200 final samples).
 
-| Part                                     | Section 4.4 | Estimate, committed | Drawn      |
-|------------------------------------------|-------------|---------------------|------------|
-| Unit array (dac_array)                   | 8,000       | 11,623              | 11,623     |
-| Select switches, drivers, cascodes, bias (code_select, select_drivers, cascode_bias) | 5,000 | 3,555 | 3,555 |
-| H-bridge, short switches, dummy resistor (output_stage) | 3,000 | 523          | 523        |
-| Gain hold and buffer (gain_hold)         | 3,500       | 3,840               | 3,840      |
-| Guard rings, VDD mesh, routing, pins     | 15,000      | 15,000              | 36,640     |
-| Total                                    | 34,500      | 34,542              | 56,181     |
+| Stage    | Runs                                                                 | Rows judged                                   |
+|----------|----------------------------------------------------------------------|-----------------------------------------------|
+| sizing   | none, sizing.load and placement.build of the candidate file          | none, a refused file is infeasible            |
+| area     | none, the floorplan model                                            | area                                          |
+| screen   | one operating point of the unit pair at ss_cold a unit geometry      | hand_phase_ratio, hand_thr_dnl, hand_gain_dnl |
+| dnl      | dnl at tt, 1 run                                                     | the dnl bench's rows held at tt, at tt        |
+| corners  | dnl at ss_cold and ff_hot, idle and compliance at the three corners, gain_hold and the 8 pulse runs at ff_hot, 17 runs | every dc row at the worst of the three corners, the gain hold and pulse rows at ff_hot |
+| mismatch | dnl at ss_cold, seeds 1 to 40                                        | thr_dnl_mc, gain_dnl_mc, thr_dnl_3sigma, gain_dnl_3sigma, phase_ratio_3sigma, phase_ratio_low_3sigma |
+| final    | dnl at ss_cold, seeds 41 to 200, gain_hold and the 8 pulse runs at tt and ss_cold, 178 runs | phase_ratio_guard over seeds 1 to 200, the gain hold and pulse rows at the worst of the three corners |
 
-The blocks agree with the drawn blocks by construction at the committed
-sizing. The estimate of the whole channel is 0.615 of the drawn channel,
-because the routing channel between the two rows of blocks and the space
-beside the shorter blocks take 2.4 times the routing budget of section 4.4.
-tests/test_optimise.py reads the bounding boxes of build/gds/channel.gds and of
-each block's GDS with KLayout (tests/cases/optimise/boxes.py). It holds every
-block's estimate within 0.2 % of its drawn box, and the channel's estimate at
-0.615 of the drawn box within 2 %, so that a factor of two or a dropped large
-block fails. The estimate leaves out the floorplan. A lower unit array lowers the whole lower
-row of the drawn channel, which the sum of parts does not see.
+The dnl rows are thr_dnl, gain_dnl, anodic_full_scale, cathodic_full_scale,
+offset_lsb, unit_vsd_min, unit_vsd_spread, cascode_margin and hbridge_drop.
+The dnl stage leaves out hbridge_drop, which is held at ss_cold alone, and
+the corners stage judges every dnl row again over the three corners with
+the tt run of the dnl stage. The idle and compliance benches are short and
+run at all three corners in the corners stage, so that every dc row keeps
+its worst of three corners. The pulse runs are the full_scale and
+threshold_code_1 groups of benches/pulse.toml, and ff_hot is the corner of
+least margin of charge_balance, overshoot, held_change and gate_settling
+after extraction, so the worst corner runs before the mismatch samples and
+the other two only for finalists. The 40-sample rows are those of the
+sign-off, unchanged. The final stage's samples start with the mismatch
+stage's 40 seeds, which are not run again.
 
-## 3 Constraints
-
-A candidate runs in stages and stops at the first stage with a row past its
-limit, so that a candidate that fails early costs little. The stages are
-given in the following table, in their order.
-
-| Stage     | Runs                                                      | Rows                                                    |
-|-----------|-----------------------------------------------------------|---------------------------------------------------------|
-| sizing    | sizing.load and placement.build of the candidate file     | none, a refused file is infeasible                      |
-| area      | none                                                      | area                                                    |
-| screen    | one operating point of the unit pair at ss_cold a unit geometry | hand_phase_ratio, hand_thr_dnl, hand_gain_dnl      |
-| dc        | dnl with its saturation post script, idle and compliance at tt, ss_cold and ff_hot | thr_dnl, gain_dnl, anodic_full_scale, cathodic_full_scale, offset_lsb, unit_vsd_min, unit_vsd_spread, cascode_margin, hbridge_drop, idle_current, compliance |
-| mismatch  | dnl at ss_cold, one run a seed, seeds 1 to the sample count | thr_dnl_mc, gain_dnl_mc, thr_dnl_3sigma, gain_dnl_3sigma, phase_ratio_3sigma, phase_ratio_low_3sigma |
-| gain_hold | gain_hold at the three corners                            | held_change, gate_settling, sampling_error              |
-| pulse     | the 8 runs of groups full_scale and threshold_code_1 of benches/pulse.toml at the three corners | charge_balance, overshoot |
+A finalist is a candidate that passes every earlier stage with an area below
+the best fully judged feasible area so far. Only a finalist runs the final
+stage in an Optuna search. A candidate that passes every earlier stage
+without being a finalist is written with stage finalist and a reason that
+gives its area and the best one, and it is not feasible, as it can't become
+the best. A candidate is feasible only when every stage ran and every row is
+met, and its stage is then done.
 
 Every row takes its limits from signoff/channel.limits.toml or
-signoff/channel.toml, and urbane.figures makes every pick. A row takes the
-worst of the three corners, a row of every sample the worst sample, and a
-statistic row mean plus or less three sigma. hbridge_drop is held at ss_cold
-alone, and a search held to fewer corners runs the dc stage at ss_cold as
-well, so that the row is judged where it holds. charge_balance takes the
-largest magnitude over the full-scale runs of a corner and overshoot the
-largest edge over the 8 runs, as urbane crossings does. The netlist is the
-candidate's sizing rendered by placement.build and netlist.render, and each
-deck takes its corner's model header from kit.corner_header, .param vdd and
-the netlist, as spice.compose builds them. A bench that prints no figure, or
-an ngspice error, makes the candidate infeasible at that stage.
+signoff/channel.toml through urbane.limits, and urbane.figures makes every
+pick. A row takes the worst of its corners, a row of every sample the worst
+sample, and a statistic row mean plus or less three sigma. charge_balance
+takes the largest magnitude over the full-scale runs of a corner and
+overshoot the largest edge over the 8 runs, as urbane crossings does. The
+netlist is the candidate's rendered schematic.
 
-The screen applies the hand model of architecture section 4.2 through
-urbane.pelgrom before any bench runs. The unit sigma is the unit current's
-response to its threshold times the kit's threshold sigma of the unit
-geometry. The response comes from benches/unit_pair.sp at ss_cold with the
-candidate's W and L on its two units and the mirror's threshold stepped by
-plus and minus 1 mV (doc/pelgrom.md). One set of operating points a unit
-geometry runs, kept in the run folder's response.json. A candidate whose
-hand three-sigma phase ratio passes 1 %, or whose worst hand step passes
+The screen scales the sigma of the kit's threshold mismatch by the unit's
+current response to a threshold step (pelgrom.unit_response), from one
+operating point of the unit pair deck at ss_cold, which is cached a unit
+geometry in the run folder's response.json. A candidate whose hand
+three-sigma phase ratio passes 1 %, or whose worst hand step passes
 0.5 LSB, is infeasible without a bench run.
 
 Each row gives Optuna and pymoo one constraint, its distance past the nearer
 limit over the row's scale (half the band of a two-sided row, else the
 limit), so that zero or less is met. A row that a stopped candidate did not
 run counts as one unit of violation, so that no candidate passes on a figure
-it lacks. A candidate is feasible only when every stage ran and every row is
-met.
+it lacks.
 
-## 4 Searches
+## 4 Phase-ratio guard
+
+A mean plus three sigma from 40 samples errs by about 12.5 %, so a sizing
+that meets the 1 % phase-ratio rows on 40 samples may miss them on a redraw
+of the same channel (architecture section 4.2, design review finding H5).
+The final stage therefore holds the phase ratio at mean plus three sigma and
+at mean less three sigma, over the same 200 fixed-seed samples at ss_cold,
+with each tail at the guard. The high tail of row phase_ratio_3sigma must be
+0.75 % or less and the low tail of row phase_ratio_low_3sigma -0.75 % or
+more. The guard is one constraint of its own, phase_ratio_guard. Its value
+is the tail of least margin given as its distance from zero, in %, and its
+place is the tail, high or low. Of equal margins the high tail is taken.
+The record also keeps both tails, the mean and the sigma.
+
+The constants of the guard and of the searches are given in the following
+table, with their names in src/urbane/optimise.py.
+
+| Name          | Value         | Meaning                                                       |
+|---------------|---------------|---------------------------------------------------------------|
+| GUARD         | phase_ratio_guard | name of the guard's constraint and row entry              |
+| GUARD_LIMIT   | 0.75 %        | limit of either tail of the phase ratio at three sigma        |
+| GUARD_SAMPLES | 200           | samples of the guard, seeds 1 to 200 at ss_cold, and the least final sample count of a search |
+| SAMPLES       | 40            | mismatch samples of the 40-sample rows, seeds 1 to 40         |
+| STARTUP       | 10            | random trials of the TPE sampler before its model             |
+| SEARCH_TRIALS | 40            | trials of urbane size by default                              |
+
+A search refuses a final sample count below GUARD_SAMPLES and an Optuna
+trial count at or below STARTUP, and any run refuses a final sample count at
+or below its mismatch sample count. Only a smoke search (--smoke) may take
+fewer, and it is then named a smoke search in its run folder and output.
+
+## 5 Trial record
+
+Every evaluation is one line of the run folder's trials.jsonl, written once
+it stops. Its fields are given in the following table.
+
+| Field         | Contents                                                               |
+|---------------|------------------------------------------------------------------------|
+| key           | first 12 hex digits of the SHA-256 of the grid point                   |
+| params        | the grid point by variable                                             |
+| digest        | SHA-256 of the inputs (section 6)                                      |
+| samples       | mismatch samples                                                       |
+| final_samples | final samples of the guard                                             |
+| sizing        | the candidate's sizing file                                            |
+| area          | box area, um2, the objective, none where the model gave no box         |
+| box           | width, height and area of the channel box, um and um2                  |
+| blocks        | width and height of each block, um                                     |
+| block_area    | sum of the blocks' areas, um2                                          |
+| stage         | where the candidate stopped, one of sizing, area, screen, dnl, corners, mismatch, finalist and final, or done when feasible |
+| reason        | why it stopped, the rows past their limits with value and place, the error of a run or of the model, or why it was no finalist |
+| feasible      | true at stage done alone                                               |
+| rows          | one entry a row judged, with value, place (corner, seed, tail, hand or model), margin and constraint |
+| figures       | every bench run's figures by run, CORNER.BENCH, ss_cold.mismatch.seedN and CORNER.pulse.RUN |
+| hand          | the screen's response, unit sigma, phase ratio and worst steps         |
+| guard         | sample count, limit, mean, sigma and both tails of the final stage     |
+
+A trials file whose line is no JSON, lacks a field of the record, gives a
+stage of none of these names, or is feasible at a stage other than done,
+fails the run with its line number.
+
+## 6 Searches
 
 Both searches see each variable as its index on the grid. Budgets are counts
 of trials, generations, population and samples, and every draw is seeded.
 Each candidate's runs spread over the given number of worker processes, one
 ngspice thread and one run folder a run.
 
-urbane size --method optuna runs Optuna's TPESampler with a fixed seed and 4
-random trials before its model, each row set as a named trial constraint.
-The committed sizing is enqueued as the first trial. A candidate whose area
-estimate is not below the best feasible area so far is not simulated, as it
-can't become the best, and its trial is pruned. The study lives in the run
-folder's study.db, so a run with the same folder resumes and runs only the
-trials still missing from its count.
+urbane size --method optuna runs Optuna's TPESampler with a fixed seed and
+STARTUP random trials before its model, each row set as a named trial
+constraint. The committed sizing is enqueued as the first trial. A
+candidate with an area returns it, and the rows that it did not run count
+against it, so a candidate that is no finalist is infeasible to the sampler.
+A candidate without an area (stages sizing and area) is pruned. The study
+lives in the run folder's study.db, so a run with the same folder resumes
+and runs only the trials still missing from its count. A study with a
+finished trial whose record the trials file lacks, as when trials.jsonl was
+removed, fails rather than skip it.
 
 urbane size --method front runs pymoo's NSGA-II with a fixed seed, integer
 rounding of its crossover and mutation, and the committed sizing first in
-its initial population. Its objectives are the area estimate and the worse
-tail of the three-sigma phase ratio, the larger of phase_ratio_3sigma and
-less phase_ratio_low_3sigma where the mismatch stage ran, else the hand
-ratio. A resumed run draws the same candidates and reads every one that
+its initial population. Its objectives are the box area and the worse tail
+of the three-sigma phase ratio, phase_ratio_guard where the final stage
+ran, else the larger of phase_ratio_3sigma and less phase_ratio_low_3sigma,
+else the hand ratio. Every candidate that passes the earlier stages runs
+the final stage, as a larger area with a smaller phase ratio belongs to the
+front. A resumed run draws the same candidates and reads every one that
 finished from the trials file. The front is every feasible evaluation that
-no other feasible one betters in both, written to front.json.
+no other feasible one betters in both, written to front.json, and the
+command prints it with the population and the generations.
 
 Each run folder holds the files of the following table.
 
 | File               | Contents                                                         |
 |--------------------|------------------------------------------------------------------|
-| run.json           | method, seed, sample count, start and the inputs' SHA-256; a run of other settings refuses the folder |
-| trials.jsonl       | one record an evaluation: grid point, area, stage, reason, every row and every bench figure |
+| run.json           | method, kind, seed, sample counts, start and the inputs' SHA-256, and a run of other settings refuses the folder |
+| trials.jsonl       | one record an evaluation (section 5)                             |
 | study.db           | the Optuna study (method optuna)                                 |
 | response.json      | threshold response of each unit geometry at ss_cold              |
 | candidates/KEY/    | the candidate's sizing file, netlists and one folder a bench run |
@@ -187,187 +231,134 @@ Each run folder holds the files of the following table.
 | front.json         | the front (method front)                                         |
 
 A record is reused only while the SHA-256 of the committed sizing, the
-limits, the bench decks, the pulse settings, the netlist templates, the grid
-and the sample count is the one it was made with. The best sizing goes to
+limits, the bench decks, the pulse settings, the netlist templates, the
+floorplan model, the grid, the corners of the stages, the sample counts and
+the guard's limit is the one it was made with. The best sizing goes to
 FOLDER/channel_best.toml or the file given with --best, and to a second copy
 given with --copy. Neither may be designs/channel.toml.
 
-## 5 Remeasurement
+## 7 Remeasurement
 
 urbane remeasure reads best.json, renders the best sizing anew into a fresh
 folder (by default build/size/remeasure, cleared first, and never inside a
-folder that holds a trials file), and runs every bench of section 3 again
-with ngspice, 12 DC and gain-hold runs, 24 pulse runs and one dnl run a
-mismatch seed. It picks the rows again with urbane.figures, computes the area
-estimate, and runs the unit pair's operating point for the hand screen. Each
-reported figure, row and the area are compared by name with the fresh one.
-A ratio of 2 or more either way, a sign that differs, a zero against a value
-other than zero, or a figure that only one side has fails, and the command
-then exits 1 after printing every comparison. It writes the table to
-remeasure.txt in its folder. tests/test_remeasure.py plants a factor of 2 and
-of 0.5, a swapped sign and a missing figure into a copy of a real record
-(tests/cases/optimise/committed_record.json) and holds each to failing, and a
-factor of 1.99 and an equal record to passing.
+folder that holds a trials file), takes its box from the floorplan model,
+and runs every bench of every stage whose rows the record holds again with
+ngspice, the final stage's samples included up to the record's
+final_samples. It runs the unit pair's operating point for the hand screen,
+and picks the rows and the guard again with urbane.figures. Each reported
+figure, row, guard tail, box side, block side, block sum and the area are
+compared by name with the fresh one. A ratio of 2 or more either way, a
+sign that differs, a zero against a value other than zero, or a figure that
+only one side has fails, and so does a row met on one side and missed on
+the other. The command then exits 1 after printing every comparison, and it
+writes the table to remeasure.txt in its folder. tests/test_remeasure.py
+plants a factor of 2 and of 0.5, a swapped sign and a missing figure into a
+copy of a real record (tests/cases/optimise/committed_record.json) and holds
+each to failing, and a factor of 1.99 and an equal record to passing.
 
-## 6 Commands
+## 8 Commands
 
-make size runs one Optuna search of 8 trials at seed 1 with 40 mismatch
-samples in build/size/search, writes the best sizing to
-build/size/channel_best.toml and designs/channel_best.toml, and then runs
-urbane remeasure on it. A second make size resumes the same study, runs no
-new trial and remeasures the best sizing again.
+make size runs one Optuna search of SIZE_TRIALS 40 trials at seed 1, with
+40 mismatch samples and 200 final samples (SIZE_SAMPLES, SIZE_FINAL), in
+build/size/search, writes the best sizing to build/size/channel_best.toml
+and designs/channel_best.toml, and then runs urbane remeasure on it. A
+second make size resumes the same study, runs no new trial and remeasures
+the best sizing again.
 
 make size_ci runs the smoke search of CI, and .ci/run calls it after make
 signoff. It is no sizing result. It shows that every stage of the evaluator
-runs and that the committed sizing, its first trial, is feasible. Its counts
-are fixed in the Makefile as SMOKE_TRIALS, SMOKE_SEED, SMOKE_SAMPLES and
-SMOKE_CORNERS: two trials at seed 1, 20 mismatch samples at ss_cold, and the
-dc, gain hold and pulse stages at ff_hot alone, the corner of least margin of
-charge_balance, overshoot, held_change and gate_settling after extraction. The
-committed sizing is feasible at 20 samples and not at 8 (section 7.1). The
-search refuses fewer corners without --smoke, and the run folder records the
-corners and the kind of search.
+runs on the committed sizing, its first trial. Its counts are fixed in the
+Makefile as SMOKE_TRIALS, SMOKE_SEED, SMOKE_SAMPLES and SMOKE_FINAL, which
+give two trials at seed 1, 20 mismatch samples, and a final stage of 40
+samples in place of 200, with the pulse and gain hold runs at every corner.
 
-    build/venv/bin/python -m urbane size --smoke --folder build/size/smoke --trials 2 --seed 1 --samples 20 --corners ff_hot --workers 2 --best build/size/smoke_best.toml
+    build/venv/bin/python -m urbane size --smoke --folder build/size/smoke --trials 2 --seed 1 --samples 20 --final-samples 40 --workers 2 --best build/size/smoke_best.toml
 
-On a clean clone of de0b5e7 held to two cores (.ci/run, JOBS 2) the smoke
-search took about 125 s, from the sign-off's report to its best sizing, and
-found the committed sizing feasible. The second trial fell at the mismatch
-stage.
+The committed 6 um by 6 um unit is expected to miss the guard (section 9.3).
+The smoke search therefore prints one line on the committed sizing and
+passes in two cases only. Either the sizing is feasible, or it stops at
+stage final with phase_ratio_guard the one row past its limit, which the
+line names with its value, tail and sample count. It exits 1 naming the
+stage and the reason where the committed sizing stops anywhere else or
+misses any other row. A smoke search that finds no feasible sizing writes
+no best sizing.
 
-make size JOBS=6 then ran once with the subcommands in place. It read the
-trials of run S back from build/size/search/trials.jsonl and ran no new
-trial, wrote trial 2 to build/size/channel_best.toml and
-designs/channel_best.toml, and remeasured it: 400 figures, each within a
-factor of 2 of the search's, every ratio 1.0000.
+The time of each bench run on the committed sizing's schematic is given in
+the following table, from one run of each on one core (run T of section 9).
 
-## 7 Runs
+| Run                           | Time (s) |
+|-------------------------------|----------|
+| dnl at tt                     | 5.2      |
+| idle at ss_cold               | 1.8      |
+| compliance at ss_cold         | 1.8      |
+| dnl at ss_cold, one seed      | 3.7      |
+| gain_hold at ff_hot           | 26.9     |
+| pulse at ff_hot, one run      | 4.9 to 5.5 |
 
-Every run of this section ran on one core (core 3) with one worker, on the
-rendered schematic, with ngspice-45 and the kit at /opt/pdk/sky130A. The
-runs were made through optimise.main_size and remeasure.main_remeasure with
-the arguments given, before the subcommands were entered in cli.py. Run S
-took the arguments of make size less --copy, so it wrote no
-designs/channel_best.toml, and ran without the remeasurement, which run R
-made. The runs are listed in the following table.
+From these a candidate costs about 5 s of one core at the dnl stage, 90 s
+at the corners stage, 150 s at the mismatch stage and 730 s at the final
+stage of make size. The smoke search's committed sizing takes about 380 s
+of one core through every stage, and its second trial at most as much
+again. Run C of section 9 took 254 s on two cores.
 
-| Run | Arguments                                                                  | Time   |
-|-----|----------------------------------------------------------------------------|--------|
-| S   | --folder build/size/search --trials 8 --seed 1 --samples 40 --workers 1 --best build/size/channel_best.toml | 777 s |
-| C   | --folder build/size/ci --trials 3 --seed 1 --samples 20 --workers 1        | 447 s  |
-| R   | remeasure --best build/size/search/best.json --folder build/size/remeasure --workers 1 | 784 s, sharing its core with run F |
-| F   | --method front --folder build/size/front --population 4 --generations 2 --seed 1 --samples 40 --workers 1 | 2012 s, sharing its core with run R |
+## 9 Runs
 
-### 7.1 Sample count
+Every run of this section ran on the rendered schematic with ngspice-45 and
+the kit at /opt/pdk/sky130A, with the floorplan model of
+src/urbane/floorplan.py as it stood on 24 December 2026 (its box of the
+committed sizing 205.11 um by 144.96 um). The runs are listed in the
+following table.
 
-The three-sigma phase ratio of the committed sizing over the first seeds of
-run S's first trial is given in the following table. Seeds 1 to 8 alone put
-it past 1 %, and the estimate settles only past 20 samples, so the short
-search takes 20 samples and make size 40.
+| Run | Command                                                                    | Cores, workers | Time   |
+|-----|----------------------------------------------------------------------------|----------------|--------|
+| T   | one run of each bench of section 8 on designs/channel.toml, optimise.run_jobs | core 6, 1   | 50 s   |
+| G   | tests/cases/optimise/record.py                                             | cores 6 and 7, 2 | 127 s |
+| C   | make size_ci                                                               | cores 6 and 7, 2 | 254 s |
+
+### 9.1 Record of the committed sizing
+
+Run G evaluated the committed sizing through every stage with 2 mismatch
+and 3 final samples and wrote tests/cases/optimise/committed_record.json.
+Its box is 29,732 um2 and its blocks sum to 20,650 um2, so the box is 1.44
+times their sum. Every row was met but the guard, whose high tail over seeds
+1 to 3 was 0.875 % against 0.75 %, and the record stopped at stage final.
+Its 40-sample row phase_ratio_3sigma, over seeds 1 and 2, was 0.614 %.
+tests/test_remeasure.py gives the record's own box and blocks to the
+remeasurement, so that its tests do not follow changes of the model.
+
+### 9.2 Smoke search
+
+Run C, the smoke search of CI, exited 0. Its two trials are given in the
+following table.
+
+| Trial | Key          | Grid point (unit W x L, select x ratio, source, return, hold, buffer) | Box (um2) | Blocks (um2) | Stage   | Reason |
+|-------|--------------|-----------------------------|--------|--------|---------|--------------------------------------------------|
+| 1     | f98d277464df | 6 x 6, 1 x2, 4, 2.1, 3, 10 (committed) | 29,732 | 20,650 | final   | phase_ratio_guard 0.797 % at the high tail over 40 samples |
+| 2     | 448ebae95ac0 | 6 x 7, 0.5 x2, 2, 1.4, 1, 6 | 29,597 | 19,270 | corners | cascode_margin 0.363 V at ff_hot, hbridge_drop 0.502 V at ss_cold |
+
+Every row of the committed sizing but the guard was met. Its
+phase_ratio_3sigma over seeds 1 to 20 was 0.974 % against 1 %, and the
+guard's tails over seeds 1 to 40 were 0.797 % and -0.716 %. The smoke
+search printed that the committed sizing is infeasible at stage final on
+phase_ratio_guard alone and wrote no best sizing.
+
+### 9.3 Sample count
+
+The three-sigma phase ratio of the committed sizing over the first seeds,
+from the first optimiser's run of 8 trials at commit dc60c81 (make size with
+40 samples, its first trial), is given in the following table. Seeds 1 to 8
+alone put it past 1 %, and the estimate settles only past 20 samples, so the
+smoke search takes 20 mismatch samples. The committed unit stays past the
+guard's 0.75 % at 40 samples. Run C gave the same figures over seeds 1 to
+20 and 1 to 40.
 
 | Seeds   | Mean (%) | Sigma (%) | Mean + 3 sigma (%) | Mean - 3 sigma (%) |
 |---------|----------|-----------|--------------------|--------------------|
 | 1 to 8  | 0.046    | 0.375     | 1.171              | -1.079             |
 | 1 to 16 | 0.126    | 0.306     | 1.044              | -0.793             |
-| 1 to 19 | 0.090    | 0.302     | 0.996              | -0.816             |
 | 1 to 20 | 0.092    | 0.294     | 0.974              | -0.790             |
 | 1 to 30 | 0.063    | 0.277     | 0.894              | -0.769             |
 | 1 to 40 | 0.040    | 0.252     | 0.797              | -0.716             |
 
-The hand screen of these runs gave 0.779 % for the committed unit, from gm/I
-of 6.465 /V at ss_cold, against 0.797 % from 40 samples. It now takes the
-threshold response of 6.766 /V and gives 0.815 % (tests/test_optimise.py).
-
-### 7.2 Search
-
-The trials of run S are given in the following table. A pruned trial's area
-estimate was not below the best feasible area at the time, so it ran no
-bench.
-
-| Trial | Key          | Grid point (unit W x L, select x ratio, source, return, hold, buffer) | Area (um2) | Result |
-|-------|--------------|----------------------------------------------|--------|--------------------------------------------|
-| 1     | f98d277464df | 6 x 6, 1 x2, 4, 2.1, 3, 10 (committed)        | 34,542 | feasible, phase ratio 0.797 %              |
-| 2     | f508424b634a | 3 x 5, 0.5 x2, 2, 1.4, 1, 6                   | 27,478 | feasible, phase ratio 0.940 %              |
-| 3     | e5813dd4358b | 3 x 4, 1 x4, 3, 3.5, 1, 10                    | 27,103 | screen, hand phase ratio 1.154 %           |
-| 4     | 5143a70007b4 | 3 x 4, 0.5 x2, 6, 3.5, 2, 10                  | 27,587 | pruned                                     |
-| 5     | 4d4441e8b84a | 6 x 3, 0.5 x2, 2, 1.4, 2, 4                   | 28,995 | pruned                                     |
-| 6     | 07f7cc8d9f48 | 1 x 2, 0.75 x4, 3, 1.4, 3, 6                  | 25,715 | screen, hand phase ratio 2.272 %           |
-| 7     | 05b000932ccf | 4 x 3, 2 x2, 3, 2.1, 4, 4                     | 30,214 | pruned                                     |
-| 8     | 8130cbb4ab7d | 3 x 4, 1.5 x2, 3, 1.4, 1, 6                   | 27,039 | screen, hand phase ratio 1.154 %           |
-
-The best sizing of run S is trial 2, 27,478 um2 against the committed
-34,542 um2 of the estimate. Its rows, the worst of the three corners or the
-statistic of 40 samples at ss_cold, are given in the following table.
-
-| Row                    | Value          | Where   | Limit          |
-|------------------------|----------------|---------|----------------|
-| hand_phase_ratio       | 0.895 %        | hand    | at most 1 %    |
-| thr_dnl                | 0.0016 LSB     | ff_hot  | at most 0.5 LSB |
-| gain_dnl               | 0.0028 LSB     | ff_hot  | at most 0.5 LSB |
-| anodic_full_scale      | 43.880 uA      | ff_hot  | 41.8 to 46.2 uA |
-| cathodic_full_scale    | 175.40 uA      | ff_hot  | 167.2 to 184.8 uA |
-| offset_lsb             | 20.37 nA       | ss_cold | 16 to 24 nA    |
-| unit_vsd_min           | 1.158 V        | ff_hot  | at least 0.8 V |
-| unit_vsd_spread        | 0.066 V        | ff_hot  | at most 0.15 V |
-| idle_current           | 8.61 uA        | ff_hot  | at most 15 uA  |
-| compliance             | 0.046 %        | ff_hot  | at most 2 %    |
-| thr_dnl_mc             | 0.090 LSB      | seed 15 | at most 0.5 LSB |
-| gain_dnl_mc            | 0.165 LSB      | seed 17 | at most 0.5 LSB |
-| thr_dnl_3sigma         | 0.087 LSB      | high    | at most 0.5 LSB |
-| gain_dnl_3sigma        | 0.168 LSB      | high    | at most 0.5 LSB |
-| phase_ratio_3sigma     | 0.940 %        | high    | at most 1 %    |
-| phase_ratio_low_3sigma | -0.835 %       | low     | at least -1 %  |
-| held_change            | 0.0033 %       | ff_hot  | at most 0.25 % |
-| gate_settling          | 0.00007 %      | ff_hot  | at most 0.1 %  |
-| sampling_error         | 0.489 %        | ff_hot  | at most 1 %    |
-| charge_balance         | 0.084 %        | ff_hot  | at most 1 %    |
-| overshoot              | 0.72 %         | ff_hot  | at most 5 %    |
-
-The phase ratio binds, with 0.06 % of margin on 40 samples, and the same
-sizing misses it at 20 samples (1.150 %, run C, trial 2). Of the 7,064 um2
-saved, the unit of 3 um by 5 um gives 4,690 um2, which the array generator's
-fixed pitch does not yet follow (section 1), and one hold capacitor in place
-of three gives 2,052 um2. The rows are those of the schematic. The extracted
-channel, and the rows that the optimiser does not hold (the residual, code
-change, moving and low input runs of the pulse bench, and vdd_feed), are
-still to be run on this sizing before it can replace the committed one.
-
-Run C took the committed sizing as feasible (phase_ratio_3sigma 0.974 % at
-20 samples), found trial 2 infeasible at the mismatch stage and trial 3 at
-the screen, and wrote the committed sizing as its best.
-
-### 7.3 Remeasurement
-
-Run R wrote and rendered the best sizing of run S (f508424b634a) anew into
-build/size/remeasure and ran its 76 bench runs again, 12 DC and gain-hold
-runs, 24 pulse runs and 40 mismatch samples. Its 400 comparisons, 375 bench
-figures, the 24 rows and the area estimate, all agree with the record of run
-S, every one at a ratio of 1.0000.
-
-### 7.4 Front
-
-Run F evaluated 8 grid points, the committed sizing, 3 drawn at seed 1 and
-4 offspring. Its evaluations are given in the following table, with the
-phase ratio of the front's objective (section 4).
-
-| Key          | Grid point (unit W x L, select x ratio, source, return, hold, buffer) | Area (um2) | Phase ratio (%) | Result |
-|--------------|----------------------------------------------|--------|-------|-----------------------------|
-| f98d277464df | 6 x 6, 1 x2, 4, 2.1, 3, 10 (committed)        | 34,542 | 0.797 | feasible, dominated          |
-| 8e210d158d37 | 3 x 4, 1.5 x4, 2, 1.4, 4, 12                  | 30,563 | 1.154 | screen                       |
-| 9cf0f5589b7b | 2 x 2, 2 x2, 3, 3.5, 2, 8                     | 25,782 | 2.367 | screen                       |
-| 32ff64be972d | 4 x 4, 0.5 x2, 6, 3.5, 4, 8                   | 30,580 | 1.183 | screen                       |
-| dfc19671d4f6 | 6 x 4, 1 x2, 4, 2.1, 4, 8                     | 32,746 | 1.208 | screen                       |
-| 42c6aa40e5b0 | 6 x 6, 1 x2, 4, 1.4, 4, 10                    | 35,566 | 0.798 | feasible, dominated          |
-| ea64d9caaea2 | 4 x 6, 0.5 x2, 6, 3.5, 3, 10                  | 31,772 | 0.785 | feasible, the front          |
-| c02c74c93185 | 3 x 4, 1.5 x4, 2, 2.1, 3, 12                  | 29,539 | 1.154 | screen                       |
-
-The front of run F holds one sizing, ea64d9caaea2, which betters the
-committed sizing in both area and phase ratio. Its unit of 4 um by 6 um
-keeps the committed L. At this unit current the unit sits in strong
-inversion, where gm/I goes with the square root of W/L and the threshold
-sigma with one over the square root of W L, so the current sigma follows
-nearly 1/L alone. The screen gives 1.154 % for every 3 um by 4 um unit and
-1.208 % for 6 um by 4 um, against 0.779 % for 6 um by 6 um. The units of L
-6 um and less W are therefore the region that a longer search should
-explore, and the front needs a larger population and more generations than
-run F's to show its shape.
+The hand screen gives 0.815 % for the committed unit, from its threshold
+response of 6.766 /V at ss_cold (tests/test_optimise.py).
