@@ -21,7 +21,7 @@ source [file join [file dirname [info script]] common.tcl]
 # Blocks
 # -----------------------------------------------------------------------------
 
-# Draw every block in this session from its own generator, which then ends
+# Draw every block in this run of Magic from its own generator, which ends
 # here and not in a GDS file of its own.
 # Leave Magic in its default units for the next block, as the kit's device
 # generators misread the box in microns.
