@@ -12,8 +12,8 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 JOBS     ?= 2
 
-.PHONY: all place netlist stimuli layout guard_ring grid_layout signoff mc500 crossings size size_ci \
-        test clean
+.PHONY: all place netlist stimuli layout guard_ring grid_layout signoff mc500 crossings size \
+        size_front size_ci test clean
 
 all: netlist stimuli layout
 
@@ -149,6 +149,17 @@ size: $(VENV)/installed
 	  --workers $(JOBS) --best build/size/channel_best.toml --copy designs/channel_best.toml
 	$(PYTHON) -m urbane remeasure --best build/size/search/best.json \
 	  --folder build/size/remeasure --workers $(JOBS)
+
+# The pymoo front of area against phase ratio, NSGA-II of fixed population,
+# generations and seed in a folder of its own, every feasible candidate
+# judged at the final samples
+FRONT_POPULATION  := 8
+FRONT_GENERATIONS := 4
+
+size_front: $(VENV)/installed
+	$(PYTHON) -m urbane size --method front --folder build/size/front \
+	  --population $(FRONT_POPULATION) --generations $(FRONT_GENERATIONS) --seed $(SIZE_SEED) \
+	  --samples $(SIZE_SAMPLES) --final-samples $(SIZE_FINAL) --workers $(JOBS)
 
 # The smoke search of CI, no sizing result: two trials, the committed sizing
 # first, through every stage once. The smoke's final stage takes SMOKE_FINAL

@@ -74,5 +74,6 @@ The targets are listed in the following table.
 | make mc500   | 500 mismatch samples of the dnl bench on the extracted channel, doc/mc500.md |
 | make crossings | the shortest benches at the corner crossings on the extracted channel, doc/crossings.md |
 | make size    | one seeded Optuna search of 40 trials on the floorplan model's area, designs/channel_best.toml, then urbane remeasure |
+| make size_front | the pymoo front of area against phase ratio, NSGA-II of 8 by 4 generations |
 | make size_ci | the smoke search of CI, two trials from the committed sizing, every stage once |
 | make test    | pytest, including the short ngspice tests                          |
