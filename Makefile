@@ -114,7 +114,7 @@ guard_ring: build/gds/channel.gds
 # -----------------------------------------------------------------------------
 
 signoff: netlist stimuli layout
-	signoff run signoff/channel.toml
+	signoff run signoff/channel.toml -D sizing=$(SIZING)
 
 # 500 mismatch samples of the dnl bench on the extracted channel, and the first
 # 40 again on three copies of it with the devices listed in other orders

@@ -11,7 +11,8 @@
 # row, metal1 from the upper row, and metal4 from a block under another in
 # the stack. Every port rises in metal4 to the top edge, where three
 # channels side by side reach it. Of the arrangements listed under Variants,
-# the one with the lowest channel is drawn.
+# each with the movable blocks in the upper row or in the stack, the one of
+# least box is drawn.
 
 drc off
 source $::env(SIZING_TCL)
@@ -39,6 +40,7 @@ proc finish_cell {} {
 set array_block   dac_array
 set stack_blocks  {gain_hold select_drivers}
 set upper_blocks  {output_stage code_select cascode_bias}
+set movable       {cascode_bias}
 set all_blocks    [concat $array_block $stack_blocks $upper_blocks]
 set layout_folder [file dirname [info script]]
 
@@ -67,7 +69,7 @@ set pin_boxes {}
 
 set block_gap    3.0
 set stack_gap    3.0
-set channel_gap  3.0
+set channel_gap  2.0
 
 # Tracks and stubs; a metal2 pin is carried pin_reach out of its block
 set pin_reach    1.2
@@ -125,17 +127,20 @@ proc height_of {block} {
 }
 
 # Lower blocks top on their edge: the array's and the stack's top block's on
-# y = 0, each block under it lower by its height and the stack gap.
-set edge {}
-dict set edge $array_block 0.0
-set y 0.0
-foreach block [lreverse $stack_blocks] {
-    dict set edge $block $y
-    set y [expr {$y - [height_of $block] - $stack_gap}]
+# y = 0, each block under it lower by its height and the stack gap. A block
+# under another of the stack reaches the channel in metal4.
+proc stack_edges {} {
+    global array_block stack_blocks stack_gap edge passing
+    set edge {}
+    dict set edge $array_block 0.0
+    set y 0.0
+    foreach block [lreverse $stack_blocks] {
+        dict set edge $block $y
+        set y [expr {$y - [height_of $block] - $stack_gap}]
+    }
+    set passing [lrange $stack_blocks 0 end-1]
+    return [expr {-$y - $stack_gap}]
 }
-
-# A block under another of the stack reaches the channel in metal4.
-set passing [lrange $stack_blocks 0 end-1]
 
 # A block's x range in the channel, turned sideways where it is mirrored.
 proc placed_x {block x1 x2} {
@@ -146,6 +151,36 @@ proc placed_x {block x1 x2} {
         return [list [expr {$x0 + $bx2 - $x2}] [expr {$x0 + $bx2 - $x1}]]
     }
     return [list [expr {$x0 + $x1 - $bx1}] [expr {$x0 + $x2 - $bx1}]]
+}
+
+# The left edge of a block moved into the stack, from the right of the
+# stack's column leftwards, where none of its pins comes within a metal4
+# stub's reach of a pin of a block under it, whose stub passes it.
+proc stack_place {block stack_x stack_width} {
+    global stack_blocks block_pins block_bounds spacing riser_step
+    set under [lrange $stack_blocks 0 [expr {[lsearch $stack_blocks $block] - 1}]]
+    set gap [dict get $spacing metal4]
+    lassign [dict get $block_bounds $block] bx1 by1 bx2 by2
+    for {set x [expr {$stack_x + $stack_width - [width_of $block]}]} {$x >= $stack_x - 1e-6} \
+            {set x [expr {$x - $riser_step}]} {
+        set free 1
+        foreach pin [dict get $block_pins $block] {
+            set px1 [expr {$x + [lindex $pin 2] - $bx1}]
+            set px2 [expr {$x + [lindex $pin 4] - $bx1}]
+            foreach other $under {
+                foreach other_pin [dict get $block_pins $other] {
+                    lassign [placed_x $other [lindex $other_pin 2] [lindex $other_pin 4]] ox1 ox2
+                    if {$px1 < $ox2 + $gap && $ox1 < $px2 + $gap} {
+                        set free 0
+                    }
+                }
+            }
+        }
+        if {$free} {
+            return $x
+        }
+    }
+    error "$block finds no place in the stack clear of the stubs under it"
 }
 
 # A lower pin's y range in the channel.
@@ -205,6 +240,23 @@ proc meets {net layers x1 y1 x2 y2} {
     return 0
 }
 
+# Shapes must keep the spacing of their layer, or touch where they are of
+# one net.
+proc check_shapes {found} {
+    global spacing
+    for {set i 0} {$i < [llength $found]} {incr i} {
+        lassign [lindex $found $i] net layer ax1 ay1 ax2 ay2 block
+        set gap [dict get $spacing $layer]
+        for {set j [expr {$i + 1}]} {$j < [llength $found]} {incr j} {
+            lassign [lindex $found $j] other other_layer bx1 by1 bx2 by2 other_block
+            if {$other_layer eq $layer
+                    && [clash [expr {$other eq $net}] $gap $ax1 $ay1 $ax2 $ay2 $bx1 $by1 $bx2 $by2]} {
+                error "shapes of $net ($block) and $other ($other_block) meet on $layer"
+            }
+        }
+    }
+}
+
 # Metal3 pad of a via2 at y2 and a via3 at y3 on x
 proc pad_box {x y2 y3} {
     global via2_half via3_half pad_half pad_margin
@@ -232,15 +284,22 @@ proc plan {} {
         riser_half riser_step channel_gap wide_pitch wide_half pin_reach landing \
         via2_half stubs direct nets span below level level_wide track_y channel_top \
         shapes risers
-    global array_block
+    global array_block movable
+    stack_edges
 
     # Left edges: the array at the left, the stack beside it, the upper row
     # from the left
     set left {}
     dict set left $array_block 0.0
     set stack_x [expr {[width_of $array_block] + $block_gap}]
+    set stack_width [tcl::mathfunc::max {*}[lmap b $stack_blocks {width_of $b}]]
     foreach block $stack_blocks {
         dict set left $block $stack_x
+    }
+    foreach block $stack_blocks {
+        if {$block in $movable} {
+            dict set left $block [stack_place $block $stack_x $stack_width]
+        }
     }
     set x 0.0
     foreach block $upper_blocks {
@@ -475,6 +534,7 @@ proc plan {} {
         lappend shapes [list $net metal4 [expr {$found - $riser_half}] [expr {$y3 - $riser_half}] \
                             [expr {$found + $riser_half}] 1e9 riser]
     }
+    check_shapes $shapes
     return $channel_top
 }
 
@@ -575,22 +635,37 @@ proc riser_place {net low high} {
 # Choice of variant
 # -----------------------------------------------------------------------------
 
+# Each variant is planned with every movable block in the upper row and
+# again under the stack's top block, and the least box is drawn.
+set base_stack $stack_blocks
 set best {}
 foreach variant $variants {
-    lassign $variant mirrored upper_blocks
-    if {[catch {plan} height]} {
-        puts "channel: variant [list $mirrored] [list $upper_blocks] not drawn, $height"
-        continue
-    }
-    puts "channel: variant [list $mirrored] [list $upper_blocks], channel [format %.2f $height] um"
-    if {$best eq "" || $height < [lindex $best 0] - 1e-6} {
-        set best [list $height $variant]
+    lassign $variant mirrored order
+    foreach moved [list {} $movable] {
+        set upper_blocks [lmap b $order {expr {$b in $moved ? [continue] : $b}}]
+        set stack_blocks [linsert $base_stack end-1 {*}$moved]
+        set name "[list $mirrored] [list $upper_blocks] [list $stack_blocks]"
+        if {[catch {plan} height]} {
+            puts "channel: variant $name not drawn, $height"
+            continue
+        }
+        set lower_width [expr {[width_of $array_block] + $block_gap
+                               + [tcl::mathfunc::max {*}[lmap b $stack_blocks {width_of $b}]]}]
+        set upper_width [expr {[tcl::mathfunc::max {*}[lmap b $upper_blocks {
+            expr {[dict get $left $b] + [width_of $b]}}]]}]
+        set lower_height [expr {max([height_of $array_block], [stack_edges])}]
+        set upper_height [tcl::mathfunc::max {*}[lmap b $upper_blocks {height_of $b}]]
+        set area [expr {max($lower_width, $upper_width) * ($lower_height + $height + $upper_height)}]
+        puts "channel: variant $name, channel [format %.2f $height] um, box [format %.0f $area] um2"
+        if {$best eq "" || $area < [lindex $best 0] - 1e-6} {
+            set best [list $area $mirrored $upper_blocks $stack_blocks]
+        }
     }
 }
 if {$best eq ""} {
     error "no variant of the floorplan can be drawn"
 }
-lassign [lindex $best 1] mirrored upper_blocks
+lassign $best area mirrored upper_blocks stack_blocks
 plan
 
 # -----------------------------------------------------------------------------
@@ -738,19 +813,7 @@ foreach net $nets {
     }
 }
 
-# Shapes must keep the spacing of their layer, or touch where they are of
-# one net.
-for {set i 0} {$i < [llength $drawn]} {incr i} {
-    lassign [lindex $drawn $i] net layer ax1 ay1 ax2 ay2 block
-    set gap [dict get $spacing $layer]
-    for {set j [expr {$i + 1}]} {$j < [llength $drawn]} {incr j} {
-        lassign [lindex $drawn $j] other other_layer bx1 by1 bx2 by2 other_block
-        if {$other_layer eq $layer
-                && [clash [expr {$other eq $net}] $gap $ax1 $ay1 $ax2 $ay2 $bx1 $by1 $bx2 $by2]} {
-            error "shapes of $net ($block) and $other ($other_block) meet on $layer"
-        }
-    }
-}
+check_shapes $drawn
 
 # -----------------------------------------------------------------------------
 # Floorplan record
@@ -767,6 +830,8 @@ if {[info exists ::env(PLAN)]} {
     puts $handle [format "tracks %d wide %d channel %.3f" $plain_tracks [dict size $level_wide] \
                       $channel_top]
     puts $handle "mirrored [list $mirrored]"
+    puts $handle "stack [list $stack_blocks]"
+    puts $handle "upper [list $upper_blocks]"
     foreach block $all_blocks {
         puts $handle [format "block %s %.3f %.3f %.3f" $block [width_of $block] \
                           [height_of $block] [dict get $left $block]]

@@ -568,10 +568,10 @@ def load(path):
 # models do not give.
 
 GENERATOR = Path(__file__).resolve().parents[2] / "layout" / "channel.tcl"
-TRACKS    = 22
+TRACKS    = 23
 
 SETTINGS = ("block_gap", "stack_gap", "channel_gap", "track_pitch", "wide_pitch")
-LISTS    = ("array_block", "stack_blocks", "upper_blocks", "wide_nets")
+LISTS    = ("array_block", "stack_blocks", "upper_blocks", "movable", "wide_nets")
 SET      = re.compile(r"^set\s+(\w+)\s+(\{[^}]*\}|\S+)\s*$")
 
 
@@ -619,13 +619,27 @@ def packing(path=GENERATOR):
 
 def pack(sizes, plan, tracks=TRACKS, wide=None):
     """The channel's box from block widths and heights as the generator packs
-    them: the array and the stack under the channel, the upper row over it."""
+    them: the array and the stack under the channel, the upper row over it,
+    each movable block in the upper row or under the stack's top block,
+    whichever box is the least."""
     for name, (width, height) in sizes.items():
         if not (width > 0 and height > 0):
             raise FloorplanError(f"{name}: size {width} x {height}")
+    found = None
+    movable = [name for name in plan.get("movable", ()) if name in plan["upper_blocks"]]
+    for moved in ([], movable) if movable else ([],):
+        stack = plan["stack_blocks"][:-1] + moved + plan["stack_blocks"][-1:]
+        upper = [name for name in plan["upper_blocks"] if name not in moved]
+        packed = _pack(sizes, plan, stack, upper, tracks, wide)
+        if found is None or packed.area < found.area - 1e-6:
+            found = packed
+    return found
+
+
+def _pack(sizes, plan, stack_blocks, upper_blocks, tracks, wide):
     array = sizes[plan["array_block"][0]]
-    stack = [sizes[name] for name in plan["stack_blocks"]]
-    upper = [sizes[name] for name in plan["upper_blocks"]]
+    stack = [sizes[name] for name in stack_blocks]
+    upper = [sizes[name] for name in upper_blocks]
     wide = len(plan["wide_nets"]) if wide is None else wide
     lower_width = array[0] + plan["block_gap"] + max(w for w, _ in stack)
     upper_width = sum(w for w, _ in upper) + plan["block_gap"] * (len(upper) - 1)

@@ -248,9 +248,6 @@ def render_candidate(params, title, source=COMMITTED):
     read_by = [k for k, line in enumerate(lines) if line.startswith("# Read by the netlist")]
     if len(read_by) != 1:
         raise OptimiseError(f"{source}: no single line saying what reads the sizing")
-    lines[read_by[0]:read_by[0] + 1] = [
-        "# Read by the netlist templates, not by the layout generator, which reads",
-        f"# {Path(source).name} alone. Sizes in um."]
     lines[3:3] = [f"# Written by urbane.optimise from {Path(source).name}, grid point",
                   f"# {describe(params)}."]
     return "\n".join(lines) + "\n"

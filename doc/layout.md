@@ -21,11 +21,11 @@ sizes that their generators print in make layout.
 | cascode_bias   | layout/cascode_bias.tcl | VCP bias: ITH copy, NMOS mirror, diode stack              | 18.04 x 9.23   |
 | gain_hold      | layout/gain_hold.tcl    | Sample switch and compensation in an n-well on vg, hold capacitors, buffer | 94.80 x 40.51 |
 
-Devices come from the kit's Magic device generators. Each generator labels
-its ports on metal along the top edge of its cell and writes a pins file of
-their boxes. make layout builds every block alone, for the blocks' own DRC
-and LVS items, and the channel's generator draws them all again in one Magic
-session.
+Devices come from the kit's Magic device generators. Each generator takes
+every width, length, count and pitch from the sizing, labels its ports on
+metal along the top edge of its cell and writes a pins file of their boxes.
+make layout builds every block alone, for the blocks' own DRC and LVS items,
+and the channel's generator draws them all again in one run of Magic.
 
 The output stage holds the H-bridge, the short pair and the dummy load inside
 a closed p+ ring on VSS, inside an n-well ring on VDD, so the electrodes are
@@ -35,26 +35,63 @@ on the gain line vg (doc/gain_hold.md).
 
 ## 2 Floorplan and routing
 
-layout/channel.tcl places the unit array, the select block and the output
-stage in a lower row, and the drivers, the bias and the gain hold turned
-upside down in an upper row, with a routing channel between the two rows
-whose pins face it. Every net with pins on two or more blocks takes one
-metal2 track across the channel. Each pin reaches its track by one straight
-stub at its own x: a metal2 pin is carried 1.2 um out of its block and meets
-a metal3 stub (lower row) or a metal1 stub (upper row), and the unit array's
-metal1 and metal3 pins run on in their own layer. A stub therefore crosses
-other nets' tracks only in another layer, and the generator stops with an
-error if two stubs of different nets meet in one layer. A port with a pin on
-one block alone is labelled on that pin. VDD, VSS and src take 2 um tracks.
+layout/channel.tcl packs the blocks about one routing channel (architecture
+section 5). The unit array sits at the lower left with its pins facing up,
+and beside it stands a stack of the gain hold under the select drivers, the
+drivers' top edge level with the array's. The output stage, the code select
+and the cascode bias form the upper row, turned upside down so that their
+pins face the channel from above. The box's width is the greater of the
+lower row (array, gap, stack) and the upper row, and its height is the
+taller of the array and the stack, plus the channel and the upper row.
 
-The generator clears the globals of each block's generator before the next
-one runs and restores Magic's default units after each block, as the kit's
-device generators misread the box in microns.
+Every net with pins on two or more blocks takes a metal2 track in the
+channel. Nets whose spans do not overlap share a track, by their left edges
+from the bottom, and a net lies above every net whose stub its own stub or
+pad would meet. VDD, VSS and src take tracks 2 um wide of their own. Each
+pin reaches its track by one straight stub at its own x: a metal3 stub from
+the lower row, a metal1 stub from the upper row, and a metal4 stub with via
+pads at both ends from the gain hold, which passes under the drivers. The
+array's metal1 and metal3 pins run on in their own layer. The generator
+stops with an error where two shapes of different nets on one layer come
+closer than the layer's spacing, or two shapes of one net come close without
+touching.
 
-The channel measures 321.85 um by 174.56 um, 56,181 um2 against the 80,000
-um2 limit (signoff run of signoff/channel.toml, row area). The drain
-pull-ups of the code select block (doc/gain_hold.md, section 9) widened it
-from 294.68 um.
+Every port rises in metal4 to the box's top edge, where it is labelled, so
+that three channels side by side reach all their ports from one edge. A
+port rises straight from a pin of the output stage or the cascode bias,
+which hold no metal3 or metal4, or from the top of a driver's pin where no
+metal4 stub passes. The other ports rise from their tracks at the first
+free place nearest their pins. The generator plans the arrangements listed
+under Variants, with the array and the code select turned sideways or not
+and the upper row in three orders, and draws the one with the lowest
+channel.
+
+The generator's blocks, gaps and pitches are read by the floorplan model,
+src/urbane/floorplan.py, which computes each block's width and height from
+the sizing by its generator's own formulas and packs them the same way. The
+only figure of the model's own is the count of plain tracks, 22, the drawn
+count at the committed sizing. urbane floorplan prints the model's box and
+holds it against a drawn GDS, whose box layout/bounds.py reads in KLayout.
+The model's box against the drawn one at three sizings is given in the
+following table (make layout and make grid_layout at commit c66a319, urbane
+floorplan --gds for each).
+
+| Sizing                         | Model (um)       | Drawn (um)       | Area error | Tracks | Box / blocks |
+|--------------------------------|------------------|------------------|------------|--------|--------------|
+| Committed, unit 6 by 6 um      | 205.11 x 143.55  | 205.30 x 143.56  | -0.09 %    | 22     | 1.43         |
+| Grid's smallest, unit 4 by 4 um | 201.32 x 136.65 | 201.51 x 135.95  | +0.42 %    | 21     | 1.61         |
+| Grid's largest, unit 8 by 8 um | 222.70 x 163.55  | 222.70 x 162.16  | +0.86 %    | 20     | 1.36         |
+
+tests/test_floorplan.py holds the model within 5 % of all three, and fails
+at 6 % either way. The two grid ends are the committed sizing with the unit
+at the grid's least and greatest W and L (urbane grid-sizing), drawn in
+build/grid and checked in DRC and LVS by make grid_layout (signoff/grid.toml,
+the channel cell, which holds every block). At the smallest unit the upper
+row sets the box's width, so the box is 1.61 times the blocks there.
+
+The committed channel measures 205.30 um by 143.56 um, 29,471 um2, 1.43
+times the 20,650 um2 of its blocks, against 56,181 um2 for the first
+release's two rows.
 
 ## 3 Checks
 
