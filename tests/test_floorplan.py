@@ -170,13 +170,10 @@ def test_grid_ends_draw_the_grid_units():
 
 
 def drawn_blocks(folder):
-    """Sum of the blocks' drawn areas, from the bounds of their pins files."""
+    """Sum of the blocks' drawn areas, from the boxes of their GDS files."""
     total = 0.0
     for name in floorplan.BLOCKS:
-        lines = [line for line in (folder / f"{name}.pins").read_text().splitlines()
-                 if line.startswith("bounds")]
-        assert len(lines) == 1, f"{name}.pins: one bounds line expected"
-        width, height = floorplan.parse_bounds(lines[0])
+        width, height = floorplan.drawn_box(folder / f"{name}.gds")
         total += width * height
     return total
 

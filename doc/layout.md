@@ -38,11 +38,14 @@ on the gain line vg (doc/gain_hold.md).
 layout/channel.tcl packs the blocks about one routing channel (architecture
 section 5). The unit array sits at the lower left with its pins facing up,
 and beside it stands a stack of the gain hold under the select drivers, the
-drivers' top edge level with the array's. The output stage, the code select
-and the cascode bias form the upper row, turned upside down so that their
-pins face the channel from above. The box's width is the greater of the
-lower row (array, gap, stack) and the upper row, and its height is the
-taller of the array and the stack, plus the channel and the upper row.
+drivers' top edge level with the array's. The output stage and the code
+select form the upper row, turned upside down so that their pins face the
+channel from above. The cascode bias is movable: it joins the upper row or
+stands in the stack under the drivers, at the first place from the right
+where none of its pins meets a stub passing from the gain hold. The box's
+width is the greater of the lower row (array, gap, stack) and the upper row,
+and its height is the taller of the array and the stack, plus the channel
+and the upper row.
 
 Every net with pins on two or more blocks takes a metal2 track in the
 channel. Nets whose spans do not overlap share a track, by their left edges
@@ -50,7 +53,7 @@ from the bottom, and a net lies above every net whose stub its own stub or
 pad would meet. VDD, VSS and src take tracks 2 um wide of their own. Each
 pin reaches its track by one straight stub at its own x: a metal3 stub from
 the lower row, a metal1 stub from the upper row, and a metal4 stub with via
-pads at both ends from the gain hold, which passes under the drivers. The
+pads at both ends from a block under the drivers, which it passes. The
 array's metal1 and metal3 pins run on in their own layer. The generator
 stops with an error where two shapes of different nets on one layer come
 closer than the layer's spacing, or two shapes of one net come close without
@@ -58,40 +61,46 @@ touching.
 
 Every port rises in metal4 to the box's top edge, where it is labelled, so
 that three channels side by side reach all their ports from one edge. A
-port rises straight from a pin of the output stage or the cascode bias,
-which hold no metal3 or metal4, or from the top of a driver's pin where no
-metal4 stub passes. The other ports rise from their tracks at the first
-free place nearest their pins. The generator plans the arrangements listed
-under Variants, with the array and the code select turned sideways or not
-and the upper row in three orders, and draws the one with the lowest
-channel.
+port rises straight from a pin of an upper block that holds no metal3 or
+metal4 (the output stage, and the cascode bias when it is in the upper
+row), or from the top of a driver's pin where no metal4 stub passes. The
+other ports rise from their tracks at the first free place nearest their
+pins. The generator plans the arrangements listed under Variants, the array
+and the code select turned sideways or not and the upper row in three
+orders, each with the cascode bias in the upper row and in the stack, and
+draws the one of least box. An arrangement whose tracks cannot be ordered
+or whose shapes meet is not drawn.
 
-The generator's blocks, gaps and pitches are read by the floorplan model,
-src/urbane/floorplan.py, which computes each block's width and height from
-the sizing by its generator's own formulas and packs them the same way. The
-only figure of the model's own is the count of plain tracks, 22, the drawn
-count at the committed sizing. urbane floorplan prints the model's box and
-holds it against a drawn GDS, whose box layout/bounds.py reads in KLayout.
-The model's box against the drawn one at three sizings is given in the
-following table (make layout and make grid_layout at commit c66a319, urbane
-floorplan --gds for each).
+The floorplan model, src/urbane/floorplan.py, reads the generator's blocks,
+gaps and pitches, computes each block's width and height from the sizing by
+its generator's own formulas, and packs them the same way, the cascode bias
+where the box is least. The only figure of the model's own is the count of
+plain tracks, 23, the drawn count at the committed sizing. urbane floorplan
+prints the model's box and holds it against a drawn GDS, whose box
+layout/bounds.py reads in KLayout. The model's box against the drawn one at
+three sizings is given in the following table (make layout and make
+grid_layout at commit 31ad91a, urbane floorplan --gds for each).
 
-| Sizing                         | Model (um)       | Drawn (um)       | Area error | Tracks | Box / blocks |
-|--------------------------------|------------------|------------------|------------|--------|--------------|
-| Committed, unit 6 by 6 um      | 205.11 x 143.55  | 205.30 x 143.56  | -0.09 %    | 22     | 1.43         |
-| Grid's smallest, unit 4 by 4 um | 201.32 x 136.65 | 201.51 x 135.95  | +0.42 %    | 21     | 1.61         |
-| Grid's largest, unit 8 by 8 um | 222.70 x 163.55  | 222.70 x 162.16  | +0.86 %    | 20     | 1.36         |
+| Sizing                          | Model (um)      | Drawn (um)      | Area error | Tracks | Cascode bias |
+|---------------------------------|-----------------|-----------------|------------|--------|--------------|
+| Committed, unit 6 by 7 um       | 204.18 x 142.25 | 204.37 x 142.25 | -0.09 %    | 23     | stack        |
+| Grid's smallest, unit 4 by 4 um | 184.07 x 134.25 | 184.07 x 134.96 | -0.52 %    | 23     | stack        |
+| Grid's largest, unit 8 by 8 um  | 219.18 x 162.25 | 219.37 x 160.16 | +1.23 %    | 20     | upper row    |
 
 tests/test_floorplan.py holds the model within 5 % of all three, and fails
-at 6 % either way. The two grid ends are the committed sizing with the unit
-at the grid's least and greatest W and L (urbane grid-sizing), drawn in
-build/grid and checked in DRC and LVS by make grid_layout (signoff/grid.toml,
-the channel cell, which holds every block). At the smallest unit the upper
-row sets the box's width, so the box is 1.61 times the blocks there.
+at 6 % either way. The drawn box is up to 0.19 um wider than the model's,
+where the high-voltage implant of a block at the right edge reaches past
+the cell's box that Magic gives. The two grid ends are the committed sizing
+with the unit at the grid's least and greatest W and L (urbane grid-sizing),
+drawn in build/grid and checked in DRC and LVS by make grid_layout
+(signoff/grid.toml, the channel cell, which holds every block). Both are
+clean.
 
-The committed channel measures 205.30 um by 143.56 um, 29,471 um2, 1.43
-times the 20,650 um2 of its blocks, against 56,181 um2 for the first
-release's two rows.
+The committed channel measures 204.37 um by 142.25 um, 29,072 um2. Its
+blocks' GDS files sum to 19,668 um2, so the box is 1.48 times their sum,
+against 56,181 um2 and 2.88 times for the first release's two rows. At the
+smallest unit the upper row sets the box's width, and the box is 1.69 times
+its blocks.
 
 ## 3 Checks
 
