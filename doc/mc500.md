@@ -12,14 +12,14 @@ device mismatch on. The run is given in the following table.
 | Item      | Value |
 |-----------|-------|
 | Netlist   | build/signoff/channel/netlists/channel.spice |
-| Origin    | signoff run signoff/channel.toml, all checks, on the layout of commit eaf1b2d |
+| Origin    | signoff run signoff/channel.toml --only drc,lvs,pex on commit 31ad91a |
 | Samples   | 500 |
 | Seeds     | 1 to 500, ngspice's .option seed, one a sample |
 
 The seeds are the sample numbers, so the draw is the same on every rerun
-of the same netlist. The sign-off command's own 40 samples at ss_cold
-have seeds 1 to 40 too, yet this run gave other figures at 40 of those
-seeds, as section 5 shows. They are not the sign-off's draw.
+of the same netlist. This run did not compare its samples with the sign-
+off command's own samples at ss_cold, which urbane mc500 --signoff-
+folder does.
 
 ## 2 Figures
 
@@ -28,9 +28,9 @@ the worst sample (largest magnitude) and its seed.
 
 | Figure      | Worst     | Seed | Mean      | Sigma     | Mean + 3 sigma | Mean - 3 sigma |
 |-------------|-----------|------|-----------|-----------|----------------|----------------|
-| thr_dnl     | 0.1033    | 384  | 0.03454   | 0.01786   | 0.08813        | -0.01904       |
-| gain_dnl    | 0.1588    | 412  | 0.0527    | 0.02332   | 0.1227         | -0.01727       |
-| ratio_error | 0.8729    | 22   | 0.02885   | 0.2818    | 0.8741         | -0.8164        |
+| thr_dnl     | 0.0935    | 451  | 0.03074   | 0.01535   | 0.0768         | -0.01532       |
+| gain_dnl    | 0.1474    | 346  | 0.04821   | 0.02292   | 0.117          | -0.02053       |
+| ratio_error | 0.7487    | 321  | 0.05492   | 0.2308    | 0.7474         | -0.6376        |
 
 ## 3 Rows
 
@@ -40,12 +40,12 @@ samples whose own figure lies within the row's limit.
 
 | Row                    | Statistic       | Value     | Verdict | Yield   |
 |------------------------|-----------------|-----------|---------|---------|
-| thr_dnl_mc             | worst sample    | 0.1033    | met     | 100.0 % |
-| thr_dnl_3sigma         | mean + 3 sigma  | 0.08813   | met     | 100.0 % |
-| gain_dnl_mc            | worst sample    | 0.1588    | met     | 100.0 % |
-| gain_dnl_3sigma        | mean + 3 sigma  | 0.1227    | met     | 100.0 % |
-| phase_ratio_3sigma     | mean + 3 sigma  | 0.8741    | met     | 100.0 % |
-| phase_ratio_low_3sigma | mean - 3 sigma  | -0.8164   | met     | 100.0 % |
+| thr_dnl_mc             | worst sample    | 0.0935    | met     | 100.0 % |
+| thr_dnl_3sigma         | mean + 3 sigma  | 0.0768    | met     | 100.0 % |
+| gain_dnl_mc            | worst sample    | 0.1474    | met     | 100.0 % |
+| gain_dnl_3sigma        | mean + 3 sigma  | 0.117     | met     | 100.0 % |
+| phase_ratio_3sigma     | mean + 3 sigma  | 0.7474    | met     | 100.0 % |
+| phase_ratio_low_3sigma | mean - 3 sigma  | -0.6376   | met     | 100.0 % |
 
 ## 4 Redraws
 
@@ -58,7 +58,7 @@ those of section 1. The section was made by the following command, on
 build/signoff/channel/netlists/channel.spice and its copies
 build/mc500/redraw/order_N/channel.spice.
 
-    urbane mc500 --netlist build/signoff/channel/netlists/channel.spice --samples 500 --redraws 3 --redraw-samples 40 --signoff-folder build/signoff/channel
+    urbane mc500 --netlist build/signoff/channel/netlists/channel.spice --samples 500 --redraws 3 --redraw-samples 40
 
 The three-sigma rows at each order are given in the following table. The
 largest move is the change from order 0 of largest magnitude, at the
@@ -67,37 +67,7 @@ names the orders that miss otherwise.
 
 | Row                    | Limit       | Order 0   | Order 1   | Order 2   | Order 3   | Largest move | At order | Verdict |
 |------------------------|-------------|-----------|-----------|-----------|-----------|--------------|----------|---------|
-| thr_dnl_3sigma         | at most 0.5 | 0.1087    | 0.09784   | 0.1038    | 0.07593   | -0.0328      | 3        | met     |
-| gain_dnl_3sigma        | at most 0.5 | 0.1494    | 0.1436    | 0.1213    | 0.1267    | -0.02813     | 2        | met     |
-| phase_ratio_3sigma     | at most 1   | 1.058     | 0.9119    | 0.7938    | 0.7191    | -0.3388      | 3        | missed at 0 |
-| phase_ratio_low_3sigma | at least -1 | -1.007    | -0.9415   | -0.8502   | -0.7091   | +0.2979      | 3        | missed at 0 |
-
-## 5 Sign-off samples
-
-The sign-off command's own samples at ss_cold were read from
-build/signoff/channel/spec/dnl/ss_cold_sample_N, the seed from the
-.option seed line of each run.sp and the figures from each run.log. Each
-sample was compared with this run's sample of the same seed on the
-netlist as it is. Two figures count as equal when they agree within a
-part in 100,000. The comparison is given in the following table.
-
-| Figure      | Samples | Equal   | Largest difference | Seed |
-|-------------|---------|---------|--------------------|------|
-| thr_dnl     | 40      | 0       | 0.05513            | 35   |
-| gain_dnl    | 40      | 0       | 0.1299             | 29   |
-| ratio_error | 40      | 0       | 1.504              | 22   |
-
-Every sign-off sample included the same netlist lines as this run,
-comments aside.
-
-The ngspice start-up files of the two runs, the sign-off's
-build/signoff/channel/spice/.spiceinit and this run's
-build/mc500/seed_1/run/.spiceinit, differ in the following lines.
-
-| Start-up line                                        | Sign-off | This run |
-|------------------------------------------------------|----------|----------|
-| `set ng_nomodcheck`                                  | yes      | no       |
-| `set norefvalue`                                     | yes      | no       |
-| `set numdgt=10`                                      | yes      | no       |
-| `set ngbehavior=hsa`                                 | yes      | no       |
-| `setcs sourcepath = ( $sourcepath '/work/main' )`    | yes      | no       |
+| thr_dnl_3sigma         | at most 0.5 | 0.08742   | 0.0729    | 0.08744   | 0.06896   | -0.01846     | 3        | met     |
+| gain_dnl_3sigma        | at most 0.5 | 0.1229    | 0.1135    | 0.1088    | 0.1167    | -0.01403     | 2        | met     |
+| phase_ratio_3sigma     | at most 1   | 0.5974    | 0.6847    | 0.8388    | 0.7325    | +0.2414      | 2        | met     |
+| phase_ratio_low_3sigma | at least -1 | -0.568    | -0.6167   | -0.5201   | -0.5526   | -0.04877     | 1        | met     |

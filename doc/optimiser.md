@@ -304,27 +304,33 @@ again. Run C of section 9 took 254 s on two cores.
 ## 9 Runs
 
 Every run of this section ran on the rendered schematic with ngspice-45 and
-the kit at /opt/pdk/sky130A, with the floorplan model of
-src/urbane/floorplan.py as it stood on 24 December 2026 (its box of the
-committed sizing 205.11 um by 144.96 um). The runs are listed in the
-following table.
+the kit at /opt/pdk/sky130A. Runs S and F ran with the floorplan model of
+commit c66a319, a channel gap of 3 um and the cascode bias always in the
+upper row, and runs G and C with that of commit 31ad91a, a channel gap of
+2 um and the cascode bias where the box is least (doc/layout.md section 2).
+The later model gives the adopted sizing 29,046 um2 against 29,732 um2. The
+runs are listed in the following table.
 
 | Run | Command                                                                    | Cores, workers | Time   |
 |-----|----------------------------------------------------------------------------|----------------|--------|
 | T   | one run of each bench of section 8 on designs/channel.toml, optimise.run_jobs | core 6, 1   | 50 s   |
-| G   | tests/cases/optimise/record.py                                             | cores 6 and 7, 2 | 127 s |
+| G   | tests/cases/optimise/record.py at commit 31ad91a                           | cores 2 to 5, 2 | 131 s |
+| S   | make size JOBS=6 at commit c66a319                                        | cores 2 to 7, 6 | 62 min |
 | C   | make size_ci                                                               | cores 6 and 7, 2 | 254 s |
 
 ### 9.1 Record of the committed sizing
 
-Run G evaluated the committed sizing through every stage with 2 mismatch
-and 3 final samples and wrote tests/cases/optimise/committed_record.json.
-Its box is 29,732 um2 and its blocks sum to 20,650 um2, so the box is 1.44
-times their sum. Every row was met but the guard, whose high tail over seeds
-1 to 3 was 0.875 % against 0.75 %, and the record stopped at stage final.
-Its 40-sample row phase_ratio_3sigma, over seeds 1 and 2, was 0.614 %.
-tests/test_remeasure.py gives the record's own box and blocks to the
-remeasurement, so that its tests do not follow changes of the model.
+Run G evaluated the committed sizing, the adopted one of section 9.4,
+through every stage with 2 mismatch and 3 final samples and wrote
+tests/cases/optimise/committed_record.json. Its box is 29,046 um2 and its
+blocks sum to 19,647 um2, so the box is 1.48 times their sum. Every row was
+met but the guard, whose high tail over seeds 1 to 3 was 0.755 % against
+0.75 %, and the record stopped at stage final. Three samples give no
+estimate of the guard; the record holds the figures that the tests of
+urbane remeasure compare. Its 40-sample row phase_ratio_3sigma, over seeds
+1 and 2, was 0.514 %. tests/test_remeasure.py gives the record's own box
+and blocks to the remeasurement, so that its tests do not follow changes of
+the model.
 
 ### 9.2 Smoke search
 
