@@ -274,14 +274,14 @@ samples in place of 200, with the pulse and gain hold runs at every corner.
 
     build/venv/bin/python -m urbane size --smoke --folder build/size/smoke --trials 2 --seed 1 --samples 20 --final-samples 40 --workers 2 --best build/size/smoke_best.toml
 
-The committed 6 um by 6 um unit is expected to miss the guard (section 9.3).
-The smoke search therefore prints one line on the committed sizing and
-passes in two cases only. Either the sizing is feasible, or it stops at
-stage final with phase_ratio_guard the one row past its limit, which the
-line names with its value, tail and sample count. It exits 1 naming the
-stage and the reason where the committed sizing stops anywhere else or
-misses any other row. A smoke search that finds no feasible sizing writes
-no best sizing.
+The smoke search prints one line on the committed sizing and passes in two
+cases only. Either the sizing is feasible, or it stops at stage final with
+phase_ratio_guard the one row past its limit, which the line names with its
+value, tail and sample count. Forty samples estimate the guard with an
+error of about 12.5 % (architecture section 4.2), so the second case stays
+a pass. It exits 1 naming the stage and the reason where the committed
+sizing stops anywhere else or misses any other row. A smoke search that
+finds no feasible sizing writes no best sizing.
 
 The time of each bench run on the committed sizing's schematic is given in
 the following table, from one run of each on one core (run T of section 9).
@@ -299,7 +299,7 @@ From these a candidate costs about 5 s of one core at the dnl stage, 90 s
 at the corners stage, 150 s at the mismatch stage and 730 s at the final
 stage of make size. The smoke search's committed sizing takes about 380 s
 of one core through every stage, and its second trial at most as much
-again. Run C of section 9 took 254 s on two cores.
+again. Run C of section 9 took 309 s on two cores.
 
 ## 9 Runs
 
@@ -316,7 +316,7 @@ runs are listed in the following table.
 | T   | one run of each bench of section 8 on designs/channel.toml, optimise.run_jobs | core 6, 1   | 50 s   |
 | G   | tests/cases/optimise/record.py at commit 31ad91a                           | cores 2 to 5, 2 | 131 s |
 | S   | make size JOBS=6 at commit c66a319                                        | cores 2 to 7, 6 | 62 min |
-| C   | make size_ci                                                               | cores 6 and 7, 2 | 254 s |
+| C   | make size_ci in .ci/run on a clean clone of commit 31ad91a                 | cores 0 and 1, 2 | 309 s |
 
 ### 9.1 Record of the committed sizing
 
@@ -339,24 +339,22 @@ following table.
 
 | Trial | Key          | Grid point (unit W x L, select x ratio, source, return, hold, buffer) | Box (um2) | Blocks (um2) | Stage   | Reason |
 |-------|--------------|-----------------------------|--------|--------|---------|--------------------------------------------------|
-| 1     | f98d277464df | 6 x 6, 1 x2, 4, 2.1, 3, 10 (committed) | 29,732 | 20,650 | final   | phase_ratio_guard 0.797 % at the high tail over 40 samples |
-| 2     | 448ebae95ac0 | 6 x 7, 0.5 x2, 2, 1.4, 1, 6 | 29,597 | 19,270 | corners | cascode_margin 0.363 V at ff_hot, hbridge_drop 0.502 V at ss_cold |
+| 1     | 961c3f0d671f | 6 x 7, 1 x2, 3, 2.8, 1, 6 (committed) | 29,046 | 19,647 | done    | feasible |
+| 2     | 448ebae95ac0 | 6 x 7, 0.5 x2, 2, 1.4, 1, 6 | 29,046 | 19,270 | corners | cascode_margin 0.363 V at ff_hot, hbridge_drop 0.502 V at ss_cold |
 
-Every row of the committed sizing but the guard was met. Its
-phase_ratio_3sigma over seeds 1 to 20 was 0.974 % against 1 %, and the
-guard's tails over seeds 1 to 40 were 0.797 % and -0.716 %. The smoke
-search printed that the committed sizing is infeasible at stage final on
-phase_ratio_guard alone and wrote no best sizing.
+The committed sizing met every row. Its phase_ratio_3sigma over seeds 1 to
+20 was 0.837 % against 1 %, and the guard's high tail over seeds 1 to 40
+was 0.684 % against 0.75 %.
 
 ### 9.3 Sample count
 
-The three-sigma phase ratio of the committed sizing over the first seeds,
+The three-sigma phase ratio of the first release's 6 um by 6 um unit over
+the first seeds,
 from the first optimiser's run of 8 trials at commit dc60c81 (make size with
 40 samples, its first trial), is given in the following table. Seeds 1 to 8
 alone put it past 1 %, and the estimate settles only past 20 samples, so the
-smoke search takes 20 mismatch samples. The committed unit stays past the
-guard's 0.75 % at 40 samples. Run C gave the same figures over seeds 1 to
-20 and 1 to 40.
+smoke search takes 20 mismatch samples. That unit stays past the guard's
+0.75 % at 40 samples, and past it at 200 samples in run S (0.833 %).
 
 | Seeds   | Mean (%) | Sigma (%) | Mean + 3 sigma (%) | Mean - 3 sigma (%) |
 |---------|----------|-----------|--------------------|--------------------|
@@ -366,5 +364,41 @@ guard's 0.75 % at 40 samples. Run C gave the same figures over seeds 1 to
 | 1 to 30 | 0.063    | 0.277     | 0.894              | -0.769             |
 | 1 to 40 | 0.040    | 0.252     | 0.797              | -0.716             |
 
-The hand screen gives 0.815 % for the committed unit, from its threshold
-response of 6.766 /V at ss_cold (tests/test_optimise.py).
+The hand screen gives 0.815 % for that unit, from its threshold response
+of 6.766 /V at ss_cold (tests/test_optimise.py), and 0.693 % for the
+adopted 6 um by 7 um unit (run C).
+
+### 9.4 Search and adoption
+
+Run S searched 40 trials at seed 1 from the first release's sizing, the
+first 10 drawn at random by the sampler. The stage at which each trial
+stopped is given in the following table.
+
+| Stage    | Trials | Meaning                                                        |
+|----------|--------|----------------------------------------------------------------|
+| screen   | 2      | hand phase ratio past 1 % (units 5 by 4 and 6 by 4 um)         |
+| corners  | 9      | a dc, gain hold or pulse row missed at a corner                |
+| final    | 5      | every row met, the guard missed at 200 samples (units 5 by 6 and 6 by 6 um) |
+| finalist | 20     | every row met at 40 samples, area not below the best so far    |
+| done     | 4      | feasible                                                       |
+
+The four feasible sizings are given in the following table, with the
+guard's tails over seeds 1 to 200 at ss_cold.
+
+| Key          | Grid point (unit W x L, select x ratio, source, return, hold, buffer) | Box (um2) | Guard high (%) | Guard low (%) |
+|--------------|-----------------------------|--------|-------|--------|
+| 961c3f0d671f | 6 x 7, 1 x2, 3, 2.8, 1, 6   | 29,732 | 0.711 | -0.650 |
+| d5d1bcc92f6b | 6 x 7, 1 x2, 3, 2.8, 2, 4   | 29,816 | 0.711 | -0.650 |
+| 7acbfe68aabe | 7 x 7, 1 x2, 2, 3.5, 3, 4   | 31,893 | 0.719 | -0.653 |
+| 599f53f72b3a | 8 x 8, 0.5 x2, 2, 3.5, 1, 8 | 35,848 | 0.642 | -0.551 |
+
+The first release's 6 by 6 um unit missed the guard at 0.833 %, and so did
+every 6 by 6 um trial. The best, 961c3f0d671f, has 1.17 times the unit area
+with a longer channel, which lowers gm/I. urbane remeasure measured its 910
+figures again in a fresh folder, and all agreed within a factor of 2, with
+27 rows keeping their verdict. It was drawn, extracted and signed off from
+its own sizing file in a clone of commit c66a319 (make SIZING=designs/
+channel_best.toml layout, then signoff run signoff/channel.toml --only
+lock,drc,lvs,pex,spec -D sizing=designs/channel_best.toml), and met every
+row, own rows included. It then became designs/channel.toml at commit
+31ad91a, whose full sign-off passed (doc/layout.md section 4).
