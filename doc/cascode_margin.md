@@ -63,9 +63,10 @@ current source is held to the same limit. The row holds at every corner.
 The electrode path stays within the budget's 2.2 V at SRC while the two
 switches drop no more than 2.2 V - 1.76 V - 0.044 V = 0.396 V, rounded down
 to 0.39 V. The row holds at ss_cold alone, where the budget is set. At the
-other corners the unit takes less of the supply (1.11 V at ff_hot against
-1.39 V at ss_cold, dnl bench on the extracted channel), and cascode_margin
-holds the headroom there.
+other corners the unit takes less of the supply (1.14 V at ff_hot against
+1.41 V at ss_cold, dnl bench on the extracted channel in signoff run
+signoff/channel.toml at commit 31ad91a), and cascode_margin holds the
+headroom there.
 
 ### 2.4 Rows
 
@@ -79,25 +80,30 @@ The rows are given in the following table.
 ## 3 Channel figures
 
 The figures of the extracted channel as the sign-off reads them are given in
-the following table (signoff sim signoff/channel.toml dnl --corner NAME, on
-commit eaf1b2d with the layout of 19af1ef).
+the following table (the dnl bench of signoff run signoff/channel.toml at
+commit 31ad91a, the dnl runs' and the post script's figures).
 
 | Corner  | cascode_margin | hbridge_drop | unit_vsd_min |
 |---------|----------------|--------------|--------------|
-| tt      | 0.8959 V       | 0.3196 V     | 1.2556 V     |
-| ss_cold | 0.8718 V       | 0.2538 V     | 1.3860 V     |
-| ff_hot  | 0.9173 V       | 0.4044 V     | 1.1111 V     |
+| tt      | 0.8536 V       | 0.3324 V     | 1.2844 V     |
+| ss_cold | 0.8360 V       | 0.2629 V     | 1.4120 V     |
+| ff_hot  | 0.8675 V       | 0.4221 V     | 1.1420 V     |
 
-The least margin lies on the weight-4 cascodes in the cathodic phase at every
-corner, with vdsat of 0.19 V to 0.26 V against the budget's 0.3 V. The
-stack's mirror keeps 1.23 V at ss_cold and more at the other corners. The
-drop at ff_hot exceeds 0.39 V, outside the row's corner, where the cascodes
-keep 0.92 V.
+The least margin lies on the weight-4 cascodes, of t4 and g4, in the
+cathodic phase at every corner, with vdsat of 0.19 V to 0.27 V against the
+budget's 0.3 V (margins.csv of the same runs). The stack's mirror keeps
+1.20 V at ss_cold and more at the other corners. The drop at ff_hot exceeds
+0.39 V, outside the row's corner, where the cascodes keep 0.87 V.
 
-The schematic's drop at ss_cold splits into 0.119 V across the source switch
+On the first release's schematic, source switches 4 um and return switches
+2.1 um wide, the drop at ss_cold split into 0.119 V across the source switch
 and 0.135 V across the return switch (dnl.sp with both drops printed, kit
-section ss, -40 C). The same runs at tt give 0.154 V and 0.166 V, and at ff
-0.200 V and 0.205 V.
+section ss, -40 C). The same runs at tt gave 0.154 V and 0.166 V, and at ff
+0.200 V and 0.205 V. Scaled as 1 / W to the adopted 3 um and 2.8 um, the
+two drops become 0.159 V and 0.101 V at ss, 0.205 V and 0.125 V at tt, and
+0.267 V and 0.154 V at ff. Their sums, 0.260 V, 0.330 V and 0.420 V, lie
+within 3 mV of the extracted channel's drops in the table above, so the
+source switch now takes about three fifths of the drop.
 
 ### 3.1 Second estimate
 
@@ -110,16 +116,19 @@ a wrong phase or a device read under another name.
 
 ## 4 Cases
 
-Each case is a patch to a copy of designs/channel.toml, whose first lines
-say that it is a deliberate test bug. tests/test_bias_cases.py renders the
-copy and runs the dnl bench with its post script at the three corners of the
-limits, and judges every dnl row without samples. The figures of the
-schematic are given in the following table (dnl.sp and urbane saturation,
-kit sections tt, ss and ff).
+Each case is a patch to a copy of the channel netlist template,
+src/urbane/templates/channel.spice.j2, whose first lines say that it is a
+deliberate test bug. tests/test_bias_cases.py renders the copy and runs the
+dnl bench with its post script at the three corners of the limits, and
+judges every dnl row without samples. No run here has measured the cases
+again at the adopted sizing. The figures of the first release's schematic,
+unit 6 um by 6 um, source switches 4 um and return switches 2.1 um, are
+given in the following table (dnl.sp and urbane saturation, kit sections
+tt, ss and ff, on that sizing).
 
 | Case                      | Change                     | Corner | cascode_margin | hbridge_drop | unit_vsd_min |
 |---------------------------|----------------------------|--------|----------------|--------------|--------------|
-| Committed sizing          |                            | tt     | 0.9113 V       | 0.3199 V     | 1.2470 V     |
+| First release's sizing    |                            | tt     | 0.9113 V       | 0.3199 V     | 1.2470 V     |
 |                           |                            | ss     | 0.8861 V       | 0.2539 V     | 1.3795 V     |
 |                           |                            | ff     | 0.9330 V       | 0.4048 V     | 1.1006 V     |
 | bias_diode_long.patch     | lower stack diode L 1.3 um | tt     | 0.8673 V       | 0.3202 V     | 1.2877 V     |
@@ -132,18 +141,26 @@ kit sections tt, ss and ff).
 |                           |                            | ss     | 0.8233 V       | 0.3167 V     | 1.3791 V     |
 |                           |                            | ff     | 0.8310 V       | 0.5068 V     | 1.0997 V     |
 
-The long diode lowers VCP and moves about 40 mV from the cascodes to the
-units. The short diode moves about 60 mV the other way. Neither comes near a
-limit, so no row catches them, and both stay listed in signoff/pending as
-urbane:case:bias_diode_long and urbane:case:bias_diode_short. The tests that
-expect a row to catch them are strict expected failures.
+On that sizing the long diode lowered VCP and moved about 40 mV from the
+cascodes to the units, and the short diode moved about 60 mV the other way.
+Neither came near a limit, and the adopted channel keeps about 0.4 V of
+cascode margin above its row, so no row catches them. Both stay listed in
+signoff/pending as urbane:case:bias_diode_long and
+urbane:case:bias_diode_short, and the tests that expect a row to catch them
+are strict expected failures.
 
-The narrow return switch raises the drop at ss_cold by 0.063 V, against
-0.054 V for a return drop scaled as 1 / W. The source switch's drop rises a
-little more with its body effect, as E2 sits higher. At 0.317 V the drop is
-within the 0.39 V of the row, and the budget leaves room for 1.5 um. A return
-switch narrower than about 1.05 um would pass 0.39 V at ss_cold. The change
-is benign and doc/design_review.rst gives it as such.
+The patch draws the return switches 1.5 / 2.1 times the sizing's width,
+1.5 um on the first release's 2.1 um and 2.0 um on the adopted 2.8 um. On
+the first release the narrow return switch raised the drop at ss_cold by
+0.063 V, against 0.054 V for a return drop scaled as 1 / W. The source
+switch's drop rose a little more with its body effect, as E2 sat higher. At
+0.317 V the drop stayed within the 0.39 V of the row. At the adopted sizing
+the return drop of section 3, 0.101 V at ss, scaled as 1 / W rises by
+0.040 V at 2.0 um, to about 0.30 V in all. The 0.127 V that the extracted
+drop of 0.263 V leaves under the row allows a return drop of 0.228 V, so a
+return switch narrower than about 1.2 um would pass 0.39 V at ss_cold, by
+the same scaling. The change is benign and doc/design_review.rst gives it
+as such.
 
 ## 5 Tests
 

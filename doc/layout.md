@@ -10,16 +10,21 @@ checks and of the rows after extraction.
 The schematic has one subcircuit for each layout cell, and every block port
 carries the name of the channel net that it joins (src/urbane/templates/
 channel.spice.j2). The blocks are listed in the following table, with the
-sizes that their generators print in make layout.
+sizes that their generators print in make layout at commit 31ad91a (the
+bounds line of each pins file in build/gds).
 
 | Cell           | Generator               | Contents                                                  | Size (um)      |
 |----------------|-------------------------|-----------------------------------------------------------|----------------|
-| dac_array      | layout/dac_array.tcl    | Unit array with its dummy ring, n-well and substrate rings, VDD mesh | 124.78 x 93.15 |
+| dac_array      | layout/dac_array.tcl    | Unit array with its dummy ring, n-well and substrate rings, VDD mesh | 139.78 x 93.15 |
 | code_select    | layout/code_select.tcl  | Select pairs, cascodes and drain pull-ups by branch, offset switches | 147.75 x 20.01 |
-| output_stage   | layout/output_stage.tcl | H-bridge, dummy switch with compensation, res_high_po, short pair, guard rings | 33.32 x 15.71 |
+| output_stage   | layout/output_stage.tcl | H-bridge, dummy switch with compensation, res_high_po, short pair, guard rings | 33.32 x 16.36 |
 | select_drivers | layout/select_drivers.tcl | 14 inverters, one a control input                       | 61.40 x 6.71   |
-| cascode_bias   | layout/cascode_bias.tcl | VCP bias: ITH copy, NMOS mirror, diode stack              | 18.04 x 9.23   |
-| gain_hold      | layout/gain_hold.tcl    | Sample switch and compensation in an n-well on vg, hold capacitors, buffer | 94.80 x 40.51 |
+| cascode_bias   | layout/cascode_bias.tcl | VCP bias: ITH copy, NMOS mirror, diode stack              | 20.04 x 9.23   |
+| gain_hold      | layout/gain_hold.tcl    | Sample switch and compensation in an n-well on vg, hold capacitor, buffer | 57.63 x 43.88 |
+
+The gain hold's generator lays the hold capacitors in two columns, filling
+the left one first, so the one capacitor of the committed sizing stands in
+the left column alone.
 
 Devices come from the kit's Magic device generators. Each generator takes
 every width, length, count and pitch from the sizing, labels its ports on
@@ -104,18 +109,18 @@ its blocks.
 
 ## 3 Checks
 
-The layout checks of signoff run signoff/channel.toml are given in the
-following table.
+The layout checks of signoff run signoff/channel.toml at commit 31ad91a are
+given in the following table.
 
 | Cell           | DRC (kit deck and Magic) | LVS                               |
 |----------------|--------------------------|-----------------------------------|
-| channel        | no violation             | 273 devices and 26 ports match    |
+| channel        | no violation             | 271 devices and 26 ports match    |
 | dac_array      | no violation             | 150 devices and 20 ports match    |
 | code_select    | no violation             | 64 devices and 32 ports match     |
 | output_stage   | no violation             | 10 devices and 12 ports match     |
 | select_drivers | no violation             | 28 devices and 30 ports match     |
 | cascode_bias   | no violation             | 5 devices and 5 ports match       |
-| gain_hold      | no violation             | 16 devices and 7 ports match      |
+| gain_hold      | no violation             | 14 devices and 7 ports match      |
 
 pex passes for every cell, and signoff runs every bench on the channel
 extracted with its capacitances. The planted faults of architecture section
@@ -131,22 +136,23 @@ the named item to failing there.
 | steering_switch_open_overshoot | tests/faults/steering_switch_open.patch | spec:overshoot  |
 
 threshold_unit_halved halves W of the single threshold weight-1 unit in the
-sizing that both views read, so that LVS still passes and thr_dnl must fail
-(about 0.57 LSB at tt on the schematic). steering_switch_open leaves out the
-metal1 strip that joins the SRC-side diffusion of the SRC to RDUM switch to
-the source bar, in the layout only. LVS then finds the switch's drain on a
-net of its own, in the channel and in the output stage. In the extracted
-copy SRC charges towards VDD while the dummy load should take the current,
-and dumps that charge into the electrode when the source switch closes. The
-overshoot figures of the faulted copy (signoff run signoff/channel.toml
---only faults) are given against the clean channel's in the following
-table.
+sizing that both views read, so that LVS still passes and thr_dnl must fail.
+In the faults check of that run the faulted copy's extracted channel gives
+0.587 LSB at tt and 0.570 LSB to 0.597 LSB over the three corners.
+steering_switch_open leaves out the metal1 strip that joins the SRC-side
+diffusion of the SRC to RDUM switch to the source bar, in the layout only. LVS
+then finds the switch's drain on a net of its own, in the channel and in the
+output stage. In the extracted copy SRC charges towards VDD while the dummy
+load should take the current, and dumps that charge into the electrode when
+the source switch closes. The overshoot figures of the faulted copy in the
+faults check are given against the clean channel's in the following table
+(signoff run signoff/channel.toml at commit 31ad91a).
 
 | Corner  | Overshoot row, clean | Faulted | Faulted, full-scale runs alone |
 |---------|----------------------|---------|--------------------------------|
-| tt      | 1.36 %               | 990 %   | 56.6 %                         |
-| ss_cold | 1.21 %               | 1044 %  | 56.1 %                         |
-| ff_hot  | 1.62 %               | 932 %   | 56.7 %                         |
+| tt      | 2.59 %               | 1030 %  | 65.4 %                         |
+| ss_cold | 3.50 %               | 1084 %  | 64.6 %                         |
+| ff_hot  | 3.09 %               | 972 %   | 65.6 %                         |
 
 The worst faulted edge is the anodic start of threshold_code_1_e20_d20 at
 every corner, as design review finding O2 expects, where SRC's charge meets
@@ -154,53 +160,67 @@ the smallest electrode charge.
 
 ## 4 Rows after extraction
 
-signoff run signoff/channel.toml ran every bench on the extracted channel at
-the three corners and 40 mismatch samples at ss_cold, and ended in SIGNOFF
-PASS. The rows are given in the following table, worst corner first.
+signoff run signoff/channel.toml at commit 31ad91a ran every bench on the
+extracted channel at the three corners and 40 mismatch samples at ss_cold,
+and ended in SIGNOFF PASS. The rows are given in the following table, each
+with its worst figure and the corner that set it.
 
 | Row                     | Worst, corner              | Limit            |
 |-------------------------|----------------------------|------------------|
-| thr_dnl                 | 0.0016 LSB, ff_hot         | at most 0.5 LSB  |
-| gain_dnl                | 0.0028 LSB, ss_cold        | at most 0.5 LSB  |
-| thr_dnl_mc              | 0.071 LSB, ss_cold sample 13 | at most 0.5 LSB |
-| thr_dnl_3sigma          | 0.089 LSB                  | at most 0.5 LSB  |
-| gain_dnl_mc             | 0.135 LSB, ss_cold sample 26 | at most 0.5 LSB |
-| gain_dnl_3sigma         | 0.162 LSB                  | at most 0.5 LSB  |
-| anodic_full_scale       | 43.887 uA, ff_hot          | 41.8 to 46.2 uA  |
-| cathodic_full_scale     | 175.48 uA, ff_hot          | 167.2 to 184.8 uA |
-| phase_ratio_3sigma      | 0.960 %, ss_cold           | at most 1 %      |
-| phase_ratio_low_3sigma  | -0.934 %, ss_cold          | at least -1 %    |
-| offset_lsb              | 20.42 nA, ss_cold          | 16 to 24 nA      |
-| charge_balance          | 0.043 %, ff_hot            | at most 1 %      |
-| overshoot               | 1.62 %, ff_hot             | at most 5 %      |
-| compliance              | 0.025 %, ff_hot            | at most 2 %      |
-| idle_current            | 8.51 uA, ss_cold           | at most 15 uA    |
-| area                    | 56,181 um2                 | at most 80,000 um2 |
-| unit_vsd_min            | 1.111 V, ff_hot            | at least 0.8 V   |
+| thr_dnl                 | 0.0015 LSB, ss_cold        | at most 0.5 LSB  |
+| gain_dnl                | 0.0027 LSB, ss_cold        | at most 0.5 LSB  |
+| thr_dnl_mc              | 0.055 LSB, ss_cold sample 6 | at most 0.5 LSB |
+| thr_dnl_3sigma          | 0.072 LSB                  | at most 0.5 LSB  |
+| gain_dnl_mc             | 0.086 LSB, ss_cold sample 7 | at most 0.5 LSB |
+| gain_dnl_3sigma         | 0.085 LSB                  | at most 0.5 LSB  |
+| anodic_full_scale       | 43.872 uA, ff_hot          | 41.8 to 46.2 uA  |
+| cathodic_full_scale     | 175.43 uA, ff_hot          | 167.2 to 184.8 uA |
+| phase_ratio_3sigma      | 0.892 %, ss_cold           | at most 1 %      |
+| phase_ratio_low_3sigma  | -0.821 %, ss_cold          | at least -1 %    |
+| offset_lsb              | 20.48 nA, ss_cold          | 16 to 24 nA      |
+| charge_balance          | 0.063 %, ss_cold           | at most 1 %      |
+| overshoot               | 3.50 %, ss_cold            | at most 5 %      |
+| compliance              | 0.025 %, ss_cold           | at most 2 %      |
+| idle_current            | 8.44 uA, ss_cold           | at most 15 uA    |
+| area                    | 29,072 um2                 | at most 80,000 um2 |
+| unit_vsd_min            | 1.142 V, ff_hot            | at least 0.8 V   |
 | unit_vsd_spread         | 0.065 V, ff_hot            | at most 0.15 V   |
-| residual_overshoot      | 1.62 %, ff_hot             | at most 5 %      |
-| code_change_balance     | 0.136 %, ff_hot            | at most 1 %      |
-| code_change_overshoot   | 2.34 %, ff_hot             | at most 5 %      |
-| code_change_amplitude   | 0.0013 %, ss_cold          | at most 1 %      |
-| offset_change_balance   | 0.127 %, ff_hot            | at most 1 %      |
-| offset_change_overshoot | 1.26 %, ff_hot             | at most 5 %      |
-| offset_change_amplitude | 0.0015 %, ff_hot           | at most 1 %      |
-| moving_input_balance    | 0.050 %, ff_hot            | at most 1 %      |
-| low_input_balance       | 0.155 %, ff_hot            | at most 1 %      |
-| vdd_feed_drop           | 4.53 uV, ff_hot            | at most 100 uV   |
-| held_change             | 0.011 %, ff_hot            | at most 0.25 %   |
-| gate_settling           | 0.049 %, ff_hot            | at most 0.1 %    |
-| sampling_error          | 0.72 %, ff_hot             | at most 1 %      |
+| cascode_margin          | 0.836 V, ss_cold           | at least 0.44 V  |
+| hbridge_drop            | 0.263 V, ss_cold           | at most 0.39 V   |
+| residual_overshoot      | 3.50 %, ss_cold            | at most 5 %      |
+| code_change_balance     | 0.121 %, ff_hot            | at most 1 %      |
+| code_change_overshoot   | 4.11 %, ff_hot             | at most 5 %      |
+| code_change_amplitude   | 0.0011 %, ss_cold          | at most 1 %      |
+| offset_change_balance   | 0.113 %, ff_hot            | at most 1 %      |
+| offset_change_overshoot | 2.49 %, ss_cold            | at most 5 %      |
+| offset_change_amplitude | 0.0005 %, ss_cold          | at most 1 %      |
+| moving_input_balance    | 0.051 %, ff_hot            | at most 1 %      |
+| low_input_balance       | 0.181 %, ff_hot            | at most 1 %      |
+| vdd_feed_drop           | 4.25 uV, ff_hot            | at most 100 uV   |
+| held_change             | 0.038 %, ff_hot            | at most 0.25 %   |
+| gate_settling           | 0.070 %, ff_hot            | at most 0.1 %    |
+| sampling_error          | 0.95 %, ff_hot             | at most 1 %      |
 
-The least unit source-drain voltage, 1.11 V at ff_hot, holds the 0.8 V of
-architecture section 2.1. The mismatch rows rest on 40 samples, whose draw
-follows the order of the devices in the extracted netlist. Adding the 22
-pull-up devices redrew the samples, and phase_ratio_3sigma moved from
-0.805 % to 0.960 %. The same 40 sample decks run again with the pull-ups
-taken out of the extracted netlist gave 1.086 %, so the spread is that of
-the estimate from 40 samples and not of the pull-ups. make mc500 ran 500
-fixed-seed samples of the same bench on the same extracted channel and gave
-0.874 % (doc/mc500.md), with every sample's ratio error inside 1 %.
+The least unit source-drain voltage, 1.14 V at ff_hot, holds the 0.8 V of
+architecture section 2.1. Three rows come close to their limits, all at
+ff_hot. sampling_error takes 95 % of its limit, code_change_overshoot 82 %
+and gate_settling 70 %. The one hold capacitor holds a third of the first
+release's capacitance, so held_change grew about threefold from the first
+release's 0.011 %, and sampling_error, which also holds the buffer's
+offset, by a third from 0.72 % (doc/gain_hold.md).
+
+The mismatch rows rest on 40 samples, whose draw follows the order of the
+devices in the extracted netlist, so every new layout draws them anew. On
+the first release's channel, unit 6 um by 6 um, adding the 22 pull-up
+devices redrew the samples and moved phase_ratio_3sigma from 0.805 % to
+0.960 %. The same 40 sample decks run again with the pull-ups taken out of
+that extracted netlist gave 1.086 %, so the spread was that of the estimate
+from 40 samples and not of the pull-ups. make mc500 ran 500 fixed-seed
+samples of the same bench on that first release's extracted channel and
+gave 0.874 %, with every sample's ratio error inside 1 %. make mc500 on the
+adopted channel's extraction at commit 31ad91a gives 0.747 % over 500
+samples, every sample inside 1 % (doc/mc500.md), just under the 0.75 % that
+architecture section 4.2 asks over 200 samples.
 
 ## 5 VDD feed of the unit sources
 
@@ -213,25 +233,31 @@ array's top-left corner through a pin 2.5 um wide.
 
 ### 5.1 Hand estimate
 
-The mesh has 15 column straps 6.2 um wide on a 7 um pitch over the 84 um of
-the array's height. Across the array the current runs in the column straps
-themselves and crosses the 0.8 um slits between them in the 10 row straps,
-1.2 um wide, and the ring's two sides, 3.56 um wide. With the kit's typical
-met3 sheet resistance of 0.047 Ohm a square, one pitch across is
-0.047 x (6.2 / 84 + 0.8 / 19.1) = 5.4 mOhm and the 15 pitches 0.082 Ohm.
-The 176 uA of cathodic full scale, drawn evenly, drops half its full value
-through each direction's resistance from the fed corner.
+The array holds 15 by 10 unit sites on a pitch of L + 1.0 um = 8.0 um
+across and max(W + 2.4 um, 7.6 um) = 8.4 um down, so its 10 rows span 84 um.
+The mesh has 15 column straps 7.2 um wide on the 8.0 um pitch over that
+height. Across the array the current runs in the column straps themselves
+and crosses the 0.8 um slits between them in the 10 row straps, 1.2 um
+wide, and the ring's two sides, 3.56 um wide, 19.1 um in all. With the
+kit's typical met3 sheet resistance of 0.047 Ohm a square, one pitch across
+is 0.047 x (7.2 / 84 + 0.8 / 19.1) = 6.0 mOhm and the 15 pitches 0.090 Ohm.
+Down the array the 15 column straps, 108 um wide in all, give
+0.047 x 84 / 108 = 0.037 Ohm. The 176 uA of cathodic full scale, drawn
+evenly, drops half its full value through each direction's resistance from
+the fed corner.
 
 | Path                          | R (Ohm) | Drop (uV) |
 |-------------------------------|---------|-----------|
-| Across, straps and slits      | 0.082   | 7.2       |
-| Down, column straps           | 0.049   | 4.3       |
-| Largest, pin to far corner    |         | 11.5      |
+| Across, straps and slits      | 0.090   | 7.9       |
+| Down, column straps           | 0.037   | 3.2       |
+| Largest, pin to far corner    |         | 11.1      |
 
-The estimate, 11.5 uV, bounds the difference between any two unit sources
-and lies within the 0.1 mV budget by a factor of eight. A first estimate of
-30 uV took the row straps alone across the array and left out the column
-straps, which carry most of that current.
+The estimate, 11.1 uV, bounds the difference between any two unit sources
+and lies within the 0.1 mV budget by a factor of nine. The first
+release's array, unit 6 um by 6 um on a 7 um pitch, was estimated at
+11.5 uV. A first estimate of 30 uV, on an earlier array of 13 columns, took
+the row straps alone across the array and left out the column straps,
+which carry most of that current.
 
 ### 5.2 Extracted run
 
@@ -241,25 +267,26 @@ vdd-feed, src/urbane/vdd_feed.py) runs it at cathodic full scale. The
 cathodic branches and the ITH and IIN diodes conduct 2 uA a unit with their
 drains held 1.5 V below VDD, and the other 14 units idle with their drains
 on VDD. One operating point gives every unit's source voltage. The results
-of the sign-off run of signoff/channel.toml are given in the following
-table.
+of signoff run signoff/channel.toml at commit 31ad91a are given in the
+following table.
 
 | Figure                                        | tt      | ss_cold | ff_hot  |
 |-----------------------------------------------|---------|---------|---------|
-| source_drop, conducting units (uV)            | 4.52    | 4.51    | 4.53    |
-| feed_drop, pin to the farthest idle unit (uV) | 11.17   | 11.15   | 11.19   |
-| Supply current (uA)                           | 180.6   | 180.3   | 181.0   |
+| source_drop, conducting units (uV)            | 4.24    | 4.23    | 4.25    |
+| feed_drop, pin to the farthest idle unit (uV) | 10.38   | 10.37   | 10.40   |
+| Supply current (uA)                           | 180.5   | 180.2   | 180.8   |
 
 An idle unit's own path carries no current, so its source shows the mesh
-alone. The farthest idle unit sits 11.17 uV below the pin at tt against the
-hand estimate of 11.5 uV for the far corner. The nearest idle unit already
-sits 8.3 uV below the pin, a drop that every unit shares, so the conducting
-units differ by only 4.5 uV. Their sources sit about 85 uV below the mesh
+alone. The farthest idle unit sits 10.38 uV below the pin at tt against the
+hand estimate of 11.1 uV for the far corner. The nearest idle unit already
+sits 7.7 uV below the pin, a drop that every unit shares, so the conducting
+units differ by only 4.2 uV. Their sources sit about 84 uV below the mesh
 beneath them, the drop of each unit's own 2 uA in its contact, local
-interconnect and via1, about 42 Ohm a unit. That resistance is alike for
-every unit and degenerates each by a gm R of about 0.001, which leaves the
-ratios of the branches unchanged. The row vdd_feed_drop of
-signoff/channel.toml holds source_drop to the 0.1 mV budget.
+interconnect and via1, about 42 Ohm a unit (the unit drops of the same run,
+tt). That resistance is alike for every unit and degenerates each by a
+gm R under 0.001, which leaves the ratios of the branches unchanged. The
+row vdd_feed_drop of signoff/channel.toml holds source_drop to the 0.1 mV
+budget.
 
 ## 6 Guard-ring check
 

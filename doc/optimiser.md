@@ -397,8 +397,12 @@ every 6 by 6 um trial. The best, 961c3f0d671f, has 1.17 times the unit area
 with a longer channel, which lowers gm/I. urbane remeasure measured its 910
 figures again in a fresh folder, and all agreed within a factor of 2, with
 27 rows keeping their verdict. It was drawn, extracted and signed off from
-its own sizing file in a clone of commit c66a319 (make SIZING=designs/
-channel_best.toml layout, then signoff run signoff/channel.toml --only
-lock,drc,lvs,pex,spec -D sizing=designs/channel_best.toml), and met every
-row, own rows included. It then became designs/channel.toml at commit
+its own sizing file in a clone with the generators and the sign-off
+configuration of commit 31ad91a (make SIZING=designs/channel_best.toml
+layout, then signoff run signoff/channel.toml --only lock,drc,lvs,pex,spec
+-D sizing=designs/channel_best.toml), and met every row, own rows included.
+Its box there, 204.37 um by 142.25 um, was 1.48 times its blocks. With the
+generators of commit c66a319 it had drawn 1.52 times, past the 1.5 of
+architecture section 4.4, and the cascode bias's place in the stack and
+the 2 um channel gap of doc/layout.md section 2 came of that. It then became designs/channel.toml at commit
 31ad91a, whose full sign-off passed (doc/layout.md section 4).

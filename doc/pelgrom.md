@@ -2,15 +2,27 @@
 
 This page gives the hand mismatch model of architecture section 4.2 as
 src/urbane/pelgrom.py computes it from the kit's model files, and holds it
-against Monte Carlo runs of the unit pair and of the dnl bench. The unit is
-one pfet_g5v0d10v5 of W 6 um and L 6 um at 2 uA, and the sizing is the
-committed designs/channel.toml.
+against Monte Carlo runs of the unit pair and of the dnl bench. Its runs
+are of the first release's unit, one pfet_g5v0d10v5 of W 6 um and L 6 um at
+2 uA, and of that release's designs/channel.toml.
 
-Unless a section names another run, every figure comes from the following
-command, run with build/venv/bin/python in the work tree at commit de0b5e7
-with the changes of benches/unit_pair.sp and src/urbane/pelgrom.py that
-tests/fixtures/pelgrom/unit_pair.toml lists, with the kit sky130A under
-/opt/pdk and ngspice-45.
+The adopted sizing of commit 31ad91a draws the unit W 6 um and L 7 um with
+the same branches and counts. benches/unit_pair.sp still draws the first
+release's unit, so urbane pelgrom stops on the adopted sizing at the check
+of the deck's unit against the sizing's, and no run here has measured the
+model again. Run G of doc/optimiser.md section 9, the record script of
+tests/cases/optimise at commit 31ad91a, measured the adopted unit's response
+at ss_cold, 6.212 /V against 6.766 /V (committed_record.json). With the
+adopted threshold sigma of 1.852 mV (section 2) it gives a unit sigma of
+1.150 % at ss_cold, 0.850 times the first release's 1.353 %. Sections 4, 5
+and 6.4 scale the first release's ss_cold figures by that factor, which
+holds while the branches and their counts stay as they are.
+
+Unless a section names another run, every figure of the first release's unit
+comes from the following command, run with build/venv/bin/python in the work
+tree at commit de0b5e7 with the changes of benches/unit_pair.sp and
+src/urbane/pelgrom.py that tests/fixtures/pelgrom/unit_pair.toml lists, with
+the kit sky130A under /opt/pdk and ngspice-45.
 
     python -m urbane pelgrom --samples 2000 --write-fixtures
 
@@ -47,9 +59,10 @@ constants are given in the following table.
 | nfet_g5v0d10v5 | sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 | 8.200 mV um  | 1            | sqrt(l*w*mult) | models_global.spice, models_fet.spice:15391 |
 | pfet_g5v0d10v5 | sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 | 12.000 mV um | 1            | sqrt(l*w*mult) | models_global.spice, models_fet.spice:36925 |
 
-The model header of kit.corner_header sets mismatch_factor to 1. The unit's
-threshold sigma is 12 mV um over 6 um, or 2.000 mV. No other line of either
-subcircuit draws mismatch, and the reader fails if one does.
+The model header of kit.corner_header sets mismatch_factor to 1. The first
+release's unit has a threshold sigma of 12 mV um over 6 um, or 2.000 mV. The
+adopted unit's is 12 mV um over sqrt(42) um, or 1.852 mV. No other line of
+either subcircuit draws mismatch, and the reader fails if one does.
 
 ## 3 Unit at its operating point
 
@@ -81,6 +94,11 @@ BSIM4 with mobmod 0, whose vertical field term takes Vgsteff + 2 Vth, so a
 threshold step moves the mobility as well as the overdrive, and gm/I
 counts only the latter.
 
+These are figures of the first release's unit at that release's least unit
+voltages. The adopted unit sits at 1.284 V, 1.412 V and 1.142 V
+(doc/cascode_margin.md section 3), and its response is known at ss_cold
+alone, 6.212 /V from run G, 8.2 % below the first release's.
+
 pelgrom.unit_response gives the same figures for one corner, of the deck's
 unit or of another W and L, for which it writes a copy of the deck into its
 run folder. It fails where the mirror does not carry 2 uA within 5 %.
@@ -91,7 +109,8 @@ Code k to k + 1 switches in the branches of k + 1 that k leaves off and
 switches out those of k that k + 1 leaves off. The cathodic phase selects
 branches of four times the anodic weight, so its LSB is 4 units. Each row of
 the following table gives a set of steps with the same units, and every
-threshold and gain step of both phases is in one row.
+threshold and gain step of both phases is in one row. The figures are of the
+first release's unit.
 
 | DAC       | Phase    | Steps                                          | In | Out | LSB units | 3 sigma tt | 3 sigma ss_cold | 3 sigma ff_hot |
 |-----------|----------|------------------------------------------------|----|-----|-----------|------------|-----------------|----------------|
@@ -112,14 +131,16 @@ threshold and gain step of both phases is in one row.
 
 The worst threshold step is the anodic 3 to 4, with 7 units in one LSB, and
 the worst gain step is the anodic 7 to 8, with 15 units. At ss_cold their
-three-sigma DNL is 0.107 LSB and 0.157 LSB, well inside the 0.5 LSB rows.
+three-sigma DNL was 0.107 LSB and 0.157 LSB on the first release's unit, and
+is 0.091 LSB and 0.134 LSB on the adopted one (run G, the record's
+hand_thr_dnl and hand_gain_dnl), well inside the 0.5 LSB rows.
 
 ## 5 Phase ratio
 
 At full scale the anodic phase conducts 22 units and the cathodic phase 88.
 The branches t4, g4 and g8 serve both phases, so 16 units are shared, and
-the ratio sigma is 0.2007 of the unit sigma. The figures are given in the
-following table.
+the ratio sigma is 0.2007 of the unit sigma, at both sizings. The figures
+of the first release's unit are given in the following table.
 
 | Corner  | Ratio sigma | 3 sigma  |
 |---------|-------------|----------|
@@ -127,9 +148,12 @@ following table.
 | ss_cold | 0.272 %     | 0.815 %  |
 | ff_hot  | 0.214 %     | 0.641 %  |
 
-The 0.815 % at ss_cold lies inside the 1 % of the phase_ratio_3sigma row
-and above the 0.75 % guard that architecture section 4.2 sets over 200
-samples of the drawn channel.
+The first release's 0.815 % at ss_cold lay inside the 1 % of the
+phase_ratio_3sigma row and above the 0.75 % guard that architecture section
+4.2 sets over 200 samples of the drawn channel. The adopted unit gives a
+ratio sigma of 0.231 % and 0.693 % at three sigma at ss_cold (run G, the
+record's hand_phase_ratio), below the guard. The adopted channel's
+sign-off row reads 0.892 % over 40 samples (section 6.4).
 
 ## 6 Against Monte Carlo
 
@@ -142,7 +166,8 @@ draws of section 6.3.
 
 ### 6.1 Unit pair, 2,000 samples
 
-The unit pair ran with the kit's mismatch on at seeds 1 to 2000 (ngspice's
+This section and section 6.2 are of the first release's unit. The unit pair
+ran with the kit's mismatch on at seeds 1 to 2000 (ngspice's
 .option seed, one a sample) at ss_cold and at tt, on three workers of one
 ngspice thread each. The unit sigma from the pair is the relative sigma of
 the mirror over diode current divided by sqrt(2). The results are given in
@@ -194,10 +219,10 @@ response lay 4.7 % above gm/I. At 2,000 samples the first part falls to
 
 ### 6.3 Channel schematic
 
-The following command ran benches/dnl.sp on the channel schematic at
-ss_cold, at seeds 1 to 200, with the model header and seed option composed
-as the sign-off composes a mismatch sample, at commit b71afd2 with the
-changes of src/urbane/pelgrom.py that the fixture lists.
+The following command ran benches/dnl.sp on the first release's channel
+schematic at ss_cold, at seeds 1 to 200, with the model header and seed option
+composed as the sign-off composes a mismatch sample, at commit b71afd2 with
+the changes of src/urbane/pelgrom.py that the fixture lists.
 
     python -m urbane pelgrom --channel 200 --netlist build/netlist/channel.spice --corner ss_cold --write-fixtures
 
@@ -225,42 +250,52 @@ step's spread.
 ### 6.4 Sign-off rows
 
 The sign-off writes its rows to build/signoff/channel/spec/values.csv, with
-mean less and plus three sigma of each row. That file is not in this work
-tree, so the following command fails with "no such file, the sign-off
-writes it (make signoff)", as the comparison must.
+mean less and plus three sigma of each row. The following command holds the
+hand model against them. Where that file is missing it fails with "no such
+file, the sign-off writes it (make signoff)", as the comparison must. At the
+adopted sizing it stops before, at the check of the deck's unit.
 
     python -m urbane pelgrom --against build/signoff/channel/spec/values.csv
 
 The figure that each comparison reports is the one that the sign-off prints
 for the row, the side of least margin to the row's limits. The
 phase_ratio_3sigma row has only a maximum, so its figure is mean plus three
-sigma. The earlier comparison took three sigma about the mean,
-(0.960 % + 0.934 %) / 2 or 0.947 %, which drops the mean of 0.013 %. The
-last recorded sign-off (doc/layout.md section 4, signoff run
-signoff/channel.toml on the extracted channel, 40 samples at ss_cold) gave
-the rows in the following table, beside the hand figures of section 6.3.
+sigma. Three sigma about the mean, (0.892 % + 0.821 %) / 2 or 0.857 %,
+would drop the mean of 0.035 %. The sign-off of the adopted channel (signoff
+run signoff/channel.toml at commit 31ad91a, doc/layout.md section 4, 40
+samples at ss_cold on the extracted channel) gave the rows in the following
+table. The hand figures are those of section 6.3 times 0.850, the adopted
+unit's sigma over the first release's, a scaling by hand and not a run of
+the model.
 
 | Row                | Sign-off, 40 samples     | Standard error | Hand, mean + 3 sigma | Difference | Verdict |
 |--------------------|--------------------------|----------------|----------------------|------------|---------|
-| phase_ratio_3sigma | mean + 3 sigma 0.960 %   | 12.3 %         | 0.8179 %             | -14.8 %    | within  |
-| thr_dnl_3sigma     | mean + 3 sigma 0.089 LSB | about 7 %      | 0.0886 LSB           | -0.4 %     | within  |
-| gain_dnl_3sigma    | mean + 3 sigma 0.162 LSB | about 8 %      | 0.1329 LSB           | -18.0 %    | outside |
+| phase_ratio_3sigma | mean + 3 sigma 0.892 %   | 12.0 %         | 0.695 %              | -22.0 %    | outside |
+| thr_dnl_3sigma     | mean + 3 sigma 0.072 LSB | 7.5 %          | 0.0753 LSB           | +4.6 %     | within  |
+| gain_dnl_3sigma    | mean + 3 sigma 0.085 LSB | 6.3 %          | 0.1130 LSB           | +33.0 %    | outside |
 
-The DNL rows' standard errors take the mean over sigma of the schematic
-samples of section 6.3, as the record gives no sigma. The phase ratio lies
-0.2 points inside the 15 %, and the gain DNL lies 3 points past it, at a
-standard error of about 8 %. For mean plus three sigma of the phase ratio, doc/layout.md
-also records 0.805 % before the drain pull-ups redrew the samples and
-1.086 % with the pull-ups taken out of the extracted netlist, each from 40
-samples. The gain DNL comparison with the sign-off's row therefore stays in
-tests/test_pelgrom.py as a strict expected failure.
+The standard errors take each row's mean and sigma from its two printed
+sides. The phase ratio lies 7 points past the 15 %, almost two standard
+errors. The gain DNL lies 18 points past it, with a sample sigma of
+0.0143 LSB against 0.0290 LSB on the first release's schematic (section
+6.3), a spread that the unit's area does not explain. The 500 samples of
+make mc500 on the adopted channel (section 6.5) lie within 7 % of the same
+hand figures, so the 40-sample rows differ by the spread of their estimate.
+
+On the first release's extracted channel the sign-off gave 0.960 %,
+0.089 LSB and 0.162 LSB, -14.8 %, -0.4 % and -18.0 % from the first
+release's hand figures. For mean plus three sigma of the phase ratio,
+doc/layout.md also records 0.805 % before the drain pull-ups redrew the
+samples and 1.086 % with the pull-ups taken out of the extracted netlist,
+each from 40 samples of that release. tests/test_pelgrom.py keeps the gain
+DNL comparison with the sign-off's row as a strict expected failure.
 
 ### 6.5 500 samples on the extracted channel
 
-make mc500 ran benches/dnl.sp with 500 fixed-seed samples on the extracted
-channel at ss_cold (doc/mc500.md, signoff run signoff/channel.toml --only
-drc,lvs,pex on commit 50ae831). The hand model is held against it in the
-following table.
+make mc500 ran benches/dnl.sp with 500 fixed-seed samples on the first
+release's extracted channel at ss_cold (doc/mc500.md of that release, signoff
+run signoff/channel.toml --only drc,lvs,pex on commit 50ae831). The first
+release's hand model is held against it in the following table.
 
 | Row                                | make mc500  | Standard error | Hand       | Difference |
 |------------------------------------|-------------|----------------|------------|------------|
@@ -271,12 +306,18 @@ following table.
 All three agree within 15 %, as the 200-sample schematic run of section 6.3
 does.
 
+make mc500 ran again on the adopted channel, extracted at commit 31ad91a
+(doc/mc500.md). It gives 0.7474 %, 0.0768 LSB and 0.1170 LSB, against the
+scaled hand figures of section 6.4, 0.695 %, 0.0753 LSB and 0.1130 LSB,
+which lie -7.0 %, -1.9 % and -3.4 % from it.
+
 ## 7 Fixtures
 
 Two fixtures in tests/fixtures/pelgrom hold the runs that the tests compare
-with. Each is TOML, opens with a [run] table naming its command, commit,
-changed inputs, kit and seeds, and is written by a function of
-src/urbane/pelgrom.py. The fixtures are given in the following table.
+with, both of the first release's unit and sizing. Each is TOML, opens with a
+[run] table naming its command, commit, changed inputs, kit and seeds, and is
+written by a function of src/urbane/pelgrom.py. The fixtures are given in the
+following table.
 
 | Fixture          | Written by            | Commit  | Seeds     | Holds                                                            |
 |------------------|-----------------------|---------|-----------|------------------------------------------------------------------|
@@ -324,7 +365,7 @@ table.
 | test_row_ends_in_both_orders                      | mean less and plus three sigma given in both orders                    |
 | test_missing_or_garbled_rows_fail                 | values.csv missing, without a row, with one value or a garbled one     |
 | test_printed_side_of_a_row                        | a maximum, a minimum and both, either side nearer, equal sides         |
-| test_sign_off_phase_ratio_is_its_printed_figure   | the recorded 0.960 % and -0.934 % report 0.960 %                       |
+| test_sign_off_phase_ratio_is_its_printed_figure   | the first release's recorded 0.960 % and -0.934 % report 0.960 %       |
 | test_case_rows_take_the_printed_side              | the case values.csv reports each row's mean plus three sigma           |
 | test_row_without_a_unit_sigma_fails               | a row at a corner without a unit sigma                                 |
 | test_pair_fixture_names_its_run                   | command, commit, kit, seeds 1 to 2000 and 2,000 ratios a corner        |
@@ -332,7 +373,7 @@ table.
 | test_pair_limit_just_past_five_percent            | 1.049 and 0.951 of the pair figure pass, 1.051 and 0.949 fail, both corners |
 | test_channel_fixture_names_its_run                | command, kit, seeds 1 to 200 at ss_cold and the three rows             |
 | test_missing_or_garbled_channel_fixture_fails     | missing file, netlist or figure, a garbled or missing value, a figure that the values do not give |
-| test_deck_unit_is_the_sizing_unit                 | W 6 um L 6 um in the deck and the sizing                               |
+| test_deck_unit_is_the_sizing_unit                 | the deck's W and L against the sizing's unit, W 6 um L 6 um in the deck |
 | test_unit_deck_takes_the_geometry                 | a copy of the deck at W 2.5 um L 4 um                                  |
 | test_deck_without_its_units_fails                 | one unit line, units of two sizes, a garbled width                     |
 | test_missing_deck_fails                           | no deck                                                                |

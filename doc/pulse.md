@@ -5,7 +5,7 @@ electrode load and prints the charge-balance and overshoot figures of
 architecture section 8.1. Its control and code inputs come from Python models
 of the token sequencer and the patient-settings loader of section 3, written
 as PWL files that state their limits. This page describes the models, the
-bench, its runs and its figures on the channel schematic.
+bench, its runs and its figures on the extracted channel.
 
 ## 1 Stimuli
 
@@ -182,10 +182,12 @@ low_input_overshoot, the worst edge of those groups, which no row holds
 At ngspice's default reltol of 1e-3, gear gave up to 0.99 % of overshoot on an
 ideal stand-in whose load current cannot overshoot (tests/cases/pulse_standin.sp,
 full_scale_e5_d20). The step after each edge jumped past the load's 100 ns
-time constant. The same runs were repeated with four settings of the bench,
-and the figures are given in the following table (urbane.spice.run of
+time constant. The same runs were repeated with four settings of the bench
+on the first release's channel schematic, unit 6 um by 6 um, and the
+figures are given in the following table (urbane.spice.run of
 benches/pulse.sp with the settings changed, tt, 37 C, 4.5 V). The reference
 holds reltol at 1e-5 and the largest step at a four-hundredth of the clock.
+No run here has repeated the comparison on the adopted channel.
 
 | Run, figure                           | reltol 1e-3  | reltol 1e-4  | reltol 1e-5  | Reference  |
 |---------------------------------------|--------------|--------------|--------------|------------|
@@ -201,59 +203,70 @@ The bench runs at reltol 1e-5, which stays within 0.06 % of the reference in
 every figure of the table, at a third of its time. The first figures of this
 bench, at the default, read the full-scale overshoot 0.9 % high.
 
-## 6 Results on the schematic
+## 6 Results after extraction
 
-signoff run signoff/channel.toml ran the bench on the channel schematic, with
-its gain hold, at the three corners of signoff/channel.limits.toml. The
-channel has no layout yet, so every row is judged on the schematic only and
-stays pending. The figures of the rows are given in the following table, each
-with the run that set it.
+signoff run signoff/channel.toml at commit 31ad91a ran the three benches on
+the extracted channel, with its gain hold, at the three corners of
+signoff/channel.limits.toml. The figures of the rows are given in the
+following table, each with the run that set it.
 
 | Row figure              | tt, 37 C                               | ss_cold, -40 C                          | ff_hot, 125 C                        |
 |-------------------------|----------------------------------------|-----------------------------------------|--------------------------------------|
-| charge_error            | 0.029 %, full_scale_e5_d20             | 0.002 %, full_scale_e20_d50             | 0.035 %, full_scale_e5_d50           |
-| q_ca, q_an              | 4.401, 4.403 nC                        | 4.401, 4.401 nC                         | 4.403, 4.405 nC                      |
-| overshoot               | 1.09 %, residual_minus, cathodic start | 1.05 %, residual_minus, cathodic start  | 1.18 %, residual_plus, anodic start  |
-| residual_overshoot      | 1.09 %                                 | 1.05 %                                  | 1.18 %                               |
-| code_change_error       | 0.082 %, code_change_minus             | 0.073 %, code_change_minus              | 0.094 %, code_change_minus           |
-| code_change_overshoot   | 1.78 %, cathodic start                 | 1.77 %, cathodic start                  | 1.79 %, cathodic start               |
-| code_change_amplitude   | 0.000 %                                | 0.000 %                                 | 0.001 %                              |
-| offset_change_error     | 0.069 %                                | 0.062 %                                 | 0.079 %                              |
-| offset_change_overshoot | 0.75 %, anodic start                   | 0.69 %, cathodic start                  | 0.91 %, anodic start                 |
+| charge_error            | 0.036 %, full_scale_e5_d20             | 0.063 %, full_scale_e5_d20              | 0.041 %, full_scale_e5_d50           |
+| q_ca, q_an              | 4.427, 4.429 nC                        | 4.424, 4.422 nC                         | 4.436, 4.438 nC                      |
+| overshoot               | 2.59 %, residual_plus, anodic start    | 3.50 %, residual_minus, anodic end      | 3.09 %, residual_plus, anodic start  |
+| residual_overshoot      | 2.59 %                                 | 3.50 %                                  | 3.09 %                               |
+| code_change_error       | 0.106 %, code_change_minus             | 0.098 %, code_change_minus              | 0.121 %, code_change_minus           |
+| code_change_overshoot   | 3.41 %, code_change_plus, anodic start | 3.76 %, code_change_minus, anodic end   | 4.11 %, code_change_plus, anodic start |
+| code_change_amplitude   | 0.001 %                                | 0.001 %                                 | 0.001 %                              |
+| offset_change_error     | 0.096 %                                | 0.091 %                                 | 0.113 %                              |
+| offset_change_overshoot | 2.09 %, anodic start                   | 2.49 %, anodic end                      | 2.44 %, anodic start                 |
 | offset_change_amplitude | 0.000 %                                | 0.000 %                                 | 0.000 %                              |
-| moving_input_error      | 0.038 %, moving_input_50k_rising       | 0.038 %, moving_input_50k_rising        | 0.039 %, moving_input_50k_rising     |
-| low_input_error         | 0.086 %, low_input_200k                | 0.087 %, low_input_50k                  | 0.105 %, low_input_200k              |
+| moving_input_error      | 0.046 %, moving_input_50k_rising       | 0.048 %, moving_input_50k_rising        | 0.051 %, moving_input_50k_rising     |
+| low_input_error         | 0.110 %, low_input_50k                 | 0.123 %, low_input_50k                  | 0.181 %, low_input_50k               |
 
 The charge error at the two delay limits and the worst edge of the full-scale
 and threshold-code-1 runs are given in the following table (the same run).
 
 | Corner  | charge_error, 5 ns, 20 ns delays | charge_error, 5 ns, 50 ns delays | Worst edge, full scale        | Worst edge, threshold code 1  |
 |---------|----------------------------------|----------------------------------|-------------------------------|-------------------------------|
-| tt      | -0.029 %                         | -0.028 %                         | 0.04 %, e5_d20 cathodic start | 0.89 %, e5_d50 anodic start   |
-| ss_cold | 0.000 %                          | +0.001 %                         | 0.04 %, e5_d20 cathodic start | 0.77 %, e5_d20 cathodic start |
-| ff_hot  | -0.034 %                         | -0.035 %                         | 0.04 %, e5_d20 cathodic start | 1.06 %, e5_d50 anodic start   |
+| tt      | -0.036 %                         | -0.035 %                         | 0.07 %, e5_d20 cathodic start | 2.39 %, e5_d50 anodic start   |
+| ss_cold | +0.063 %                         | +0.055 %                         | 0.17 %, e5_d20 cathodic start | 3.40 %, e5_d20 anodic end     |
+| ff_hot  | -0.039 %                         | -0.041 %                         | 0.08 %, e5_d20 cathodic start | 2.81 %, e5_d50 anodic start   |
 
-Every row is met on the schematic. Before the gain hold, the offset change
-left the second pair 2.7 % to 4.2 % out of balance, because at 150 nA input
-and offset code 7 the input diode carries 10 nA and its gate line recovered
-slowly after the gain units switched (design review R3). The buffer now
-drives that line, and the error is 0.06 % to 0.08 %. At full scale the ss_cold
-error fell from 0.037 % to 0.002 % for the same reason. The moving input,
-2.74 % and 11.3 % of imbalance without the hold at tt (doc/review_cases.md),
-gives 0.04 %, and 50 nA at gain code 15, 1.86 % at ss_cold without the
-buffer, gives 0.09 % to 0.11 %.
+Every row is met. The overshoot row at ss_cold, 3.50 %, is set by the
+spike at the end of the anodic phase of threshold code 1 in residual_minus,
+and the code-change overshoot at ff_hot, 4.11 %, takes 82 % of its limit.
+On the first release's extracted channel, source switches 4 um and return
+switches 2.1 um, the overshoot row read 1.21 % to 1.62 % and the
+code-change overshoot 2.34 % (its sign-off run, doc/layout.md of that
+release).
 
-The low-input runs show the largest overshoot of the bench, 4.21 % at tt,
-3.37 % at ss_cold and 5.14 % at ff_hot, all at the anodic start of
-low_input_200k. The anodic amplitude there is 0.79 uA, well below the 2 uA
-of threshold code 1, the least amplitude that the overshoot row names. The
-excursion comes in the first 30 ns of the clock, while the return switches
-change and before the source switch closes, so it is switch charge against
-that small current. No row holds it. The moving-input runs overshoot
-by 0.07 % at most.
+The gain hold's history on the first release's schematic is kept here.
+Before the gain hold, the offset change left the second pair 2.7 % to 4.2 %
+out of balance, because at 150 nA input and offset code 7 the input diode
+carries 10 nA and its gate line recovered slowly after the gain units
+switched (design review R3). With the buffer on that line the error fell to
+0.06 % to 0.08 %, and the full-scale error at ss_cold from 0.037 % to
+0.002 %. The moving input gave 2.74 % and 11.3 % of imbalance without the
+hold at tt (doc/review_cases.md), and 50 nA at gain code 15 gave 1.86 % at
+ss_cold without the buffer. On the adopted extracted channel these errors
+are 0.091 % to 0.113 % for the offset change, 0.046 % to 0.051 % for the
+moving input and 0.110 % to 0.181 % at 50 nA.
 
-The bench ran 21 runs a corner. In .ci/run on a clean clone, held to two
-cores by taskset, it took 106 s at tt, 106 s at ss_cold and 91 s at ff_hot,
+The low-input runs show the largest overshoot of the bench, 9.12 % at tt,
+7.72 % at ss_cold and 10.38 % at ff_hot, all at the anodic start of
+low_input_200k, against 4.21 % to 5.14 % on the first release's schematic.
+The anodic amplitude there is 0.83 uA, well below the 2 uA of threshold
+code 1, the least amplitude that the overshoot row names. On the first
+release's schematic the excursion came in the first 30 ns of the clock,
+while the return switches change and before the source switch closes, so
+it is switch charge against that small current. No row holds it. The
+moving-input runs overshoot by 0.13 % at most.
+
+The run times that follow are of the first release's channel. The bench
+ran 21 runs a corner. In .ci/run on a clean clone, held to two cores by
+taskset, it took 106 s at tt, 106 s at ss_cold and 91 s at ff_hot,
 tt and ss_cold side by side (from the times of the run's files), and the
 whole of .ci/run 11 min 57 s.
 
@@ -279,9 +292,10 @@ On the stand-in, q_ca is 4.400 nC and q_an 4.000 nC against the hand values
 of 5 clocks at 176 uA and 20 clocks at 40 uA, so a swapped window or a factor
 of 2 fails. On the schematic at tt, q_an of full_scale_e5_d20 is held against
 20 / f_CLK times its own i_an within 0.5 %, and against 4.4 nC within 2 %. The
-cycle map of review_short.sp at 64 SHORT clocks settles at 0.186 mV and
-0.272 mV for ratio errors of 3 % and 4.4 %, against 0.194 mV and 0.285 mV by
-the formula of section 3, 4.5 % and 4.7 % apart.
+cycle map of review_short.sp at 64 SHORT clocks, with the switch resistances
+of the first release's schematic (doc/review_cases.md section 3), settles at
+0.186 mV and 0.272 mV for ratio errors of 3 % and 4.4 %, against 0.194 mV
+and 0.285 mV by the formula of section 3, 4.5 % and 4.7 % apart.
 
 ## 8 Fault
 
@@ -291,5 +305,6 @@ twice the anodic code's weight and not four times. The branches of weight 16
 and 32 are then left with no term, which the sizing loader refuses, so the
 patch also lets an empty term list through. The [[fault]] in
 signoff/channel.toml rebuilds the netlist, stimuli and layout in the copy, and
-charge_balance on the schematic then reads 99.99 % to 100.01 % at the three
-corners (q_ca 2.20 nC against q_an 4.40 nC at tt), and catches it.
+charge_balance on the extracted copy then reads 100.03 % to 100.05 % at the
+three corners (q_ca 2.21 nC against q_an 4.43 nC at tt, the faults check of
+signoff run signoff/channel.toml at commit 31ad91a), and catches it.

@@ -1,10 +1,13 @@
 # Review cases 1 to 3, simulated
 
-The second review of the plan raised three cases by reading only. Each case
-runs here as the shortest deck that shows it, in tests/cases, and
+The second review raised three cases by reading only. Each case runs here as
+the shortest deck that shows it, in tests/cases, and
 tests/test_review_cases.py runs every deck and holds its figures. Decks with
 transistor models drive the rendered channel schematic at tt, 37 C and 4.5 V.
-The verdicts are summarised in the following table.
+Every deck figure of this page is of the first release's channel, unit 6 um by
+6 um, source switches 4 um and return switches 2.1 um, and no run here has
+measured the decks again at the adopted sizing. The verdicts are summarised in
+the following table.
 
 | Case                                | Deck and run                   | Figure                               | Review's figure | Verdict |
 |-------------------------------------|--------------------------------|--------------------------------------|-----------------|---------|
@@ -19,7 +22,8 @@ review_codes.sp drives the channel schematic on the full load for clocks 0 to
 delays and 10 ns ramps. The cathodic phase runs at full scale, and one delay
 after the start of a chosen clock the codes change to threshold code 1 and gain
 code 0. The charges over the windows of architecture section 8.1 are given in
-the following table (review_codes.sp, tt, 37 C, 4.5 V).
+the following table (review_codes.sp, tt, 37 C, 4.5 V, the first release's
+schematic).
 
 | Codes change at                          | q_ca     | q_an      | Residual  | Imbalance |
 |------------------------------------------|----------|-----------|-----------|-----------|
@@ -46,8 +50,8 @@ review_input.sp takes DC operating points of the channel schematic into 10 kOhm
 at threshold code 7 and gain code 15. The input is a 100 Hz sine from 0 to 2 uA
 at mid-swing, taken at the two phase centres, which lie 16.5 clocks apart (82.5
 us at 200 kHz, 330 us at 50 kHz). The figures are given in the following table
-(review_input.sp, tt, 37 C, 4.5 V), each imbalance being the larger magnitude
-of a rising and a falling input.
+(review_input.sp, tt, 37 C, 4.5 V, the first release's schematic), each
+imbalance being the larger magnitude of a rising and a falling input.
 
 | Input                 | Step between the phase centres | Imbalance |
 |-----------------------|--------------------------------|-----------|
@@ -78,13 +82,16 @@ the case on the pulse bench (section 4).
 review_short.sp is a behavioural channel on the full load at threshold code 1
 and 200 kHz. Ideal DAC currents of 8 uA and 2 uA times 1 plus or minus
 ratio_error follow the state table. Ideal switches carry the on resistance of
-the schematic's devices at tt, 37 C and 10 mV (return 900 Ohm, short 940 Ohm,
-source 470 Ohm, dummy 1.9 kOhm), and the edges keep the order of section 3 at
-the 50 ns limit. Two one-cycle runs give the cycle map, whose fixed point is
-the settled capacitor voltage, and a third run from that voltage measures the
-overshoot at both drive starts. A 300-cycle run from a discharged load agrees
-with the map within 0.09 %, and a settled cycle returns to its start within
-0.0002 %.
+the first release's schematic devices at tt, 37 C and 10 mV (return 900 Ohm,
+short 940 Ohm, source 470 Ohm, dummy 1.9 kOhm), and the edges keep the order
+of section 3 at the 50 ns limit. Scaled as 1 / W to the adopted return and
+source switches, 2.8 um and 3 um, the first two would be about 675 Ohm and 627
+Ohm. The short and dummy switches keep their sizes, and the settled voltage
+rests on the load and the short pair. Two one-cycle runs give the cycle map,
+whose fixed point is the settled capacitor voltage, and a third run from that
+voltage measures the overshoot at both drive starts. A 300-cycle run from a
+discharged load agrees with the map within 0.09 %, and a settled cycle returns
+to its start within 0.0002 %.
 
 With the case's 3 % anodic excess and one SHORT clock, a cycle removes 0.48 %
 of the capacitor voltage, which settles at 12.4 mV at the end of SHORT. In
@@ -147,5 +154,6 @@ test_input_held_moving_keeps_balance holds the charge error of the held
 channel's moving-input runs, rising and falling at 50 kHz and 200 kHz, to
 1 %. It replaces the strict xfail test_input_moving_keeps_balance, whose
 listed miss urbane:case:input_not_held left signoff/pending with the gain
-hold. In the sign-off run of signoff/channel.toml these runs give 0.038 % at
-most at tt (doc/pulse.md, section 6).
+hold. In signoff run signoff/channel.toml at commit 31ad91a these runs give
+0.046 % at most at tt on the extracted channel, and 0.051 % at most over
+the three corners (doc/pulse.md, section 6).

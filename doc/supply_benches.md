@@ -4,7 +4,7 @@ Two DC benches hold the channel's supply rows: benches/idle.sp the static
 current with the outputs idle, and benches/compliance.sp the cathodic full
 scale against the supply (architecture section 8.1). This page gives their
 states, their figures, the hand sum of the idle current and the results of
-the sign-off run.
+the sign-off run on the extracted channel.
 
 ## 1 Benches
 
@@ -48,25 +48,29 @@ ITH, 1 uA. The buffer's added tail is off while HOLD is low (doc/gain_hold.md).
 | Gain buffer tail, two copies            | 2.00      |
 | Total                                   | 8.02      |
 
-test_idle_current_at_tt holds the schematic's idd at tt between the hand sum
-and 10 % above it. The copies sit at larger drain voltages than the diode
-and carry a little more than their ratio, so the schematic reads about 5 %
-high. A band of plus or minus 10 % would pass a buffer with one tail copy
-missing (7.32 uA), which the one-sided band catches.
+The hand sum holds for the adopted sizing too, as every term is a reference
+current or a copy of one by a ratio of widths at a common length, which the
+adopted sizing keeps. test_idle_current_at_tt holds the schematic's idd at tt
+between the hand sum and 10 % above it. The copies sit at larger drain
+voltages than the diode and carry a little more than their ratio, so the first
+release's schematic read about 5 % high, and the adopted extracted channel
+reads 4.0 % high at tt (section 3). A band of plus or minus 10 % would pass a
+buffer with one tail copy missing (7.32 uA on the first release's schematic),
+which the one-sided band catches.
 
-## 3 Results on the schematic
+## 3 Results after extraction
 
-The figures of signoff run signoff/channel.toml on the channel schematic are
-given in the following table. The channel has no layout yet, so both rows
-stay pending until extraction.
+The figures of signoff run signoff/channel.toml at commit 31ad91a on the
+extracted channel are given in the following table.
 
 | Figure       | tt, 37 C | ss_cold, -40 C | ff_hot, 125 C | Limit       |
 |--------------|----------|----------------|---------------|-------------|
-| idd          | 8.43 uA  | 8.51 uA        | 8.42 uA       | at most 15 uA |
-| fs_shift     | 0.020 %  | 0.021 %        | 0.020 %       | at most 2 % |
+| idd          | 8.34 uA  | 8.44 uA        | 8.32 uA       | at most 15 uA |
+| fs_shift     | 0.024 %  | 0.025 %        | 0.025 %       | at most 2 % |
 
 At every corner the cathodic current rises slightly with the supply, by
-0.03 uA of 175.6 uA.
+0.043 uA to 0.045 uA of 175.4 uA to 175.5 uA. The first release's
+schematic gave 8.42 uA to 8.51 uA and 0.020 % to 0.021 %.
 
 ## 4 Tests
 

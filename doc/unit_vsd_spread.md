@@ -3,7 +3,7 @@
 Architecture section 2.2 asks that every DAC unit see the same drain voltage.
 The row unit_vsd_spread in signoff/channel.toml holds the channel to it. This
 page defines the figure, derives its limit from the matching budget of section
-4.2, and gives the figures of the channel schematic and of the case
+4.2, and gives the figures of the extracted channel and of the case
 branch_cascode_shorted.
 
 ## 1 Figure
@@ -39,8 +39,10 @@ L 6 um) at 2 uA with its drain at a set source-drain voltage, and a high-gain
 loop sets its gate. It reads gds/Id from the operating point. Each corner of
 signoff/channel.limits.toml runs at 4.5 V through urbane.spice.run with the
 kit section tt, ss or ff. The drain voltage is the unit_vsd_min that dnl.sp
-prints for the clean schematic at that corner. The results are given in the
-following table.
+printed for the clean schematic of the first release at that corner. The
+deck draws the first release's unit, 6 um by 6 um, and no run here has
+measured the adopted unit of 6 um by 7 um. The results of the first
+release's unit are given in the following table.
 
 | Corner    | Voltage, from dnl.sp | gds/Id, operating point | Run                            |
 |-----------|----------------------|-------------------------|--------------------------------|
@@ -51,13 +53,17 @@ following table.
 The ss corner at -40 C gives the largest gds/Id. At tt, gds/Id falls to
 0.01538 /V at 1.40 V and to 0.01384 /V at 2.34 V (unit_output_conductance.sp,
 tt), so the value at the least unit voltage also covers the units above it.
+The channel-length modulation of a long unit goes about as 1 / L, so the
+adopted unit's 7 um would bring the largest gds/Id to about
+0.01766 x 6 / 7 = 0.0151 /V, a hand scaling and not a run.
 
 ### 2.3 Second estimate
 
 The same deck holds a copy of the unit on the same gate. A DC sweep sets the
 copy's drain 25 mV either side of the voltage. The current difference over
 50 mV, divided by the current, gives a second gds/Id. The two estimates are
-compared in the following table (unit_output_conductance.sp, each corner).
+compared in the following table (unit_output_conductance.sp, each corner,
+the first release's unit).
 
 | Corner    | Operating point | Finite difference | Difference |
 |-----------|-----------------|-------------------|------------|
@@ -72,7 +78,10 @@ corner, which catches a factor of 2 in either.
 
 The limit is 0.3 % over 0.01766 /V (ss, -40 C), or 0.170 V, rounded down to
 0.15 V. At 0.15 V the largest unit current difference is 0.26 % at ss -40 C.
-The row is given in the following table.
+Both figures are of the first release's unit. With the hand scaling of
+section 2.2 the adopted unit would allow 0.3 % over 0.0151 /V, or 0.20 V, so
+the row's 0.15 V stays on the safe side. The row is given in the following
+table.
 
 | Row             | Figure              | Limit        | Unit |
 |-----------------|---------------------|--------------|------|
@@ -80,48 +89,51 @@ The row is given in the following table.
 
 ## 3 Channel figures
 
-The dnl bench figures of the clean channel schematic at 4.5 V are given in the
-following table (dnl.sp through urbane.spice.run, kit sections tt, ss and ff).
+The dnl bench figures of the extracted channel at 4.5 V are given in the
+following table (the dnl bench of signoff run signoff/channel.toml at
+commit 31ad91a, kit sections tt, ss and ff).
 
-| Figure          | tt, 37 C    | ss, -40 C   | ff, 125 C   |
-|-----------------|-------------|-------------|-------------|
-| thr_dnl         | 0.00094 LSB | 0.00101 LSB | 0.00094 LSB |
-| gain_dnl        | 0.00164 LSB | 0.00179 LSB | 0.00166 LSB |
-| ica_fs          | 175.76 uA   | 175.75 uA   | 175.75 uA   |
-| ratio_error     | 0.027 %     | 0.027 %     | 0.030 %     |
-| unit_vsd_min    | 1.2469 V    | 1.3795 V    | 1.1005 V    |
-| unit_vsd_spread | 0.0355 V    | 0.0338 V    | 0.0379 V    |
+| Figure          | tt, 37 C    | ss_cold, -40 C | ff_hot, 125 C |
+|-----------------|-------------|----------------|---------------|
+| thr_dnl         | 0.00139 LSB | 0.00146 LSB    | 0.00139 LSB   |
+| gain_dnl        | 0.00252 LSB | 0.00270 LSB    | 0.00252 LSB   |
+| ica_fs          | 175.50 uA   | 175.54 uA      | 175.43 uA     |
+| ratio_error     | 0.033 %     | 0.034 %        | 0.033 %       |
+| unit_vsd_min    | 1.2844 V    | 1.4120 V       | 1.1420 V      |
+| unit_vsd_spread | 0.0598 V    | 0.0555 V       | 0.0650 V      |
 
-The clean spread is about a quarter of the limit at every corner. At tt it
-lies in the anodic phase, between dt1 at 1.2917 V and dg8 at 1.2562 V (dnl.sp
-with its full-scale vectors printed, tt).
+The clean spread takes 37 % to 43 % of the limit. On the first release's
+schematic it took about a quarter, 0.0338 V to 0.0379 V, and at tt it lay in
+the anodic phase, between dt1 at 1.2917 V and dg8 at 1.2562 V (dnl.sp with
+its full-scale vectors printed, tt, on that schematic). The run prints no
+unit's own voltage, so which units set the extracted spread is not known
+from it.
 
 The row as the sign-off command reads it is given in the following table
-(signoff sim signoff/channel.toml dnl --corner NAME --schematic). The same
-runs also took 40 mismatch samples at each corner.
+(the same run). The same run took 40 mismatch samples at ss_cold, and none
+at the other corners.
 
 | Corner  | unit_vsd_spread | Mismatch samples   | Verdict |
 |---------|-----------------|--------------------|---------|
-| tt      | 0.0355 V        | 0.0271 to 0.0547 V | met     |
-| ss_cold | 0.0328 V        | 0.0244 to 0.0523 V | met     |
-| ff_hot  | 0.0386 V        | 0.0304 to 0.0577 V | met     |
-
-The sign-off runs at ss_cold and ff_hot load the kit's high or low resistor and
-capacitor parameters with the process, and their spreads differ from the first
-table of this section by less than 1 mV.
+| tt      | 0.0598 V        | not run            | met     |
+| ss_cold | 0.0555 V        | 0.0430 to 0.0714 V | met     |
+| ff_hot  | 0.0650 V        | not run            | met     |
 
 ## 4 Case branch_cascode_shorted
 
 tests/cases/branch_cascode_shorted.patch merges node t8_c into src in a copy of
-the netlist templates, rendered from the committed sizing. The source and
-drain of Xt8_cascode are then one node, and the weight-8 threshold units see
-SRC through their select pair alone. The branch conducts in the cathodic phase only. At cathodic full scale
-dt8 sits 2.34 V below VDD, against 1.247 V to 1.255 V for the other units
-(dnl.sp with its full-scale vectors printed, tt).
+the netlist templates, rendered from the committed sizing. No run here has
+measured the case again at the adopted sizing, and every figure of this
+section is of the first release's schematic, unit 6 um by 6 um. The source
+and drain of Xt8_cascode are then one node, and the weight-8 threshold units
+see SRC through their select pair alone. The branch conducts in the
+cathodic phase only. At cathodic full scale dt8 sat 2.34 V below VDD,
+against 1.247 V to 1.255 V for the other units (dnl.sp with its full-scale
+vectors printed, tt).
 
 The dnl bench figures of the case at 4.5 V are given in the following table
-(dnl.sp through urbane.spice.run on the patched copy, kit sections tt, ss and
-ff).
+(dnl.sp through urbane.spice.run on the patched copy of the first release,
+kit sections tt, ss and ff).
 
 | Figure          | tt, 37 C    | ss, -40 C   | ff, 125 C   |
 |-----------------|-------------|-------------|-------------|
