@@ -402,7 +402,7 @@ configuration of commit 31ad91a (make SIZING=designs/channel_best.toml
 layout, then signoff run signoff/channel.toml --only lock,drc,lvs,pex,spec
 -D sizing=designs/channel_best.toml), and met every row, own rows included.
 Its box there, 204.37 um by 142.25 um, was 1.48 times its blocks. With the
-generators of commit c66a319 it had drawn 1.52 times, past the 1.5 of
+generators of commit c66a319 it had drawn 1.51 times, past the 1.5 of
 architecture section 4.4, and the cascode bias's place in the stack and
 the 2 um channel gap of doc/layout.md section 2 came of that. It then became designs/channel.toml at commit
 31ad91a, whose full sign-off passed (doc/layout.md section 4).
