@@ -3,7 +3,7 @@
 * -----------------------------------------------------------------------------
 * A diode unit carries 2 uA and a mirror unit on its gate has its drain held
 * vsd below VDD, the operating drain voltage of a DAC unit (architecture
-* section 4.2). Both are the unit geometry, pfet_g5v0d10v5 W 6 um L 6 um.
+* section 4.2). Both are the unit geometry, pfet_g5v0d10v5 W 6 um L 7 um.
 * Prints, as name = value:
 *   unit_id         mirror unit current (uA)
 *   unit_vsd        mirror unit source-drain voltage (V)
@@ -29,8 +29,8 @@ Vdrain  drain 0 {vdd - vsd}
 * -----------------------------------------------------------------------------
 * Unit pair
 * -----------------------------------------------------------------------------
-Xdiode  gate  gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=6
-Xmirror drain gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=6
+Xdiode  gate  gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=7
+Xmirror drain gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=7
 
 * -----------------------------------------------------------------------------
 * Operating point and threshold steps

@@ -36,8 +36,9 @@ def resized(design, **changes):
 
 
 def at_point(design, point):
-    """The committed design moved to a grid point, groups as the optimiser derives them."""
-    params = dict(optimise.committed_params(COMMITTED), **point)
+    """The design moved to the record's base grid point with the given
+    variables, groups as the optimiser derives them."""
+    params = dict(tomllib.loads(CASES.read_text())["base"]["point"], **point)
     return resized(design, **optimise.groups_of(params))
 
 

@@ -593,7 +593,8 @@ def test_screen_rejects_a_small_unit_without_simulating(evaluator):
     assert not (evaluator.folder / "candidates" / record["key"] / "netlist").exists()
 
 
-def test_feasible_candidate_runs_every_stage_once(evaluator, design):
+def test_feasible_candidate_runs_every_stage_once(evaluator, tmp_path):
+    design = sizing.load(optimise.write_candidate(POINT, tmp_path / "point.toml"))
     record = evaluator.evaluate(POINT)
     assert record["feasible"] and record["stage"] == "done"
     assert stages_run(evaluator) == list(optimise.BENCH_STAGES)

@@ -25,7 +25,7 @@ RECORD = ROOT / "tests" / "cases" / "optimise" / "committed_record.json"
 
 # Stages of the fresh runs: one unit pair and two dnl runs at ss_cold
 SMALL = ("screen", "mismatch")
-STALE = {"unit_width": 4.0, "unit_length": 4.0}
+STALE = {"unit_width": 5.0, "unit_length": 4.0}
 
 
 class Size:
@@ -511,7 +511,7 @@ def test_reported_twice_the_measured_fails(reported, committed, run, figure):
 
 
 def test_reported_missed_while_measured_met_fails(reported, committed):
-    missed = with_row(reported, "phase_ratio_3sigma", 1.1)
+    missed = with_row(reported, "phase_ratio_3sigma", 1.01)
     with pytest.raises(remeasure.RemeasureError,
                        match="^1 of 10 rows fail: phase_ratio_3sigma missed reported, "
                              "met measured$"):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from urbane import vdd_feed
+from urbane import sizing, vdd_feed
 
 ROOT  = Path(__file__).resolve().parents[1]
 CHAIN = ROOT / "tests" / "cases" / "vdd_feed" / "chain.spice"
@@ -20,9 +20,12 @@ def own_row(name):
 
 
 def chain(folder, ohms, text=None):
+    """The chain case with its feed resistance and the committed unit's size."""
+    unit = sizing.load(ROOT / "designs" / "channel.toml").groups["threshold_units"]
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "chain.spice"
-    path.write_text((text or CHAIN.read_text()).replace("{feed}", f"{ohms:g}"))
+    text = (text or CHAIN.read_text()).replace("{feed}", f"{ohms:g}")
+    path.write_text(text.replace("{w}", f"{unit.w:g}").replace("{l}", f"{unit.l:g}"))
     return path
 
 
@@ -80,8 +83,8 @@ def test_missing_netlist_fails(design, tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     (".subckt dac_array", ".subckt other", "not dac_array"),
-    ("X3 VDD__label0xn2 VG DG32__label9xt4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=6",
-     "X3 VDD__label0xn2 VG sky130_fd_pr__pfet_g5v0d10v5 w=6 l=6", "unread device line"),
+    ("X3 VDD__label0xn2 VG DG32__label9xt4 VDD sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}",
+     "X3 VDD__label0xn2 VG sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}", "unread device line"),
     ("X2 DT4 ITH VDD__label0xn1", "X2 DT4 ITH DT8", "0 ends on VDD"),
     ("X4 DT1 ITH", "X4 DT4 ITH", "no idle unit"),
     (" DG32 DO1", " DO1", "no port DG32"),

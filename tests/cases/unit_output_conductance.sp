@@ -1,7 +1,7 @@
 * -----------------------------------------------------------------------------
 * unit_output_conductance.sp   Output conductance of one DAC unit at 2 uA
 * -----------------------------------------------------------------------------
-* One unit of the DAC (pfet_g5v0d10v5, W 6 um, L 6 um) carries 2 uA with its
+* One unit of the DAC (pfet_g5v0d10v5, W 6 um, L 7 um) carries 2 uA with its
 * drain held vsd below VDD, and a high-gain loop sets its gate. A copy shares
 * the gate, and a DC sweep moves its drain 25 mV either side of vsd. Prints,
 * as name = value:
@@ -24,8 +24,8 @@ Vcopy   copy   0 {vdd - vsd}
 * -----------------------------------------------------------------------------
 * Raise the gate as the drain rises above its target, so that the unit carries
 * the 2 uA of Iunit within a few uV of vsd.
-Xunit drain gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=6
-Xcopy copy  gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=6
+Xunit drain gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=7
+Xcopy copy  gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=7
 Egate gate 0 drain target 1e6
 .nodeset v(gate) = {vdd - 1.2}
 

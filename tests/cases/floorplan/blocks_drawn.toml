@@ -4,10 +4,13 @@
 # Written from the bounds line of build/gds/BLOCK.pins, as drawn by
 # `make place netlist build/gds/BLOCK.gds` in a copy of the project whose
 # designs/channel.toml was urbane.optimise.write_candidate of each point: the
-# committed grid point with the variables given, the groups following as
-# optimise.groups_of derives them. signoff run signoff/channel.toml --only
+# base grid point, the first release's committed one, with the variables
+# given, the groups following as optimise.groups_of derives them. signoff run signoff/channel.toml --only
 # drc,lvs in that copy found each of these blocks clean in DRC and LVS at
 # every point. Bounds are x1 y1 x2 y2 in um.
+
+[base]
+point = { unit_width = 6.0, unit_length = 6.0, select_width = 1.0, cascode_ratio = 2, source_width = 4.0, return_width = 2.1, hold_count = 3, buffer_width = 10.0 }
 
 [[case]]
 name           = "select_least"

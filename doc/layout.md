@@ -306,7 +306,7 @@ from the kit's layer map, sky130A.lyp, and checks the following.
 It prints what it found and ends with guard_ring: PASS, or exits 1 with one
 line guard_ring: FAIL and the reason, also when a file, a layer or a cell is
 missing. On the channel it finds 9 MOS gates and 1 resistor body in the
-output stage inside one p+ ring on VSS, 172 MOS gates and 3 capacitors of
+output stage inside one p+ ring on VSS, 172 MOS gates and 1 capacitor of
 the kept-out cells outside it, and the n-well ring with its n-tap on VDD.
 
 tests/test_guard_ring.py runs the check on small layouts written by

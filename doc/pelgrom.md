@@ -3,28 +3,16 @@
 This page gives the hand mismatch model of architecture section 4.2 as
 src/urbane/pelgrom.py computes it from the kit's model files, and holds it
 against Monte Carlo runs of the unit pair and of the dnl bench. Its runs
-are of the first release's unit, one pfet_g5v0d10v5 of W 6 um and L 6 um at
-2 uA, and of that release's designs/channel.toml.
+up to section 6.5 are of the first release's unit, one pfet_g5v0d10v5
+of W 6 um and L 6 um at 2 uA, and of that release's designs/channel.toml.
 
 The adopted sizing of commit 31ad91a draws the unit W 6 um and L 7 um with
-the same branches and counts. benches/unit_pair.sp still draws the first
-release's unit, so urbane pelgrom stops on the adopted sizing at the check
-of the deck's unit against the sizing's, and no run here has measured the
-model again. Run G of doc/optimiser.md section 9, the record script of
-tests/cases/optimise at commit 31ad91a, measured the adopted unit's response
-at ss_cold, 6.212 /V against 6.766 /V (committed_record.json). With the
-adopted threshold sigma of 1.852 mV (section 2) it gives a unit sigma of
-1.150 % at ss_cold, 0.850 times the first release's 1.353 %. Sections 4, 5
-and 6.4 scale the first release's ss_cold figures by that factor, which
-holds while the branches and their counts stay as they are.
-
-Unless a section names another run, every figure of the first release's unit
-comes from the following command, run with build/venv/bin/python in the work
-tree at commit de0b5e7 with the changes of benches/unit_pair.sp and
-src/urbane/pelgrom.py that tests/fixtures/pelgrom/unit_pair.toml lists, with
-the kit sky130A under /opt/pdk and ngspice-45.
-
-    python -m urbane pelgrom --samples 2000 --write-fixtures
+the same branches and counts. benches/unit_pair.sp now draws that unit, and
+the two fixtures of section 7 were written again for it. Section 6.6 gives
+those runs. Sections 3 to 6.5 keep the first release's runs, and where they
+quote the adopted sizing they scale the first release's ss_cold figures by
+the unit sigma's factor of 0.850, 1.150 % against 1.353 %, which holds while
+the branches and their counts stay as they are.
 
 ## 1 Model
 
@@ -311,22 +299,54 @@ make mc500 ran again on the adopted channel, extracted at commit 31ad91a
 scaled hand figures of section 6.4, 0.695 %, 0.0753 LSB and 0.1130 LSB,
 which lie -7.0 %, -1.9 % and -3.4 % from it.
 
+### 6.6 Adopted unit
+
+The following commands ran at the work tree of commit be8f421 with
+benches/unit_pair.sp drawing the 6 um by 7 um unit, and wrote
+tests/fixtures/pelgrom/unit_pair.toml and channel_dnl.toml again. The
+second ran on the schematic that make netlist renders from the adopted
+designs/channel.toml.
+
+    python -m urbane pelgrom --samples 2000 --write-fixtures
+    python -m urbane pelgrom --channel 200 --netlist build/netlist/channel.spice --corner ss_cold --write-fixtures
+
+The hand model against the two Monte Carlo runs is given in the following
+table.
+
+| Figure                                        | Hand   | Monte Carlo | Difference | Limit |
+|-----------------------------------------------|--------|-------------|------------|-------|
+| Unit sigma at ss_cold (%)                     | 1.1503 | 1.1622      | -1.02 %    | 5 %   |
+| Unit sigma at tt (%)                          | 1.0010 | 1.0114      | -1.03 %    | 5 %   |
+| phase_ratio_3sigma, 200 samples (%)           | 0.6953 | 0.7108      | -2.18 %    | 15 %  |
+| thr_dnl_3sigma, 200 samples (LSB)             | 0.0753 | 0.0706      | +6.69 %    | 15 %  |
+| gain_dnl_3sigma, 200 samples (LSB)            | 0.1129 | 0.1200      | -5.85 %    | 15 %  |
+
+The unit's current response at ss_cold is 6.212 /V against gm/I of
+5.916 /V, 5.0 % above it, and 6.3 % above it at ff_hot. Against the
+sign-off's 40 samples on the extracted channel (signoff run
+signoff/channel.toml at commit 31ad91a) the hand model misses 15 % for
+gain_dnl_3sigma and phase_ratio_3sigma, which tests/test_pelgrom.py holds as
+strict expected failures and signoff/pending lists (urbane:tool:pelgrom),
+while make mc500's 500 samples on the same extracted channel agree within
+7.0 % (doc/mc500.md).
+
 ## 7 Fixtures
 
 Two fixtures in tests/fixtures/pelgrom hold the runs that the tests compare
-with, both of the first release's unit and sizing. Each is TOML, opens with a
+with, both of the adopted unit and sizing (section 6.6). Each is TOML, opens with a
 [run] table naming its command, commit, changed inputs, kit and seeds, and is
 written by a function of src/urbane/pelgrom.py. The fixtures are given in the
 following table.
 
 | Fixture          | Written by            | Commit  | Seeds     | Holds                                                            |
 |------------------|-----------------------|---------|-----------|------------------------------------------------------------------|
-| unit_pair.toml   | write_pair_fixture    | de0b5e7 | 1 to 2000 | figures of sections 6.1 and 6.2, the 2,000 ratios of each corner |
-| channel_dnl.toml | write_channel_fixture | b71afd2 | 1 to 200  | the 200 values of each dnl bench figure, their mean and sigma    |
+| unit_pair.toml   | write_pair_fixture    | be8f421 | 1 to 2000 | the unit pair figures of section 6.6, the 2,000 ratios of each corner |
+| channel_dnl.toml | write_channel_fixture | be8f421 | 1 to 200  | the 200 values of each dnl bench figure, their mean and sigma    |
 
-The commands are those of sections 6.1 and 6.3, each on the kit sky130A
-with the changes of its inputs that the fixture lists. An earlier run of
-both at commit d0529d7 gave the same samples to the last printed digit.
+The commands are those of section 6.6, each on the kit sky130A with the
+changes of its inputs that the fixture lists. For the first release's unit,
+runs at commits d0529d7 and de0b5e7 gave the same samples to the last
+printed digit.
 The readers recompute the
 stored mean and sigma from the stored samples and fail on a missing file,
 table or key, a garbled value, a sample count that differs from the seeds,
