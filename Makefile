@@ -69,7 +69,7 @@ define draw
 	test -f $(2)/gds/$(1).gds
 endef
 
-# The channel's generator draws every block again in its own session and
+# The channel's generator draws every block again in its own run of Magic and
 # writes its floorplan record beside the GDS.
 CHANNEL_OUT = OUT=$(CURDIR)/$(1)/gds/channel.gds PLAN=$(CURDIR)/$(1)/gds/channel.plan
 BLOCK_OUT   = OUT=$(CURDIR)/$(2)/gds/$(1).gds PINS=$(CURDIR)/$(2)/gds/$(1).pins

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from floorplan_cases import extent, pins_bounds, worst_error
 from urbane import floorplan, sizing
 
 ROOT        = Path(__file__).resolve().parents[1]
@@ -32,24 +33,6 @@ def resized(design, w, l):
     for name in HALF_GROUPS:
         groups[name] = dataclasses.replace(groups[name], w=w / 2, l=l)
     return dataclasses.replace(design, groups=groups)
-
-
-def extent(bounds):
-    x1, y1, x2, y2 = bounds
-    return x2 - x1, y2 - y1
-
-
-def pins_bounds(path):
-    """The four values of a pins file's bounds line."""
-    lines = [line.split() for line in path.read_text().splitlines()
-             if line.startswith("bounds ")]
-    assert len(lines) == 1 and len(lines[0]) == 5, f"{path}: no single bounds line"
-    return [float(value) for value in lines[0][1:]]
-
-
-def worst_error(model, drawn):
-    """Largest relative error of the model's width and height."""
-    return max(abs(found / made - 1) for found, made in zip(model, drawn))
 
 
 def drawn_cases():

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+from floorplan_cases import extent, resized
 from urbane import floorplan, optimise
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -27,24 +28,11 @@ def committed():
     return floorplan.load(COMMITTED)
 
 
-def resized(design, **changes):
-    """The design with some groups' fields changed, as group=dict(field=value)."""
-    groups = dict(design.groups)
-    for name, fields in changes.items():
-        groups[name] = dataclasses.replace(groups[name], **fields)
-    return dataclasses.replace(design, groups=groups)
-
-
 def at_point(design, point):
     """The design moved to the record's base grid point with the given
     variables, groups as the optimiser derives them."""
     params = dict(tomllib.loads(CASES.read_text())["base"]["point"], **point)
     return resized(design, **optimise.groups_of(params))
-
-
-def extent(bounds):
-    x1, y1, x2, y2 = bounds
-    return x2 - x1, y2 - y1
 
 
 def cases():
