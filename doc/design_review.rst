@@ -13,8 +13,10 @@ The channel's plan was reviewed twice before design work. The first review
 hunted failures in ordinary operation (O), in limits and mode changes (L) and
 in the budgets (B), and looked once more at the revised topology (R). A second
 review raised four cases (S) by reading only, and a third read the revision
-that followed (V). A fourth read the third revision (H). A random draw of schematic mutations added one probe (P),
-and a random draw of design mistakes at a later review added six more (D).
+that followed (V). A fourth read the third revision (H). A random draw of
+schematic mutations and pulse runs with less electrode capacitance added two
+probes (P), and a random draw of design mistakes at a later review added six
+more (D).
 This page lists every finding in the project's terms, with its fix and the
 test, run or open item that covers it. A finding whose part is not built yet names the later part and its row in
 signoff/pending.
@@ -353,7 +355,9 @@ its cover is filled in when the part lands.
 ============
 
 A random draw of schematic mutations, with a fixed seed on the rendered
-channel netlist at tt, left the survivor given in the following table.
+channel netlist at tt, left the survivor P1, and pulse runs on the extracted
+channel with less than 10 pF from each electrode to ground found P2. Both are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -373,6 +377,13 @@ channel netlist at tt, left the survivor given in the following table.
      - tests/cases/branch_cascode_shorted.patch and
        tests/test_branch_cascode_shorted.py: 1.094 V at tt, 1.017 V at ss,
        1.161 V at ff against 0.036 V, 0.034 V and 0.038 V clean.
+   * - P2
+     - Overshoot holds only with the bench's 10 pF per electrode. On the
+       extracted channel 3 pF fails threshold code 1 at ss_cold, and 1 pF
+       also fails full scale.
+     - minor
+     - The pulse datasheet states the condition.
+     - doc/pulse.md, section 2.
 
 7 Random draw of design mistakes
 ================================

@@ -64,7 +64,11 @@ benches/pulse.toml and lists the limits table of section 3.
 
 benches/pulse.sp runs one stimulus file. The load is 10 kOhm in series with
 100 nF, a 0 V source in series senses the load current, and each electrode has
-10 pF to ground. Every run starts in the SHORT state with HOLD low, from the
+10 pF to ground. The overshoot figures hold with this capacitance at each
+electrode, which stands for the pad, its ESD and the lead. With less, the
+overshoot grows. The row fails at threshold code 1 at ss_cold with 3 pF per
+electrode, and with 1 pF at full scale at ss_cold and at threshold code 1 at
+every corner. Every run starts in the SHORT state with HOLD low, from the
 capacitor voltage that the stimulus file sets (.ic, both electrodes at 0 V),
 and goes on through clocks 0 to 31 of each pair. The stimulus drives the
 channel's HOLD input, so the operating point defines the hold node. The input
@@ -234,13 +238,13 @@ and threshold-code-1 runs are given in the following table (the same run).
 | ss_cold | +0.063 %                         | +0.055 %                         | 0.17 %, e5_d20 cathodic start | 3.40 %, e5_d20 anodic end     |
 | ff_hot  | -0.039 %                         | -0.041 %                         | 0.08 %, e5_d20 cathodic start | 2.81 %, e5_d50 anodic start   |
 
-Every row is met. The overshoot row at ss_cold, 3.50 %, is set by the
-spike at the end of the anodic phase of threshold code 1 in residual_minus,
-and the code-change overshoot at ff_hot, 4.11 %, takes 82 % of its limit.
-On the first release's extracted channel, source switches 4 um and return
-switches 2.1 um, the overshoot row read 1.21 % to 1.62 % and the
-code-change overshoot 2.34 % (its sign-off run, doc/layout.md of that
-release).
+Every row is met with 10 pF from each electrode to ground (section 2). The
+overshoot row at ss_cold, 3.50 %, is set by the spike at the end of the anodic
+phase of threshold code 1 in residual_minus, and the code-change overshoot at
+ff_hot, 4.11 %, takes 82 % of its limit. On the first release's extracted
+channel, source switches 4 um and return switches 2.1 um, the overshoot row
+read 1.21 % to 1.62 % and the code-change overshoot 2.34 % (its sign-off run,
+doc/layout.md of that release).
 
 The gain hold's history on the first release's schematic is kept here.
 Before the gain hold, the offset change left the second pair 2.7 % to 4.2 %
